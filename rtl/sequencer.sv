@@ -1,0 +1,165 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv   pair sequencer on the 50 MHz clock
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int HOLDOFF  = 1600,   // cycles after rst_n or enable
+    parameter int RESET    = 5,      // cycles of rst and az
+    parameter int IDLE     = 200,    // armed cycles before a refresh
+    parameter int INTERVAL = 76      // longest kept interval, cycles
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [1:0] state,        // bridge phase, Gray coded
+    input  logic       ready,
+    input  logic       decision,
+    input  logic       decided,
+    output logic       arm,
+    output logic       rst,
+    output logic       az,
+    output logic       fire,
+    output logic       data,
+    output logic       data_valid
+);
+
+    localparam int LONGEST = (HOLDOFF > IDLE) ? HOLDOFF : IDLE;
+    localparam int WIDTH   = $clog2(LONGEST + 1);
+
+    localparam logic [1:0] ARMED  = 2'b00;
+    localparam logic [1:0] FIRST  = 2'b01;
+    localparam logic [1:0] SECOND = 2'b11;
+    localparam logic [1:0] HOLD   = 2'b10;
+
+    // ------------------------------------------------------------------------
+    // Bridge state synchroniser
+    // ------------------------------------------------------------------------
+
+    logic [1:0] state_meta, phase;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state_meta <= ARMED;
+            phase      <= ARMED;
+        end else begin
+            state_meta <= state;
+            phase      <= state_meta;
+        end
+
+    // ------------------------------------------------------------------------
+    // Control states, held in the outputs themselves
+    // ------------------------------------------------------------------------
+    // holdoff = no output high, reset = rst and az, release = az alone,
+    // armed = arm. A pair ends in reset, so all-low only ever means hold-off.
+
+    logic holdoff, resetting, releasing;
+    logic fired, stop;
+    logic fire_rise, fire_fall, capture_rise, capture_fall;
+    logic go;
+
+    assign holdoff   = !rst && !az && !arm;
+    assign resetting = rst;
+    assign releasing = az && !rst;
+
+    // ------------------------------------------------------------------------
+    // Shared counter on a gated clock
+    // ------------------------------------------------------------------------
+    // The counter restarts at each phase change. Its clock is gated off
+    // from fire until the pair ends.
+
+    logic [WIDTH-1:0] count;
+    logic             count_clock, count_enable, count_clear;
+
+    assign count_clear  = resetting && (count == WIDTH'(RESET - 1)) ||
+                          holdoff   && (count == WIDTH'(HOLDOFF - 1)) ||
+                          releasing ||
+                          arm && (phase != state_meta) ||
+                          stop;
+    assign count_enable = !enable || count_clear || !fire;
+
+    clock_gate counter_gate (
+        .clock   (clk),
+        .enable  (count_enable),
+        .gated   (count_clock)
+    );
+
+    always_ff @(posedge count_clock or negedge rst_n)
+        if (!rst_n)
+            count <= '0;
+        else if (!enable || count_clear)
+            count <= '0;
+        else
+            count <= count + 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    // A pair stops once its decision has been captured, on an interval
+    // past INTERVAL, on an idle wait past IDLE, and when ready never comes.
+
+    assign fired = fire_rise && fire_fall;
+    assign stop  = arm && (fired ||
+                           phase == ARMED && count == WIDTH'(IDLE - 1) ||
+                           phase != ARMED && count == WIDTH'(INTERVAL));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            rst <= 1'b0;
+            az  <= 1'b0;
+            arm <= 1'b0;
+        end else if (!enable) begin
+            rst <= 1'b0;
+            az  <= 1'b0;
+            arm <= 1'b0;
+        end else if (holdoff) begin
+            if (count == WIDTH'(HOLDOFF - 1)) begin
+                rst <= 1'b1;
+                az  <= 1'b1;
+            end
+        end else if (resetting) begin
+            if (count == WIDTH'(RESET - 1))
+                rst <= 1'b0;
+        end else if (releasing) begin
+            az  <= 1'b0;
+            arm <= 1'b1;
+        end else if (stop) begin
+            rst <= 1'b1;
+            az  <= 1'b1;
+            arm <= 1'b0;
+        end
+
+    // ------------------------------------------------------------------------
+    // Fire on either clock edge, capture on the next
+    // ------------------------------------------------------------------------
+    // ready is sampled only here, by one flop on each edge, so the latch
+    // fires at most half a cycle after ready. The edge after the first one
+    // captures decided; decision itself is held by the comparator's own
+    // latch until the next fire.
+
+    assign go = ready && arm && phase == HOLD;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            fire_rise    <= 1'b0;
+            capture_rise <= 1'b0;
+        end else begin
+            fire_rise    <= go;
+            capture_rise <= go && fire_fall && !fire_rise && decided;
+        end
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            fire_fall    <= 1'b0;
+            capture_fall <= 1'b0;
+        end else begin
+            fire_fall    <= go;
+            capture_fall <= go && fire_rise && !fire_fall && decided;
+        end
+
+    assign fire       = fire_rise || fire_fall;
+    assign data_valid = capture_rise || capture_fall;
+    assign data       = decision;
+
+endmodule

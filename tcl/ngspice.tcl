@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# ngspice.tcl   ngspice pipe driver and output parsing
+# ----------------------------------------------------------------------------
+
+namespace eval ::ngspice {
+    namespace export open close send measure
+    variable sentinel 0
+}
+
+# ----------------------------------------------------------------------------
+# Output parsing
+# ----------------------------------------------------------------------------
+# A measure line reads "name = value", sometimes followed by the window of
+# the measure. A measure that failed, a value that is not a number and a
+# name printed twice with different values are errors.
+
+proc ::ngspice::measure {output name} {
+    set found {}
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)} $line -> key value]} {
+            continue
+        }
+        if {$key ne $name} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "ngspice: measure $name gave '$value'"
+        }
+        if {$found ne {} && $found != $value} {
+            error "ngspice: measure $name printed twice ($found, $value)"
+        }
+        set found $value
+    }
+    if {$found eq {}} {
+        error "ngspice: no value for measure $name"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase "\\m$name\\M.*\\mfailed" $line]} {
+            error "ngspice: measure $name failed"
+        }
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Pipe
+# ----------------------------------------------------------------------------
+
+proc ::ngspice::open {{command {ngspice -p}}} {
+    set channel [::open "| $command 2>@1" r+]
+    fconfigure $channel -buffering line -blocking 1
+    return $channel
+}
+
+proc ::ngspice::close {channel} {
+    catch {puts $channel quit; flush $channel}
+    if {[catch {::close $channel} message]} {
+        return $message
+    }
+    return {}
+}
+
+# Sends commands and returns what ngspice printed up to a sentinel echo.
+# An "Error" line or an early end of the pipe is an error.
+proc ::ngspice::send {channel commands {log {}}} {
+    variable sentinel
+    set mark "ngspice_pipe_done_[incr sentinel]"
+    foreach command [split $commands \n] {
+        if {[string trim $command] ne {}} {
+            puts $channel $command
+        }
+    }
+    puts $channel "echo $mark"
+    flush $channel
+
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            if {$log ne {}} { puts -nonewline $log $output }
+            error "ngspice: the pipe closed before '$mark'"
+        }
+        # after an error the mark can follow the prompt on one line
+        if {[regexp "(^|-> )$mark\$" $line]} {
+            break
+        }
+        append output $line \n
+    }
+    if {$log ne {}} {
+        puts -nonewline $log $output
+        flush $log
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file} $line]} {
+            error "ngspice: $line"
+        }
+    }
+    return $output
+}

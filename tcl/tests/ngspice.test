@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# ngspice.test   pipe driver and measure parsing
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file normalize [file join $here .. .. tests cases]]
+source [file join $here .. ngspice.tcl]
+source [file join $here .. flip.tcl]
+
+proc slurp {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
+
+# ----------------------------------------------------------------------------
+# Measure parsing
+# ----------------------------------------------------------------------------
+
+test measure-good {value of a printed measure} -body {
+    list [ngspice::measure [slurp measure_good.log] plates] \
+         [ngspice::measure [slurp measure_good.log] data]
+} -result {1.163120e-02 1.799990e+00}
+
+test measure-failed {a failed measure is an error} -body {
+    ngspice::measure [slurp measure_failed.log] plates
+} -returnCodes error -match glob -result {ngspice: no value for measure plates}
+
+test measure-garbled {a garbled number is an error} -body {
+    ngspice::measure [slurp measure_garbled.log] plates
+} -returnCodes error -match glob -result {ngspice: measure plates gave*}
+
+test measure-twice {two different values are an error} -body {
+    ngspice::measure [slurp measure_twice.log] plates
+} -returnCodes error -match glob -result {ngspice: measure plates printed twice*}
+
+test measure-missing {a prefix of another name does not count} -body {
+    ngspice::measure [slurp measure_missing.log] plates
+} -returnCodes error -match glob -result {ngspice: no value for measure plates}
+
+test measure-empty {no output at all} -body {
+    ngspice::measure {} plates
+} -returnCodes error -match glob -result {ngspice: no value*}
+
+# ----------------------------------------------------------------------------
+# Pipe
+# ----------------------------------------------------------------------------
+
+test pipe-early-exit {a simulator that dies mid-run} -body {
+    set channel [ngspice::open [list [info nameofexecutable] [file join $cases dies.tcl]]]
+    ngspice::send $channel "tran 1n 10n"
+} -returnCodes error -match glob -result {ngspice: the pipe closed*}
+
+test pipe-error-line {an error printed by the simulator} -constraints ngspice -body {
+    set channel [ngspice::open]
+    try {
+        ngspice::send $channel "source [file join $cases no_such_deck.cir]"
+    } finally {
+        ngspice::close $channel
+    }
+} -returnCodes error -match glob -result {ngspice:*}
+
+# The ramp's edge passes 100 ns, where it is read, once its start passes
+# 99.5 ns, so the flip point is known.
+proc ramp_late {channel start} {
+    set edge [expr {$start + 1.0}]
+    set output [ngspice::send $channel [join [list \
+        "alter @vramp\[pwl\] = \[ 0 0 ${start}n 0 ${edge}n 1 \]" \
+        "tran 0.05n 120n" \
+        "meas tran level find v(a) at=100n"] \n]]
+    expr {[ngspice::measure $output level] < 0.5 ? 1 : 0}
+}
+
+test pipe-flip {search through one ngspice process finds a known flip} -constraints ngspice -body {
+    set channel [ngspice::open]
+    try {
+        ngspice::send $channel "source [file join $cases flip_ramp.cir]"
+        set found [flip::search [list ramp_late $channel] 90.0 110.0 0.05]
+    } finally {
+        ngspice::close $channel
+    }
+    expr {abs($found - 99.5) <= 0.05}
+} -result 1
+
+cleanupTests
