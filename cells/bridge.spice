@@ -123,9 +123,13 @@ xclear    arm    rst_b  clear         vdd vss bridge_nand2
 xclear_b  clear  clear_b              vdd vss bridge_inv
 
 * thermometer counter, saturates at 111
+* clk and clkb overlap for one gate at both pulse edges, so each flop takes
+* its data from tap 4 of the chain before it, midway between the edges of
+* a 6 ns pulse. Tap 2 came within 1.4 ns of the rising edge at ss, and
+* tap 6 reached the falling edge at ff.
 xflop1 vdd    clk clkb clear clear_b t1 vdd vss bridge_flop
-xflop2 t1_2   clk clkb clear clear_b t2 vdd vss bridge_flop
-xflop3 t2_2   clk clkb clear clear_b t3 vdd vss bridge_flop
+xflop2 t1_4   clk clkb clear clear_b t2 vdd vss bridge_flop
+xflop3 t2_4   clk clkb clear clear_b t3 vdd vss bridge_flop
 
 * prompt complements end the intervals
 xt1b t1 t1b vdd vss bridge_inv

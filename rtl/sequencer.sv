@@ -138,7 +138,7 @@ module sequencer #(
     // captures decided; decision itself is held by the comparator's own
     // latch until the next fire.
 
-    assign go = ready && arm && phase == HOLD;
+    assign go = ready && arm;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

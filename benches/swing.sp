@@ -1,0 +1,72 @@
+* swing: ramp of the first interval from reset, 1.56 us, control from bench sources
+* ----------------------------------------------------------------------------
+* swing.sp   first-interval ramp and current lost at full swing
+* ----------------------------------------------------------------------------
+
+.include cells/receiver.spice
+.include cells/bias.spice
+.include cells/source.spice
+.include cells/bridge.spice
+.include cells/capacitor.spice
+.include cells/comparator.spice
+.include cells/core.spice
+.include cells/ticora.spice
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+* The sequencer would drop the interval at 1.52 us, so rst, az and arm come
+* from bench sources with real edges here.
+
+vdd     vdd         0 {vdd}
+vvref   vref_source 0 {vref}
+rvref   vref_source vref  500
+vvthr   vthr_source 0 {vthr}
+rvthr   vthr_source vthr  5k
+rspad   spad_source spad  1k
+
+.param open   = 300n
+.param length = 1.56u
+
+vrst  rst  0 pwl(0 {vdd} 150n {vdd} 151n 0)
+vaz   az   0 pwl(0 {vdd} 170n {vdd} 171n 0)
+varm  arm  0 pwl(0 0 170n 0 171n {vdd})
+vfire fire 0 0
+vspad spad_source 0 pwl(0 0 {open} 0 {open+0.5n} 0.6 {open+6n} 0.6 {open+6.5n} 0)
+
+xdut vdd 0 spad vthr vref arm rst az fire state1 state0 ready decision decided
++ ticora
+
+cload_state1   state1   0 5f
+cload_state0   state0   0 5f
+cload_ready    ready    0 5f
+cload_decision decision 0 5f
+cload_decided  decided  0 5f
+
+* ----------------------------------------------------------------------------
+* Run and measure
+* ----------------------------------------------------------------------------
+* Both slopes are taken over 200 ns, one after the switch has settled and
+* one at the end of the longest kept interval.
+
+bplates plates 0 v=v(xdut.xcore.p)-v(xdut.xcore.n)
+.save v(spad) v(plates)
+
+.options method=gear
+.tran 1n {open+length+20n}
+
+.meas tran opened   when v(spad)=0.3 rise=1
+.meas tran ramp_v   find v(plates) at={open+1.5u}
+.meas tran early_a  find v(plates) at={open+100n}
+.meas tran early_b  find v(plates) at={open+300n}
+.meas tran late_a   find v(plates) at={open+length-200n}
+.meas tran late_b   find v(plates) at={open+length}
+.meas tran slope_early_v_per_us param='(early_b - early_a)*5'
+.meas tran slope_late_v_per_us  param='(late_b - late_a)*5'
+.meas tran droop_pct param='(slope_early_v_per_us - slope_late_v_per_us)/slope_early_v_per_us*100'
+
+.control
+set num_threads=1
+.endc
+
+.end
