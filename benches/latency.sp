@@ -11,7 +11,8 @@
 .include cells/comparator.spice
 .include cells/core.spice
 .include cells/ticora.spice
-.include benches/whole.inc
+.include benches/supplies.inc
+.include benches/sequencer.inc
 
 * ----------------------------------------------------------------------------
 * Pair

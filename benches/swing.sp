@@ -12,18 +12,13 @@
 .include cells/core.spice
 .include cells/ticora.spice
 
+.include benches/supplies.inc
+
 * ----------------------------------------------------------------------------
-* Sources
+* Control
 * ----------------------------------------------------------------------------
 * The sequencer would drop the interval at 1.52 us, so rst, az and arm come
 * from bench sources with real edges here.
-
-vdd     vdd         0 {vdd}
-vvref   vref_source 0 {vref}
-rvref   vref_source vref  500
-vvthr   vthr_source 0 {vthr}
-rvthr   vthr_source vthr  5k
-rspad   spad_source spad  1k
 
 .param open   = 300n
 .param length = 1.56u
@@ -33,15 +28,6 @@ vaz   az   0 pwl(0 {vdd} 170n {vdd} 171n 0)
 varm  arm  0 pwl(0 0 170n 0 171n {vdd})
 vfire fire 0 0
 vspad spad_source 0 pwl(0 0 {open} 0 {open+0.5n} 0.6 {open+6n} 0.6 {open+6.5n} 0)
-
-xdut vdd 0 spad vthr vref arm rst az fire state1 state0 ready decision decided
-+ ticora
-
-cload_state1   state1   0 5f
-cload_state0   state0   0 5f
-cload_ready    ready    0 5f
-cload_decision decision 0 5f
-cload_decided  decided  0 5f
 
 * ----------------------------------------------------------------------------
 * Run and measure

@@ -50,10 +50,12 @@ xmazp    azb    az     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xmazn    azb    az     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
 
 * auto-zero switches, minimum size for low injection
-xmswpn   latchp az     vbias  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
-xmswpp   latchp azb    vbias  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
-xmswnn   latchn az     vbias  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
-xmswnp   latchn azb    vbias  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
+* LVT halves, because regular-threshold gates at vbias near 0.8 V barely
+* conduct at ss, -40 C and left 0.2 V between the latch inputs after az.
+xmswpn   latchp az     vbias  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
+xmswpp   latchp azb    vbias  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
+xmswnn   latchn az     vbias  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
+xmswnp   latchn azb    vbias  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
 
 * ------------------------------------------------------------
 * StrongARM latch

@@ -1,18 +1,6 @@
 * ----------------------------------------------------------------------------
-* whole.inc   sources, sequencer and analog top for whole-circuit decks
+* sequencer.inc   sequencer in Icarus through d_cosim, HOLDOFF = 4 cycles
 * ----------------------------------------------------------------------------
-* Each deck includes the cells first and drives spad_source itself.
-
-* ----------------------------------------------------------------------------
-* Supplies and references through their source impedances
-* ----------------------------------------------------------------------------
-
-vdd     vdd         0 {vdd}
-vvref   vref_source 0 {vref}
-rvref   vref_source vref  500
-vvthr   vthr_source 0 {vthr}
-rvthr   vthr_source vthr  5k
-rspad   spad_source spad  1k
 
 * ----------------------------------------------------------------------------
 * 50 MHz clock, reset and enable
@@ -23,14 +11,7 @@ vrst_n  rst_n  0 pwl(0 0 30n 0 30.2n {vdd})
 venable enable 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Analog top
-* ----------------------------------------------------------------------------
-
-xdut vdd 0 spad vthr vref arm rst az fire state1 state0 ready decision decided
-+ ticora
-
-* ----------------------------------------------------------------------------
-* Sequencer in Icarus, HOLDOFF = 4 cycles
+* Sequencer
 * ----------------------------------------------------------------------------
 * The output delay of 1 ns is the clock-to-output of sky130_fd_sc_hd__dfrtp_1
 * at ss_n40C_1v60 with a light load.
@@ -50,10 +31,3 @@ asequencer_out [d_arm d_rst d_az d_fire d_data d_data_valid]
 +                            delay=1n)
 .model sequencer_out dac_bridge(out_low=0 out_high={vdd}
 +                               t_rise=0.3n t_fall=0.3n)
-
-* sequencer input pins and routing
-cload_state1   state1   0 5f
-cload_state0   state0   0 5f
-cload_ready    ready    0 5f
-cload_decision decision 0 5f
-cload_decided  decided  0 5f
