@@ -10,20 +10,49 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|
 
 RTL     := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM   := build/rtl/sequencer_cosim.vvp
+CELLS   := build/rtl/sequencer_cells.spice
+POWER   := build/benches/power_arrivals.inc
+
+KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all rtl sim mc test corner-check
 
 all: rtl
 
 # ----------------------------------------------------------------------------
-# Sequencer for d_cosim, HOLDOFF = 4 cycles
+# Sequencer for the decks, HOLDOFF = 4 cycles
 # ----------------------------------------------------------------------------
+# d_cosim runs the RTL in Icarus. The power deck takes the Yosys netlist in
+# sky130_fd_sc_hd cells, written as SPICE by tcl/netlist.tcl.
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(CELLS) $(POWER)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s sequencer_cosim -P sequencer_cosim.HOLDOFF=4 $(RTL)
+
+build/rtl/sequencer_cells.json: rtl/clock_gate.sv rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "\
+	    read_liberty -lib $(LIB_TT); \
+	    read_slang -D SYNTHESIS -G HOLDOFF=4 --top sequencer $^; \
+	    synth -top sequencer -flatten; \
+	    dfflibmap -liberty $(LIB_TT); \
+	    abc -liberty $(LIB_TT) -dont_use sky130_fd_sc_hd__lpflow_*; \
+	    opt_clean; \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	    opt_clean; \
+	    tee -q -o build/rtl/synth_stat.txt stat -liberty $(LIB_TT); \
+	    write_json $@"
+
+$(CELLS): build/rtl/sequencer_cells.json tcl/netlist.tcl
+	tclsh tcl/netlist.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice sequencer $@
+
+$(POWER): tcl/arrivals.tcl tcl/deck.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/arrivals.tcl 1 1000 1000 11000 $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit on seeded arrivals
@@ -37,8 +66,9 @@ corner-check:
 
 sim: corner-check rtl
 	@start=$$(date +%s); \
-	SEED=$(SEED) signoff sim $(CONFIG) arrivals --corner $(CORNER); \
+	SIM_SEED=$(SEED) signoff sim $(CONFIG) arrivals --corner $(CORNER) --samples 0; \
 	status=$$?; \
+	cat build/signoff/ticora.sim.arrivals/spec/arrivals/$(CORNER)/pairs.txt; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
@@ -46,8 +76,15 @@ sim: corner-check rtl
 # Mismatch set: function_mismatch and offset
 # ----------------------------------------------------------------------------
 
+# signoff draws the samples from its own fixed seeds, 1 to N for N samples,
+# which is the set that CI runs.
 mc: rtl
-	signoff run $(CONFIG) --only function_mismatch,offset,offset_raw -v
+	@if [ "$(SEED)" != 1 ]; then \
+	    echo "SEED=$(SEED): the mismatch set uses the fixed seeds 1 to N of signoff's samples, selected by SEED=1" >&2; \
+	    exit 2; \
+	fi
+	signoff sim $(CONFIG) pair --corner tt_1v80_27
+	signoff sim $(CONFIG) offset --corner tt_1v80_27
 
 # ----------------------------------------------------------------------------
 # CI check

@@ -11,7 +11,7 @@ module clock_gate (
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 cell (
+    sky130_fd_sc_hd__dlclkp_1 latch (
         .CLK  (clock),
         .GATE (enable),
         .GCLK (gated)
