@@ -11,7 +11,6 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|
 RTL     := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM   := build/rtl/sequencer_cosim.vvp
 CELLS   := build/rtl/sequencer_cells.spice
-POWER   := build/benches/power_arrivals.inc
 
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -23,10 +22,10 @@ all: rtl
 # ----------------------------------------------------------------------------
 # Sequencer for the decks, HOLDOFF = 4 cycles
 # ----------------------------------------------------------------------------
-# d_cosim runs the RTL in Icarus. The power deck takes the Yosys netlist in
+# d_cosim runs the RTL in Icarus. The power bench takes the Yosys netlist in
 # sky130_fd_sc_hd cells, written as SPICE by tcl/netlist.tcl.
 
-rtl: $(COSIM) $(CELLS) $(POWER)
+rtl: $(COSIM) $(CELLS)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
@@ -49,10 +48,6 @@ build/rtl/sequencer_cells.json: rtl/clock_gate.sv rtl/sequencer.sv
 
 $(CELLS): build/rtl/sequencer_cells.json tcl/netlist.tcl
 	tclsh tcl/netlist.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice sequencer $@
-
-$(POWER): tcl/arrivals.tcl tcl/deck.tcl
-	@mkdir -p $(dir $@)
-	tclsh tcl/arrivals.tcl 1 1000 1000 11000 $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit on seeded arrivals

@@ -19,7 +19,9 @@ set start      300.0   ;# ns, first pulse
 # One trial
 # ----------------------------------------------------------------------------
 # A trial runs reset, auto-zero and one pair, fires the latch 25 ns after
-# the closing pulse, and reads decision while fire is high. Bench sources
+# the closing pulse, and reads decision while fire is high. The fire source
+# holds breakpoints every 0.1 ns for 4 ns after its edge, because Gear steps
+# of 1 ns damp the latch's regeneration near the flip point. Bench sources
 # stand in for the sequencer, because d_cosim does not restart Icarus for a
 # second transient in one ngspice process. The preamp outputs are read
 # before fire, for the offset that the auto-zero stored. A measure named as
@@ -30,9 +32,14 @@ proc controls {close} {
     set vdd $::env(SIGNOFF_VDD)
     set fall [expr {$close + 60.0}]
     set fire [expr {$close + 25.0}]
+    set points [list 0 0 ${fire}n 0 [expr {$fire + 1}]n $vdd]
+    for {set step 1} {$step <= 40} {incr step} {
+        lappend points [format %.1fn [expr {$fire + 1 + 0.1 * $step}]] $vdd
+    }
+    lappend points [expr {$fire + 30}]n $vdd [expr {$fire + 31}]n 0
     list \
         "alter @varm\[pwl\] = \[ 0 0 170n 0 171n $vdd ${fall}n $vdd [expr {$fall + 1}]n 0 \]" \
-        "alter @vfire\[pwl\] = \[ 0 0 ${fire}n 0 [expr {$fire + 1}]n $vdd [expr {$fire + 30}]n $vdd [expr {$fire + 31}]n 0 \]"
+        "alter @vfire\[pwl\] = \[ $points \]"
 }
 
 proc trial {channel log second} {

@@ -142,3 +142,13 @@ the sequencer would.
 In an ngspice session, a measure named preamp made v(preamp) refer to the
 measure's scalar in later measures, which then failed. Every measure of the
 offset search has a name of its own.
+
+5.3 Large steps damp the latch's regeneration
+----------------------------------------------
+In the offset search, a trial whose input lay within about 0.3 mV of the
+flip point left both StrongARM outputs near 0.82 V for the whole 30 ns of
+fire, so decided stayed low and six of forty searches stopped. The same
+trial with 0.1 ns steps resolved in 1 ns. Gear integration with 1 ns steps
+damps a growing mode whose time constant is far shorter than the step, and
+a quiet latch gives the step control no reason to shrink. The fire source of
+each trial now carries breakpoints every 0.1 ns for 4 ns after its edge.

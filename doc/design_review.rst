@@ -49,8 +49,8 @@ the README's table of results.
    * - DR4
      - The offset budget used the typical current at the 85 C row.
      - high
-     - Budget held at 85 C in mV. Comparator residual measured at 0.70 mV
-       sigma (five seeds at tt), above the 0.25 mV planned.
+     - Budget held at 85 C in mV. The preamp gain is 5.3 to 6.3 rather
+       than 12, so the latch offset is divided by less than planned.
      - offset row, 20 samples at 1.62 V, -40 C and 85 C
      - see the README's table
    * - DR5
@@ -149,6 +149,12 @@ short note in doc/notes.
      - LVT halves on the switches; the residue is now under 3 mV at the
        latch, or about 0.5 mV at the input.
      - pair bench at ss_1v62_m40
+   * - In the offset search, trials close to the flip point left the
+       StrongARM balanced through fire, because 1 ns Gear steps damped its
+       regeneration.
+     - medium
+     - Breakpoints every 0.1 ns for 4 ns after fire in each trial.
+     - offset bench, 40 searches
    * - fire waited for the synchronised state, which cost two cycles of
        latency (51 ns at typical).
      - medium

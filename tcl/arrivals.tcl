@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # arrivals.tcl   seeded exponential SPAD arrival times
 # ----------------------------------------------------------------------------
-# usage: tclsh tcl/arrivals.tcl SEED MEAN_NS FROM_NS TO_NS OUT.inc
-# Writes the bench's SPAD source as a PWL, and the arrival times as a
-# comment line that make sim reads back.
-
-source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval ::arrivals {
     namespace export times
@@ -31,18 +26,4 @@ proc ::arrivals::times {seed mean from to} {
         lappend times [format %.1f $time]
     }
     return $times
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh tcl/arrivals.tcl SEED MEAN_NS FROM_NS TO_NS OUT.inc"
-        exit 2
-    }
-    lassign $argv seed mean from to out
-    set times [arrivals::times $seed $mean $from $to]
-    set channel [open $out w]
-    puts $channel "* SPAD arrivals, seed $seed, mean $mean ns, written by tcl/arrivals.tcl"
-    puts $channel "* arrivals_ns $times"
-    puts $channel "vspad spad_source 0 pwl([deck::spad_pwl $times])"
-    close $channel
 }

@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# power.tcl   supply power with the synthesised sequencer
+# ----------------------------------------------------------------------------
+# Run by signoff as a command bench. The sequencer is its Yosys netlist in
+# sky130_fd_sc_hd cells before clock tree synthesis, so the clock source
+# drives every clock pin itself, and its power is counted with vdd's.
+#
+# The 10 us record of arrivals at one pulse per microsecond (seed 1) is cut
+# into four segments of 2.5 us that run in parallel, each after its own
+# 500 ns of hold-off, reset and auto-zero outside the averaging window. One
+# transient of the whole record took 25 minutes on one core, most of it in
+# the kit cells.
+
+set root [pwd]
+source [file join $root tcl deck.tcl]
+source [file join $root tcl arrivals.tcl]
+
+set seed     1
+set mean     1000.0   ;# ns
+set record   10000.0  ;# ns
+set segments 4
+set warmup   500.0    ;# ns
+set length   [expr {$record / $segments}]
+
+set folder  $::env(SIGNOFF_DIR)
+set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set cells   [file join $root build rtl sequencer_cells.spice]
+foreach path [list $library $cells] {
+    if {![file readable $path]} {
+        error "power: cannot read $path"
+    }
+}
+
+set init [open [file join $folder .spiceinit] w]
+puts $init "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck"
+close $init
+set ::env(SPICE_USERINIT_DIR) $folder
+
+# ----------------------------------------------------------------------------
+# Segments
+# ----------------------------------------------------------------------------
+
+set times [arrivals::times $seed $mean 0.0 $record]
+set runs {}
+for {set index 0} {$index < $segments} {incr index} {
+    set from [expr {$index * $length}]
+    set shifted {}
+    foreach time $times {
+        if {$time >= $from && $time < $from + $length} {
+            lappend shifted [format %.1f [expr {$time - $from + $warmup}]]
+        }
+    }
+    set stop [expr {$warmup + $length}]
+    set deck [file join $folder segment$index.cir]
+    deck::write $deck \
+        "power segment $index, sequencer in kit cells, HOLDOFF = 4 cycles" \
+        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root {supplies.inc} \
+        [deck::spad_pwl $shifted] \
+        ".include $library
+.include $cells
+
+vclk    clk    0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+vrst_n  rst_n  0 pwl(0 0 30n 0 30.2n {vdd})
+venable enable 0 {vdd}
+xsequencer clk rst_n enable state0 state1 ready decision decided
++ arm rst az fire data data_valid vdd 0 sequencer
+cload_data       data       0 10f
+cload_data_valid data_valid 0 10f
+
+bclock clock_power 0 v=-v(clk)*i(vclk)
+.save i(vdd) v(clock_power) v(data_valid)
+.options method=gear klu
+.tran 1n ${stop}n
+.meas tran vdd_current  avg i(vdd)         from=${warmup}n to=${stop}n
+.meas tran clock_w      avg v(clock_power) from=${warmup}n to=${stop}n
+.meas tran valid_cycles integ v(data_valid) from=${warmup}n to=${stop}n"
+    set log [file join $folder segment$index.log]
+    set status [file join $folder segment$index.status]
+    file delete $status
+    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $status &
+    lappend runs [dict create index $index log $log status $status]
+}
+
+# each run writes its exit status when it ends
+foreach run $runs {
+    while {![file exists [dict get $run status]]} {
+        after 2000
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Average
+# ----------------------------------------------------------------------------
+
+proc measure {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] ||
+        ![string is double -strict $value]} {
+        error "power: no value of $name"
+    }
+    return $value
+}
+
+set vdd $::env(SIGNOFF_VDD)
+set total 0.0
+set clock 0.0
+set valid 0.0
+set failed {}
+foreach run $runs {
+    set channel [open [dict get $run status]]
+    set code [string trim [read $channel]]
+    close $channel
+    if {$code ne "0"} {
+        lappend failed "segment [dict get $run index]: ngspice exited with '$code'"
+        continue
+    }
+    set channel [open [dict get $run log]]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\s*(Error|ERROR)\M|simulation\(s\) aborted|Timestep too small} $text line]} {
+        lappend failed "segment [dict get $run index]: $line"
+        continue
+    }
+    set current [measure $text vdd_current]
+    set clock_w [measure $text clock_w]
+    set total [expr {$total + (-$current * $vdd + $clock_w) / $segments}]
+    set clock [expr {$clock + $clock_w / $segments}]
+    set valid [expr {$valid + [measure $text valid_cycles] / ($vdd * 20e-9)}]
+}
+if {$failed ne {}} {
+    error "power: [join $failed {; }]"
+}
+
+puts [format "supply_uw = %.2f" [expr {$total * 1e6}]]
+puts [format "clock_uw = %.2f" [expr {$clock * 1e6}]]
+puts [format "vdd_uw = %.2f" [expr {($total - $clock) * 1e6}]]
+puts [format "decided_pairs = %.0f" $valid]
+puts "arrivals = [llength $times]"

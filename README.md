@@ -1,0 +1,52 @@
+# Ticora
+
+Ticora is the entropy front end of a microcontroller's true random number generator, in SKY130 at 1.8 V. It turns the arrival times of pulses from a quenched SPAD into raw bits by comparing two consecutive intervals on one 4 pF MIM capacitor. A cascoded PMOS source charges plate P for the first interval while N is held at the 0.7 V reference. A four-switch transmission-gate bridge then swaps the plates, so the same current discharges the capacitor for the second interval and its error cancels. The comparator auto-zeroes during reset and reads the sign of the residue, so the IP needs no trim pin. The bit is 1 when the second interval is the longer.
+
+## 1 Block diagram
+
+```
+ spad, vthr          pulse            state, ready
+ ----> receiver -----------> bridge ---------------> sequencer <---- clk, rst_n, enable
+                             logic  <--------------- (SV, 50 MHz) ----> data, data_valid
+                               |      arm, rst         |      ^
+ bias --pbias,pcas--> source --top--> S1..S4 --> P ==4 pF== N | az, fire | decision, decided
+                                      reset, dump  |         |  v         |
+                                      vref --------+---------+-> comparator
+```
+
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The sequencer is synthesisable SystemVerilog in `rtl/`.
+
+| Block | Ports | Content |
+|---|---|---|
+| receiver | vdd vss spad vthr pulse | LVT PMOS pair against vthr, gain stage, inverters, self-biased |
+| bias | vdd vss pbias pcas | Vgs over a res_high_po, start-up, cascode bias |
+| source | vdd pbias pcas top | wide-swing cascoded PMOS mirror, 0.937 uA at typical |
+| bridge | vdd vss pulse arm rst vref top p n state1 state0 ready | three-flop phase counter with Gray outputs, matched switch drivers, LVT switches S1 to S4, reset and dump, ready replica |
+| capacitor | p n | four 1 pF cap_mim_m3_1 units, P on the top plate |
+| comparator | vdd vss p n az fire decision decided | LVT PMOS preamp on res_high_po loads, output offset storage on MIM, StrongARM, SR latch |
+| sequencer | clk rst_n enable state ready decision decided arm rst az fire data data_valid | hold-off, reset and auto-zero, interval discard, fire and capture, idle refresh |
+
+## 2 Results
+
+The table below lists each figure of the specification as it stands. Every figure is from the schematic with estimated wire loads (no layout exists yet), and comes from `signoff run signoff/ticora.toml` on the netlists in `cells/` at the commit that carries this README, unless the table names another run.
+
+RESULTS_TABLE
+
+## 3 Use
+
+`make sim` runs the whole circuit for 20 us of seeded exponential arrivals of 500 ns mean and prints each pair's intervals, its bit, whether it matches t2 > t1, and the wall time. `CORNER` selects tt_1v80_27 (the default), ss_1v62_m40 or ff_1v98_85, and `SEED` the arrivals.
+
+```
+make sim CORNER=ss_1v62_m40 SEED=3
+make test
+```
+
+`make test` is the CI check: it builds the sequencer for the decks, runs the tcltest suite of the measurement code, and runs `signoff run signoff/ticora.toml` whole. `make mc` runs the mismatch set (function_mismatch and offset) on signoff's fixed seeds.
+
+## 4 Tools
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
+
+## 5 Pending
+
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The model, its rows and agreement, the sequencer's logic bench and OpenROAD flow, the drawn core and the planted faults come next. Design notes and the review table are in `doc/`.
