@@ -12,6 +12,7 @@ source [file join $root tcl deck.tcl]
 
 set first      200.0   ;# ns
 set span       24.0    ;# ns either side of equal intervals
+set wide       96.0    ;# ns, the span for a sample beyond it
 set resolution 0.5     ;# ns
 set start      300.0   ;# ns, first pulse
 
@@ -44,6 +45,9 @@ proc controls {close} {
 
 proc trial {channel log second} {
     global first start
+    if {[dict exists $::trials $second]} {
+        return [dict get $::trials $second bit]
+    }
     set close  [expr {$start + $first + $second}]
     set half   [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set read   [expr {$close + 50.0}]
@@ -100,8 +104,16 @@ try {
         "set ng_nomodcheck"
     } \n] $log
     ngspice::send $channel "source $deck" $log
-    set flip [flip::search [list trial $channel $log] \
-        [expr {$first - $span}] [expr {$first + $span}] $resolution]
+    # a sample whose flip lies outside the first span gets a wider one on
+    # that side, so that it is measured rather than lost
+    set low  [expr {$first - $span}]
+    set high [expr {$first + $span}]
+    if {[trial $channel $log $low]} {
+        set low [expr {$first - $wide}]
+    } elseif {![trial $channel $log $high]} {
+        set high [expr {$first + $wide}]
+    }
+    set flip [flip::search [list trial $channel $log] $low $high $resolution]
 } finally {
     ngspice::close $channel
     close $log

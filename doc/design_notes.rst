@@ -74,6 +74,17 @@ bench ramped N instead of P. With data from tap 6 the data reached the
 falling edge at ff. The data now comes from tap 4, midway between the edges
 of the 6 ns pulse, and the swing bench ramps P at every corner.
 
+2.6 One pulse counted twice in a mismatch sample (open)
+-------------------------------------------------------
+In the offset search at 1.62 V and 85 C, mismatch sample 1 counted its first
+pulse twice, so the first interval charged N and the residue stayed at
++38 mV whatever the second interval. The counter's master and slave latches
+share one clock pair from two minimum inverters, and both are open for a
+while at the end of a pulse. Four-times-minimum clock inverters cured that
+sample but made the nominal ff_1v98_85 swing bench count twice, and a master
+clock one gate behind the slave's did not cure ff either. The fault stays
+open, and the counter needs flops whose latches cannot both be open.
+
 3. Comparator
 =============
 

@@ -149,6 +149,13 @@ short note in doc/notes.
      - LVT halves on the switches; the residue is now under 3 mV at the
        latch, or about 0.5 mV at the input.
      - pair bench at ss_1v62_m40
+   * - One mismatch sample at 1.62 V and 85 C counted its first pulse twice,
+       because the counter's master and slave latches are both open for a
+       while at the end of a pulse.
+     - high
+     - Open. Stronger clock inverters and a delayed master clock were
+       tried and broke the nominal ff corner. See signoff/pending.
+     - offset bench, 40 searches
    * - In the offset search, trials close to the flip point left the
        StrongARM balanced through fire, because 1 ns Gear steps damped its
        regeneration.
