@@ -2,9 +2,9 @@
 .. design_notes.rst   design failures met, with cause and fix
 .. ----------------------------------------------------------------------------
 
-==========================
+===========================
 Ticora design failure notes
-==========================
+===========================
 
 Each note below records one failure met while the first cut was brought up,
 its cause and its fix.
@@ -155,7 +155,7 @@ measure's scalar in later measures, which then failed. Every measure of the
 offset search has a name of its own.
 
 5.3 Large steps damp the latch's regeneration
-----------------------------------------------
+---------------------------------------------
 In the offset search, a trial whose input lay within about 0.3 mV of the
 flip point left both StrongARM outputs near 0.82 V for the whole 30 ns of
 fire, so decided stayed low and six of forty searches stopped. The same

@@ -28,9 +28,26 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists each figure of the specification as it stands. Every figure is from the schematic with estimated wire loads (no layout exists yet), and comes from `signoff run signoff/ticora.toml` on the netlists in `cells/` at the commit that carries this README, unless the table names another run.
+The table below lists every row of the specification. The figures come from the CI run of `.ci/run` on a clean clone of commit dbec941, `signoff run signoff/ticora.toml`, on the schematic netlists of `cells/` with estimated wire loads. No layout exists yet, so nothing here is extracted.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst case | Status |
+|---|---|---|---|---|
+| function_typical | correct = 1 | 1 in 8 of 8 pairs | | met |
+| function_corners | correct = 1 | 1 in 24 of 24 pairs | | met |
+| function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met |
+| latency | at most 50 ns | 19.0 to 33.0 ns | ss_1v62_m40, phase 8 ns | met |
+| offset | -16 to 16 ns | -11.4 to +8.1 ns in 39 of 40 searches | sample 1 at 85 C, no flip | pending |
+| offset_raw (stretch) | none | -93.7 to +76.5 ns in 39 of 40 searches | | printed |
+| ramp | 0.34 to 0.36 V | 0.3486 V | tt_1v80_27 | met |
+| saturation | at most 1% | -0.120 to +0.015% | ff_1v98_85 at 1.62 V | met |
+| startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met |
+| bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met |
+| power | at most 200 uW | 81.7 uW (clock source 0.5 uW) | tt_1v80_27 | met |
+| model_bias, model_agreement and the stretch rows | | no model yet | | pending |
+| logic_failures, logic_checks, logic_reset | | no logic bench yet | | pending |
+| flow_route, flow_antenna, flow_derate, setup and hold slack | | no flow yet | | pending |
+
+A pair is correct when the whole circuit gives exactly one data_valid with the right data, both after a 1500/20 ns pair and after a 20/1500 ns pair. The pair residues at typical run from 9.9 mV (1500/1450 ns) to 13.1 mV (1450/1500 ns), so the systematic offset and gain error both favour ones, as planned. `make sim` at commit dbec941 (tt_1v80_27, seed 1, 40 arrivals in 20 us) decided 12 pairs, all matching t2 > t1, in 320 s of ngspice time. That CI run took 1626 s on 8 cores, within the 30 minute aim, and ended SIGNOFF OPEN.
 
 ## 3 Use
 
