@@ -28,10 +28,7 @@ module sequencer #(
     localparam int LONGEST = (HOLDOFF > IDLE) ? HOLDOFF : IDLE;
     localparam int WIDTH   = $clog2(LONGEST + 1);
 
-    localparam logic [1:0] ARMED  = 2'b00;
-    localparam logic [1:0] FIRST  = 2'b01;
-    localparam logic [1:0] SECOND = 2'b11;
-    localparam logic [1:0] HOLD   = 2'b10;
+    localparam logic [1:0] ARMED = 2'b00;
 
     // ------------------------------------------------------------------------
     // Bridge state synchroniser
