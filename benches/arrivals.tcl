@@ -5,6 +5,7 @@
 # pairs.txt in the run folder, which make sim prints.
 
 set root [pwd]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl deck.tcl]
 source [file join $root tcl arrivals.tcl]
 
@@ -37,10 +38,7 @@ set wr_singlescale
 wrdata $waves v(state1) v(state0) v(data) v(data_valid)
 .endc"
 
-set init [open [file join $folder .spiceinit] w]
-puts $init "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck"
-close $init
-set ::env(SPICE_USERINIT_DIR) $folder
+ngspice::batch_init $folder
 
 set start [clock milliseconds]
 if {[catch {exec ngspice -b $deck > [file join $folder ngspice.log] 2>@1} message]} {

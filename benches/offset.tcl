@@ -98,11 +98,7 @@ set log [open [file join $folder ngspice.log] w]
 set channel [ngspice::open]
 set trials {}
 try {
-    ngspice::send $channel [join {
-        "set ngbehavior=hsa"
-        "set num_threads=1"
-        "set ng_nomodcheck"
-    } \n] $log
+    ngspice::send $channel [ngspice::settings] $log
     ngspice::send $channel "source $deck" $log
     # a sample whose flip lies outside the first span gets a wider one on
     # that side, so that it is measured rather than lost

@@ -12,6 +12,7 @@
 # the kit cells.
 
 set root [pwd]
+source [file join $root tcl ngspice.tcl]
 source [file join $root tcl deck.tcl]
 source [file join $root tcl arrivals.tcl]
 
@@ -31,10 +32,7 @@ foreach path [list $library $cells] {
     }
 }
 
-set init [open [file join $folder .spiceinit] w]
-puts $init "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck"
-close $init
-set ::env(SPICE_USERINIT_DIR) $folder
+ngspice::batch_init $folder
 
 # ----------------------------------------------------------------------------
 # Segments
@@ -92,14 +90,6 @@ foreach run $runs {
 # Average
 # ----------------------------------------------------------------------------
 
-proc measure {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] ||
-        ![string is double -strict $value]} {
-        error "power: no value of $name"
-    }
-    return $value
-}
-
 set vdd $::env(SIGNOFF_VDD)
 set total 0.0
 set clock 0.0
@@ -116,15 +106,16 @@ foreach run $runs {
     set channel [open [dict get $run log]]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^\s*(Error|ERROR)\M|simulation\(s\) aborted|Timestep too small} $text line]} {
+    set line [ngspice::errors $text]
+    if {$line ne {}} {
         lappend failed "segment [dict get $run index]: $line"
         continue
     }
-    set current [measure $text vdd_current]
-    set clock_w [measure $text clock_w]
+    set current [ngspice::measure $text vdd_current]
+    set clock_w [ngspice::measure $text clock_w]
     set total [expr {$total + (-$current * $vdd + $clock_w) / $segments}]
     set clock [expr {$clock + $clock_w / $segments}]
-    set valid [expr {$valid + [measure $text valid_cycles] / ($vdd * 20e-9)}]
+    set valid [expr {$valid + [ngspice::measure $text valid_cycles] / ($vdd * 20e-9)}]
 }
 if {$failed ne {}} {
     error "power: [join $failed {; }]"

@@ -3,8 +3,42 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::ngspice {
-    namespace export open close send measure
+    namespace export open close send measure errors settings batch_init
     variable sentinel 0
+
+    # the same start-up settings as signoff's own decks
+    variable settings {
+        "set ngbehavior=hsa"
+        "set num_threads=1"
+        "set ng_nomodcheck"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Start-up settings
+# ----------------------------------------------------------------------------
+
+proc ::ngspice::settings {} {
+    variable settings
+    return [join $settings \n]
+}
+
+# Writes the settings as .spiceinit in folder and points batch runs at it
+proc ::ngspice::batch_init {folder} {
+    set channel [::open [file join $folder .spiceinit] w]
+    puts $channel [settings]
+    ::close $channel
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
+# The first line of output that voids a run, or nothing
+proc ::ngspice::errors {output} {
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small} $line]} {
+            return $line
+        }
+    }
+    return {}
 }
 
 # ----------------------------------------------------------------------------
@@ -89,10 +123,9 @@ proc ::ngspice::send {channel commands {log {}}} {
         puts -nonewline $log $output
         flush $log
     }
-    foreach line [split $output \n] {
-        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file} $line]} {
-            error "ngspice: $line"
-        }
+    set line [errors $output]
+    if {$line ne {}} {
+        error "ngspice: $line"
     }
     return $output
 }

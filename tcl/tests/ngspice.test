@@ -48,6 +48,18 @@ test measure-empty {no output at all} -body {
     ngspice::measure {} plates
 } -returnCodes error -match glob -result {ngspice: no value*}
 
+test errors-clean {a clean log has no error line} -body {
+    ngspice::errors [slurp measure_good.log]
+} -result {}
+
+test errors-timestep {a time step failure voids the run} -body {
+    ngspice::errors "tran 1n 10u\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-06}
+
+test errors-measure {a failed measure line is an error line} -body {
+    ngspice::errors [slurp measure_failed.log]
+} -match glob -result {Error: measure*}
+
 # ----------------------------------------------------------------------------
 # Pipe
 # ----------------------------------------------------------------------------
