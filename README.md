@@ -28,7 +28,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification. The figures come from the CI run of `.ci/run` on a clean clone of commit dbec941, `signoff run signoff/ticora.toml`, on the schematic netlists of `cells/` with estimated wire loads. No layout exists yet, so nothing here is extracted.
+The table below lists every row of the specification. The figures come from the CI run of `.ci/run` on a clean clone of commit bb6a29a, `signoff run signoff/ticora.toml`, on the schematic netlists of `cells/` with estimated wire loads. No layout exists yet, so nothing here is extracted.
 
 | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The table below lists every row of the specification. The figures come from the 
 | logic_failures, logic_checks, logic_reset | | no logic bench yet | | pending |
 | flow_route, flow_antenna, flow_derate, setup and hold slack | | no flow yet | | pending |
 
-A pair is correct when the whole circuit gives exactly one data_valid with the right data, both after a 1500/20 ns pair and after a 20/1500 ns pair. The pair residues at typical run from 9.9 mV (1500/1450 ns) to 13.1 mV (1450/1500 ns), so the systematic offset and gain error both favour ones, as planned. `make sim` at commit dbec941 (tt_1v80_27, seed 1, 40 arrivals in 20 us) decided 12 pairs, all matching t2 > t1, in 320 s of ngspice time. That CI run took 1626 s on 8 cores, within the 30 minute aim, and ended SIGNOFF OPEN.
+A pair is correct when the whole circuit gives exactly one data_valid with the right data, both after a 1500/20 ns pair and after a 20/1500 ns pair. The pair residues at typical run from 9.9 mV (1500/1450 ns) to 13.1 mV (1450/1500 ns), so the systematic offset and gain error both favour ones, as planned. `make sim` at commit dbec941 (tt_1v80_27, seed 1, 40 arrivals in 20 us) decided 12 pairs, all matching t2 > t1, in 320 s of ngspice time. That CI run took 1432 s on 8 cores, within the 30 minute aim, and ended SIGNOFF OPEN.
 
 ## 3 Use
 
