@@ -88,7 +88,7 @@ vrst     rst     0 pwl(0 {vdd} 150n {vdd} 151n 0)
 vaz      az      0 pwl(0 {vdd} 170n {vdd} 171n 0)
 varm     arm     0 pwl(0 0 170n 0 171n {vdd})
 vfire    fire    0 0
-bresidue residue 0 v=v(xdut.xcore.n)-v(xdut.xcore.p)
+bresidue residue 0 v=v(xdut.n)-v(xdut.p)
 bpreamp  preamp  0 v=v(xdut.xcore.xcomparator.outp)-v(xdut.xcore.xcomparator.outn)
 .options method=gear
 .save v(decision) v(decided) v(residue) v(preamp)

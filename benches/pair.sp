@@ -61,7 +61,7 @@ vspad spad_source 0 pwl(
 
 * measure helpers; .meas param lines see measures only, not .params
 bones     ones     0 v=v(data_valid)*v(data)/{vdd}
-bplates   plates   0 v=v(xdut.xcore.n)-v(xdut.xcore.p)
+bplates   plates   0 v=v(xdut.n)-v(xdut.p)
 vexpected expected 0 {expected}
 vcycle    cycle    0 {vdd*20n}
 .save v(data_valid) v(ones) v(plates) v(expected) v(cycle)

@@ -35,7 +35,7 @@ vspad spad_source 0 pwl(0 0 {open} 0 {open+0.5n} 0.6 {open+6n} 0.6 {open+6.5n} 0
 * Both slopes are taken over 200 ns, one after the switch has settled and
 * one at the end of the longest kept interval.
 
-bplates plates 0 v=v(xdut.xcore.p)-v(xdut.xcore.n)
+bplates plates 0 v=v(xdut.p)-v(xdut.n)
 .save v(spad) v(plates)
 
 .options method=gear

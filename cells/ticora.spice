@@ -8,7 +8,7 @@
 xreceiver vdd vss spad vthr pulse                            receiver
 xbias     vdd vss pbias pcas                                 bias
 xcore     vdd vss pulse arm rst az fire vref pbias pcas
-+         state1 state0 ready decision decided               core
++         state1 state0 ready decision decided p n top       core
 
 * estimated wire loads
 cwire_pulse pulse vss 20f
