@@ -70,16 +70,17 @@ sim: corner-check rtl
 # ----------------------------------------------------------------------------
 # Mismatch set: function_mismatch and offset
 # ----------------------------------------------------------------------------
+# SEED=1 is signoff's own draw, the one that CI runs. Any other SEED asks
+# signoff for that draw of samples, into a folder of its own.
 
-# signoff draws the samples from its own fixed seeds, 1 to N for N samples,
-# which is the set that CI runs.
+MC_DRAW := $(if $(filter 1,$(SEED)),,--seed $(SEED) --out build/signoff/mc_seed$(SEED))
+
 mc: rtl
-	@if [ "$(SEED)" != 1 ]; then \
-	    echo "SEED=$(SEED): the mismatch set uses the fixed seeds 1 to N of signoff's samples, selected by SEED=1" >&2; \
+	@if ! echo "$(SEED)" | grep -qE '^[1-9][0-9]*$$'; then \
+	    echo "SEED=$(SEED): a draw of samples is a whole number from 1" >&2; \
 	    exit 2; \
 	fi
-	signoff sim $(CONFIG) pair --corner tt_1v80_27
-	signoff sim $(CONFIG) offset --corner tt_1v80_27
+	signoff sim $(CONFIG) pair offset --corner tt_1v80_27 $(MC_DRAW)
 
 # ----------------------------------------------------------------------------
 # CI check
