@@ -15,7 +15,7 @@ CELLS   := build/rtl/sequencer_cells.spice
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl sim mc test corner-check
+.PHONY: all rtl sim mc test corner-check core
 
 all: rtl
 
@@ -80,6 +80,20 @@ mc: rtl
 	fi
 	signoff sim $(CONFIG) pair --corner tt_1v80_27
 	signoff sim $(CONFIG) offset --corner tt_1v80_27
+
+# ----------------------------------------------------------------------------
+# Drawn core: layout, DRC, LVS, extraction and its row
+# ----------------------------------------------------------------------------
+# layout/core.tcl writes every cell and core.gds to build/layout.
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	signoff run signoff/core.toml
+
+doc/core.png: layout/render.py build/layout/core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds $@
 
 # ----------------------------------------------------------------------------
 # CI check

@@ -159,8 +159,11 @@ rect metal4 -$strip_out $cap_bottom $strip_out [expr {$cap_bottom + 0.8}]
 rect metal4 -3 -3 3 3
 rect metal4 -1.5 0 1.5 $cap_top
 
-pin p metal4 0 [expr {$cap_top - 0.3}] 1
-pin n metal4 0 [expr {$cap_bottom + 0.4}] 2
+set capacitor_pins [dict create \
+    p [list 0 [expr {$cap_top - 0.3}]] \
+    n [list [expr {-($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]]]
+pin p metal4 {*}[dict get $capacitor_pins p] 1
+pin n metal4 {*}[dict get $capacitor_pins n] 2
 finish
 
 # ----------------------------------------------------------------------------
@@ -252,11 +255,61 @@ route metal1 0.4 [lindex [dict get $cascode_ref bottom] 0] $rail_pcas \
 lassign [dict get $cascode_out right] tx ty
 via 1 2 $tx $rail_vdd
 
-pin vdd   metal2 $first $rail_vdd 1
-pin pbias metal1 [expr {$lx + 1.0}] $rail_pbias 2
-pin pcas  metal1 [lindex [dict get $cascode_ref bottom] 0] $rail_pcas 3
-pin top   metal2 $tx $rail_vdd 4
+set source_pins [dict create \
+    vdd   [list $first $rail_vdd] \
+    pbias [list [expr {$lx + 1.0}] $rail_pbias] \
+    pcas  [list [lindex [dict get $cascode_ref bottom] 0] $rail_pcas] \
+    top   [list $tx $rail_vdd]]
+pin vdd   metal2 {*}[dict get $source_pins vdd]   1
+pin pbias metal1 {*}[dict get $source_pins pbias] 2
+pin pcas  metal1 {*}[dict get $source_pins pcas]  3
+pin top   metal2 {*}[dict get $source_pins top]   4
 finish
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+# The capacitor sits at the bottom with P leaving at the top centre, where
+# the bridge switches will be placed. The source row is above them, with its
+# output cascode (top) at the right end over the switches.
+
+begin core
+box 0 0 0 0
+getcell capacitor child 0 0 parent 0 0
+identify xcapacitor
+
+set bridge_height 20.0
+set top_at [list 6.0 [expr {$cap_top + $bridge_height}]]
+box 0 0 0 0
+getcell source child {*}[lmap v [dict get $source_pins top] {at $v}] parent {*}[lmap v $top_at {at $v}]
+identify xsource
+
+proc moved {pins name origin target} {
+    lassign [dict get $pins $name] x y
+    return [list [expr {$x - [lindex $origin 0] + [lindex $target 0]}] \
+                 [expr {$y - [lindex $origin 1] + [lindex $target 1]}]]
+}
+
+# core pins on pads drawn over the block pins
+set index 0
+foreach {name layer block} {
+    vdd   metal2 source
+    pbias metal1 source
+    pcas  metal1 source
+    p     metal4 capacitor
+    n     metal4 capacitor
+    top   metal2 source
+} {
+    if {$block eq "source"} {
+        lassign [moved $source_pins $name [dict get $source_pins top] $top_at] x y
+    } else {
+        lassign [dict get $capacitor_pins $name] x y
+    }
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pin $name $layer $x $y [incr index]
+}
+finish
+gds write core.gds
 
 writeall force
 quit -noprompt
