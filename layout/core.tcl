@@ -19,6 +19,33 @@ set source_unit_l    4
 set source_cascode_w 4
 set source_cascode_l 1
 
+# comparator: kind, w and l of each device, and the snake of each resistor
+array set comparator_size {
+    reference    {pfet_01v8      8    0.5}
+    tail         {pfet_01v8      8    0.5}
+    latch_bias   {pfet_01v8      4    0.5}
+    preamp_pair  {pfet_01v8_lvt  1.5  0.35}
+    preamp_load  {nfet_01v8_lvt  8    2}
+    diode        {nfet_01v8_lvt  0.42 4}
+    switch_n     {nfet_01v8_lvt  0.42 0.15}
+    switch_p     {pfet_01v8_lvt  0.42 0.35}
+    az_n         {nfet_01v8      0.42 0.15}
+    az_p         {pfet_01v8      0.84 0.15}
+    foot         {nfet_01v8      2    0.15}
+    latch_pair   {nfet_01v8_lvt  1.5  0.6}
+    cross_n      {nfet_01v8      1    0.15}
+    cross_p      {pfet_01v8      1    0.15}
+    precharge    {pfet_01v8      0.5  0.15}
+    inv_n        {nfet_01v8      0.5  0.15}
+    inv_p        {pfet_01v8      1    0.15}
+    nor_n        {nfet_01v8      0.5  0.15}
+    nor_p        {pfet_01v8      2    0.15}
+}
+set comparator_tail_units   5
+set comparator_load_res     {0.35 15 20}
+set comparator_ref_res      {0.35 17 20}
+set comparator_coupling_cap 6
+
 set build build/layout
 file mkdir $build
 cd $build
@@ -264,6 +291,346 @@ pin vdd   metal2 {*}[dict get $source_pins vdd]   1
 pin pbias metal1 {*}[dict get $source_pins pbias] 2
 pin pcas  metal1 {*}[dict get $source_pins pcas]  3
 pin top   metal2 {*}[dict get $source_pins top]   4
+finish
+
+# ----------------------------------------------------------------------------
+# Comparator
+# ----------------------------------------------------------------------------
+# Three rows: resistors and coupling capacitors at the bottom, NMOS, then
+# PMOS. Each row's gates and its sources and drains drop on met2 to met3
+# tracks in their own channel beside the row, and a net used in several
+# channels, or a port, also has a met2 spine at the right edge that joins
+# its tracks. The preamp and latch pairs are split into ABBA quads.
+
+# Device rows: name, size, source, gate, drain. A "|" starts a new guard
+# ring group, with its body net.
+set comparator_p_row {
+    | vdd
+    xmref      reference   vdd     pbias   pbias
+    xmtail1    tail        vdd     pbias   tail
+    xmtail2    tail        vdd     pbias   tail
+    xmtail3    tail        vdd     pbias   tail
+    xmtail4    tail        vdd     pbias   tail
+    xmtail5    tail        vdd     pbias   tail
+    xmbias     latch_bias  vdd     pbias   vbias
+    xmazp      az_p        vdd     az      azb
+    xmprp      precharge   vdd     fire    decp
+    xmprmp     precharge   vdd     fire    midp
+    xmcrpp     cross_p     vdd     decn    decp
+    xmcrpn     cross_p     vdd     decp    decn
+    xmprmn     precharge   vdd     fire    midn
+    xmprn      precharge   vdd     fire    decn
+    xsetp      inv_p       vdd     decp    setp
+    xsetn      inv_p       vdd     decn    setn
+    xnorq_a    nor_p       vdd     setn    norq
+    xnorq_b    nor_p       norq    qb      q
+    xnorqb_a   nor_p       vdd     setp    norqb
+    xnorqb_b   nor_p       norqb   q       qb
+    xbufdec    inv_p       vdd     qb      decision
+    xnoridle_a nor_p       vdd     setp    noridle
+    xnoridle_b nor_p       noridle setn    idle
+    xdone1     inv_p       vdd     idle    done1
+    xdone2     inv_p       vdd     done1   done2
+    xdone3     inv_p       vdd     done2   done3
+    xdone4     inv_p       vdd     done3   done4
+    xdone5     inv_p       vdd     done4   decided
+    | vdd
+    xmswpp     switch_p    vbias   azb     latchp
+    xmswnp     switch_p    vbias   azb     latchn
+    | tail
+    xminp_a    preamp_pair tail    p       outp
+    xminn_a    preamp_pair tail    n       outn
+    xminn_b    preamp_pair tail    n       outn
+    xminp_b    preamp_pair tail    p       outp
+}
+set comparator_n_row {
+    | vss
+    xmdiode    diode       vss     vbias   vbias
+    xmloadp    preamp_load vss     common  outp
+    xmloadn    preamp_load vss     common  outn
+    xmswpn     switch_n    vbias   az      latchp
+    xmswnn     switch_n    vbias   az      latchn
+    xmlatp_a   latch_pair  foot    latchp  midp
+    xmlatn_a   latch_pair  foot    latchn  midn
+    xmlatn_b   latch_pair  foot    latchn  midn
+    xmlatp_b   latch_pair  foot    latchp  midp
+    | vss
+    xmazn      az_n        vss     az      azb
+    xmfoot     foot        vss     fire    foot
+    xmcrnp     cross_n     midp    decn    decp
+    xmcrnn     cross_n     midn    decp    decn
+    xsetp      inv_n       vss     decp    setp
+    xsetn      inv_n       vss     decn    setn
+    xnorq_a    nor_n       vss     setn    q
+    xnorq_b    nor_n       vss     qb      q
+    xnorqb_a   nor_n       vss     setp    qb
+    xnorqb_b   nor_n       vss     q       qb
+    xbufdec    inv_n       vss     qb      decision
+    xnoridle_a nor_n       vss     setp    idle
+    xnoridle_b nor_n       vss     setn    idle
+    xdone1     inv_n       vss     idle    done1
+    xdone2     inv_n       vss     done1   done2
+    xdone3     inv_n       vss     done2   done3
+    xdone4     inv_n       vss     done3   done4
+    xdone5     inv_n       vss     done4   decided
+}
+
+# Places one row centred on y and returns its terminals as a list of
+# {net x y channel}, where channel is "gate" or "drain" and y is the via.
+proc mos_row {prefix entries y gate_side} {
+    global comparator_size
+    set terminals {}
+    set x 0.0
+    set previous ""
+    set index 0
+    while {$index <= [llength $entries]} {
+        if {$index == [llength $entries] || [lindex $entries $index] eq "|"} {
+            # n-well over the whole group, so that its rings share one well
+            if {$previous ne "" && [string match pfet* $kind]} {
+                rect nwell [expr {$group_x - 0.445}] [expr {$y - $group_h - 0.445}] \
+                    [expr {$x + $previous + 0.445}] [expr {$y + $group_h + 0.445}]
+            }
+            if {$index == [llength $entries]} break
+            set body [lindex $entries [expr {$index + 1}]]
+            if {$previous ne ""} { set x [expr {$x + $previous + 2.4}] }
+            set previous ""
+            set group_h 0
+            incr index 2
+            continue
+        }
+        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
+        incr index 5
+        lassign $comparator_size($size) kind w l
+        set ring_x [expr {$l / 2.0 + 0.715}]
+        set ring_y [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]
+        if {$previous eq ""} {
+            set x [expr {$x + $ring_x}]
+            set group_x [expr {$x - $ring_x}]
+        } else {
+            # rings kept apart and joined in li
+            set left [expr {$x + $previous}]
+            set x [expr {$left + 0.47 + $ring_x}]
+            rect locali $left [expr {$y - 0.085}] [expr {$x - $ring_x}] [expr {$y + 0.085}]
+        }
+        set previous $ring_x
+        set group_h [expr {max($group_h, $ring_y)}]
+        set dev [device ${prefix}$name $kind 0 $x $y w $w l $l nf 1]
+
+        set end [expr {$w / 2.0 - 0.18}]
+        set drain_y [expr {$y - $gate_side * $end}]
+        lappend terminals [list $source [expr {$x - $l / 2.0 - 0.145}] $drain_y strip]
+        lappend terminals [list $drain  [expr {$x + $l / 2.0 + 0.145}] $drain_y strip]
+        lassign [dict get $dev [expr {$gate_side > 0 ? "top" : "bottom"}]] gx gy
+        # both gate bars padded, since a short one is under the met1 area rule
+        set half [expr {max([dict get $dev half_bar], 0.18)}]
+        foreach bar {top bottom} {
+            lassign [dict get $dev $bar] bx by
+            rect metal1 [expr {$bx - $half}] [expr {$by - 0.13}] [expr {$bx + $half}] [expr {$by + 0.13}]
+        }
+        lappend terminals [list $gate $gx $gy gate]
+
+        # body tap on the first ring of each group
+        if {$group_x == $x - $ring_x} {
+            via 0 1 $group_x $drain_y
+            lappend terminals [list $body $group_x $drain_y drain]
+        }
+    }
+    return $terminals
+}
+
+# Via from met1 (or met4 with from = 4) at x y, then a met2 (met4) line to
+# the track, and the via to met3 there.
+proc drop {x y track_y {from 1} {strip 0}} {
+    if {$from == 4} {
+        route metal4 0.4 $x $y $x $track_y
+        box [at [expr {$x - 0.16}]] [at [expr {$track_y - 0.16}]] \
+            [at [expr {$x + 0.16}]] [at [expr {$track_y + 0.16}]]
+        sky130::via3_draw
+        return
+    }
+    if {$strip} {
+        # on a 0.23 um strip the extra met1 enclosure goes along the strip
+        box [at [expr {$x - 0.13}]] [at [expr {$y - 0.13}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.13}]]
+        paint via1
+        box [at [expr {$x - 0.13}]] [at [expr {$y - 0.18}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.18}]]
+        paint metal1
+        paint metal2
+    } else {
+        via 1 2 $x $y
+    }
+    route metal2 0.2 $x $y $x $track_y
+    via 2 3 $x $track_y
+}
+
+# Nets of a row's channels, in order of use: {drain nets} {gate nets}
+proc row_nets {entries} {
+    set drains {}
+    set gates {}
+    set body ""
+    set index 0
+    while {$index < [llength $entries]} {
+        if {[lindex $entries $index] eq "|"} {
+            lappend drains [lindex $entries [expr {$index + 1}]]
+            incr index 2
+            continue
+        }
+        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
+        lappend drains $source $drain
+        lappend gates $gate
+        incr index 5
+    }
+    return [list [lsort -unique $drains] [lsort -unique $gates]]
+}
+
+proc half_height {entries} {
+    global comparator_size
+    set half 0
+    foreach item $entries {
+        if {[info exists comparator_size($item)]} {
+            set half [expr {max($half, [lindex $comparator_size($item) 1] / 2.0 + 0.92)}]
+        }
+    }
+    return $half
+}
+
+# Track heights of a channel, from its edge toward or away from the row
+set track_pitch 0.75
+proc channel {nets edge direction} {
+    global track_pitch
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [expr {$edge + $direction * ($k * $track_pitch + 0.5)}]
+        incr k
+    }
+    return $tracks
+}
+
+begin comparator
+
+lassign [row_nets $comparator_n_row] n_drains n_gates
+lassign [row_nets $comparator_p_row] p_drains p_gates
+set half_n [half_height $comparator_n_row]
+set half_p [half_height $comparator_p_row]
+
+set edge [expr {$half_n + 0.3}]
+set tracks(n_drain) [channel $n_drains $edge 1]
+set edge [expr {$edge + [llength $n_drains] * $track_pitch + 0.4}]
+set tracks(p_drain) [channel $p_drains $edge 1]
+set edge [expr {$edge + [llength $p_drains] * $track_pitch + 0.3}]
+set row_p_y [expr {$edge + $half_p}]
+set tracks(p_gate) [channel $p_gates [expr {$row_p_y + $half_p + 0.3}] 1]
+set block_top [expr {$row_p_y + $half_p + 0.3 + [llength $p_gates] * $track_pitch + 1.0}]
+set tracks(n_gate) [channel $n_gates [expr {-$half_n - 0.3}] -1]
+set edge [expr {-$half_n - 0.3 - [llength $n_gates] * $track_pitch - 0.4}]
+
+# resistor and capacitor row, its channel above it
+set passive_nets {vss pbias outp common outn latchp latchn}
+set tracks(passive) [channel $passive_nets $edge -1]
+set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
+
+set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
+set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1]
+
+# passives, ends of each snake on top
+set terminals_r {}
+set x 0.0
+foreach {name size a b} [list \
+        xrref   $comparator_ref_res  pbias vss \
+        xrloadp $comparator_load_res outp  common \
+        xrloadn $comparator_load_res outn  common] {
+    lassign $size w l folds
+    set probe [device $name res_high_po_0p35 v 0 0 w $w l $l nx $folds snake 1]
+    lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
+    set half_x [expr {$bx2 / 200.0}]
+    set half_y [expr {$by2 / 200.0}]
+    select cell $name
+    delete
+    set x [expr {$x + $half_x}]
+    set y [expr {$edge - $half_y - 0.3}]
+    device $name res_high_po_0p35 v $x $y w $w l $l nx $folds snake 1
+    set end_y [expr {$y + $half_y - 1.645}]
+    foreach net [list $a $b] side {-1 1} {
+        set end_x [expr {$x + $side * ($half_x - 0.74)}]
+        via 0 1 $end_x $end_y
+        lappend terminals_r [list $net $end_x $end_y passive]
+    }
+    via 0 1 [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}]
+    lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] passive]
+    set x [expr {$x + $half_x + 0.8}]
+}
+set cap_half [expr {$comparator_coupling_cap / 2.0}]
+foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
+    set x [expr {$x + $cap_half + 1.5}]
+    set y [expr {$edge - $cap_half - 1.8}]
+    device $name cap_mim_m3_1 0 $x $y w $comparator_coupling_cap l $comparator_coupling_cap
+    lappend terminals_r [list $top    [expr {$x - 0.73}] $y passive_top]
+    lappend terminals_r [list $bottom [expr {$x + $cap_half + 0.67}] [expr {$y + $cap_half}] passive_top]
+    set x [expr {$x + $cap_half + 0.67 + 1.5}]
+}
+
+# drops to the tracks
+set spans [dict create]
+foreach {terminals key_drain key_gate} [list \
+        $terminals_n n_drain n_gate \
+        $terminals_p p_drain p_gate \
+        $terminals_r passive passive] {
+    foreach terminal $terminals {
+        lassign $terminal net x y channel
+        switch $channel {
+            drain       { set key $key_drain }
+            strip       { set key $key_drain }
+            gate        { set key $key_gate }
+            passive     { set key passive }
+            passive_top { set key passive }
+        }
+        set track_y [dict get $tracks($key) $net]
+        drop $x $y $track_y [expr {$channel eq "passive_top" ? 4 : 1}] [expr {$channel eq "strip"}]
+        dict lappend spans $key,$net $x
+    }
+}
+
+# tracks, and spines for nets used in several channels and for ports
+set ports {vdd vss p n az fire decision decided}
+set right 0.0
+foreach key [dict keys $spans] {
+    foreach x [dict get $spans $key] { set right [expr {max($right, $x)}] }
+}
+set spine_x [expr {$right + 2.0}]
+set channels_of [dict create]
+foreach key [dict keys $spans] {
+    lassign [split $key ,] channel net
+    dict lappend channels_of $net $channel
+}
+set comparator_pins [dict create]
+dict for {net channels} $channels_of {
+    set spined [expr {[llength $channels] > 1 || $net in $ports}]
+    set ys {}
+    foreach channel $channels {
+        set xs [dict get $spans $channel,$net]
+        set track_y [dict get $tracks($channel) $net]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {$spined ? $spine_x : [tcl::mathfunc::max {*}$xs]}]
+        route metal3 0.4 $x1 $track_y $x2 $track_y
+        if {$spined} {
+            via 2 3 $spine_x $track_y
+            lappend ys $track_y
+        }
+    }
+    if {$spined} {
+        if {$net in $ports} { lappend ys $block_top }
+        route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports} {
+            dict set comparator_pins $net [list $spine_x [expr {$block_top - 0.3}]]
+        }
+        set spine_x [expr {$spine_x + 0.8}]
+    }
+}
+
+set index 0
+foreach net {vdd vss p n az fire decision decided} {
+    pin $net metal2 {*}[dict get $comparator_pins $net] [incr index]
+}
 finish
 
 # ----------------------------------------------------------------------------
