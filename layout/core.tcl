@@ -188,7 +188,8 @@ rect metal4 -1.5 0 1.5 $cap_top
 
 set capacitor_pins [dict create \
     p [list 0 [expr {$cap_top - 0.3}]] \
-    n [list [expr {-($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]]]
+    n [list [expr {-($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]] \
+    n_right [list [expr {($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]]]
 pin p metal4 {*}[dict get $capacitor_pins p] 1
 pin n metal4 {*}[dict get $capacitor_pins n] 2
 finish
@@ -284,6 +285,7 @@ via 1 2 $tx $rail_vdd
 
 set source_pins [dict create \
     vdd   [list $first $rail_vdd] \
+    vdd_right [list $last $rail_vdd] \
     pbias [list [expr {$lx + 1.0}] $rail_pbias] \
     pcas  [list [lindex [dict get $cascode_ref bottom] 0] $rail_pcas] \
     top   [list $tx $rail_vdd]]
@@ -638,7 +640,9 @@ finish
 # ----------------------------------------------------------------------------
 # The capacitor sits at the bottom with P leaving at the top centre, where
 # the bridge switches will be placed. The source row is above them, with its
-# output cascode (top) at the right end over the switches.
+# output cascode (top) at the right end over the switches. The comparator
+# is mirrored and placed right of the capacitor, so that its spines and
+# ports face the plates.
 
 begin core
 box 0 0 0 0
@@ -651,27 +655,95 @@ box 0 0 0 0
 getcell source child {*}[lmap v [dict get $source_pins top] {at $v}] parent {*}[lmap v $top_at {at $v}]
 identify xsource
 
+# comparator: local top right corner to the parent point given
+box 0 0 0 0
+getcell comparator child 0 0 parent 0 0
+identify xcomparator
+select cell xcomparator
+lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
+delete
+set comparator_left 30.0
+set comparator_top  [expr {$cap_top + $bridge_height + 10.0}]
+box 0 0 0 0
+getcell comparator h child [at $comparator_x2] [at $comparator_y2] parent [at $comparator_left] [at $comparator_top]
+identify xcomparator
+
 proc moved {pins name origin target} {
     lassign [dict get $pins $name] x y
     return [list [expr {$x - [lindex $origin 0] + [lindex $target 0]}] \
                  [expr {$y - [lindex $origin 1] + [lindex $target 1]}]]
 }
+proc comparator_pin {name} {
+    global comparator_pins comparator_x2 comparator_y2 comparator_left comparator_top
+    lassign [dict get $comparator_pins $name] x y
+    return [list [expr {$comparator_left + ($comparator_x2 - $x)}] [expr {$y - $comparator_y2 + $comparator_top}]]
+}
+foreach name {vdd vdd_right pbias pcas top} {
+    set core_pin($name) [moved $source_pins $name [dict get $source_pins top] $top_at]
+}
+foreach name {p n n_right} {
+    set core_pin($name) [dict get $capacitor_pins $name]
+}
+foreach name {vss az fire decision decided} {
+    set core_pin($name) [comparator_pin $name]
+}
 
-# core pins on pads drawn over the block pins
+# ----------------------------------------------------------------------------
+# Plates to the preamp gates
+# ----------------------------------------------------------------------------
+# P and N rise beside the comparator and enter its p and n spines from above,
+# in met4 over nothing but the plates' own wiring. P crosses over the N
+# strip and stays above N all the way, which needs the p spine further in.
+
+lassign [comparator_pin p] p_x p_y
+lassign [comparator_pin n] n_x n_y
+if {$p_x < $n_x} {
+    error "the p spine must lie right of the n spine"
+}
+set riser_p [expr {$comparator_left - 2.0}]
+set riser_n [expr {$comparator_left - 1.0}]
+lassign $core_pin(p) x y
+route metal4 0.4 $x $y $x [expr {$cap_top + 3.0}] $riser_p [expr {$cap_top + 3.0}] \
+    $riser_p [expr {$comparator_top + 3.5}] $p_x [expr {$comparator_top + 3.5}] $p_x $p_y
+lassign $core_pin(n_right) x y
+route metal4 0.4 $x $y $x [expr {$cap_top + 1.5}] $riser_n [expr {$cap_top + 1.5}] \
+    $riser_n [expr {$comparator_top + 2.0}] $n_x [expr {$comparator_top + 2.0}] $n_x $n_y
+foreach {x y} [list $p_x $p_y $n_x $n_y] {
+    via 2 4 $x $y
+    rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+}
+
+# ----------------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------------
+
+lassign [comparator_pin vdd] vdd_x vdd_y
+lassign $core_pin(vdd_right) x y
+set high_vdd [expr {$comparator_top + 6.0}]
+via 2 3 $x $y
+via 2 3 $vdd_x $vdd_y
+route metal3 0.6 $x $y $x $high_vdd $vdd_x $high_vdd $vdd_x $vdd_y
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# Each port is labelled on a pad drawn over its block pin.
+
 set index 0
-foreach {name layer block} {
-    vdd   metal2 source
-    pbias metal1 source
-    pcas  metal1 source
-    p     metal4 capacitor
-    n     metal4 capacitor
-    top   metal2 source
+foreach {name layer} {
+    vdd      metal2
+    vss      metal2
+    az       metal2
+    fire     metal2
+    pbias    metal1
+    pcas     metal1
+    decision metal2
+    decided  metal2
+    p        metal4
+    n        metal4
+    top      metal2
 } {
-    if {$block eq "source"} {
-        lassign [moved $source_pins $name [dict get $source_pins top] $top_at] x y
-    } else {
-        lassign [dict get $capacitor_pins $name] x y
-    }
+    lassign $core_pin($name) x y
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     pin $name $layer $x $y [incr index]
 }
