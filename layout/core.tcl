@@ -41,7 +41,6 @@ array set comparator_size {
     nor_n        {nfet_01v8      0.5  0.15}
     nor_p        {pfet_01v8      2    0.15}
 }
-set comparator_tail_units   5
 set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
@@ -95,7 +94,8 @@ proc via {from to x y} {
 
 # Generated device placed with its centre at x y. Returns a dict of its
 # terminals: the source and drain strips (left, right) and gate bars in met1,
-# and the half sizes of its guard ring.
+# and the half sizes of its guard ring. The offsets are those of the
+# generator's single-finger MOSFET.
 proc device {name kind orient x y args} {
     global generated editing
     set key [list $kind {*}$args]
@@ -126,7 +126,6 @@ proc device {name kind orient x y args} {
         dict set terminals top    [list $x [expr {$y + $bar}]]
         dict set terminals bottom [list $x [expr {$y - $bar}]]
         dict set terminals ring [list [expr {$l / 2.0 + 0.715}] $ring_y]
-        dict set terminals half_w [expr {$w / 2.0}]
         dict set terminals half_bar [expr {max($l / 2.0 - 0.02, 0.145)}]
     }
     return $terminals
@@ -378,7 +377,8 @@ set comparator_n_row {
 }
 
 # Places one row centred on y and returns its terminals as a list of
-# {net x y channel}, where channel is "gate" or "drain" and y is the via.
+# {net x y channel}, where channel is "gate", "strip" (source or drain) or
+# "drain" (body tap) and y is the via.
 proc mos_row {prefix entries y gate_side} {
     global comparator_size
     set terminals {}
@@ -464,11 +464,10 @@ proc drop {x y track_y {from 1} {strip 0}} {
     via 2 3 $x $track_y
 }
 
-# Nets of a row's channels, in order of use: {drain nets} {gate nets}
+# Nets of a row's channels, sorted: {drain nets} {gate nets}
 proc row_nets {entries} {
     set drains {}
     set gates {}
-    set body ""
     set index 0
     while {$index < [llength $entries]} {
         if {[lindex $entries $index] eq "|"} {
@@ -542,6 +541,7 @@ foreach {name size a b} [list \
         xrloadp $comparator_load_res outp  common \
         xrloadn $comparator_load_res outn  common] {
     lassign $size w l folds
+    # placed once at the origin to read its size
     set probe [device $name res_high_po_0p35 v 0 0 w $w l $l nx $folds snake 1]
     lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
     set half_x [expr {$bx2 / 200.0}]
