@@ -1,0 +1,754 @@
+# ----------------------------------------------------------------------------
+# core.tcl   Ticora core layout from the kit generators
+# ----------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Every cell is written to build/layout. Coordinates are in um.
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# capacitor unit, 1.00 pF
+set cap_w            22.21
+set cap_gap          2.0
+
+# source mirror units, dummies and cascodes
+set source_unit_w    4
+set source_unit_l    4
+set source_cascode_w 4
+set source_cascode_l 1
+
+# comparator: kind, w and l of each device, and the snake of each resistor
+array set comparator_size {
+    reference    {pfet_01v8      8    0.5}
+    tail         {pfet_01v8      8    0.5}
+    latch_bias   {pfet_01v8      4    0.5}
+    preamp_pair  {pfet_01v8_lvt  1.5  0.35}
+    preamp_load  {nfet_01v8_lvt  8    2}
+    diode        {nfet_01v8_lvt  0.42 4}
+    switch_n     {nfet_01v8_lvt  0.42 0.15}
+    switch_p     {pfet_01v8_lvt  0.42 0.35}
+    az_n         {nfet_01v8      0.42 0.15}
+    az_p         {pfet_01v8      0.84 0.15}
+    foot         {nfet_01v8      2    0.15}
+    latch_pair   {nfet_01v8_lvt  1.5  0.6}
+    cross_n      {nfet_01v8      1    0.15}
+    cross_p      {pfet_01v8      1    0.15}
+    precharge    {pfet_01v8      0.5  0.15}
+    inv_n        {nfet_01v8      0.5  0.15}
+    inv_p        {pfet_01v8      1    0.15}
+    nor_n        {nfet_01v8      0.5  0.15}
+    nor_p        {pfet_01v8      2    0.15}
+}
+set comparator_load_res     {0.35 15 20}
+set comparator_ref_res      {0.35 17 20}
+set comparator_coupling_cap 6
+
+set build build/layout
+file mkdir $build
+cd $build
+snap internal
+drc off
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc at {um} {
+    return [expr {int(round($um * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
+        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Wire of the given width along a list of points, in straight segments.
+proc route {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Via stack centred at x y, from the lower metal up: via 1 2 joins met1 to met2.
+proc via {from to x y} {
+    set sizes {li 0.17 1 0.26 2 0.28 3 0.32 4 1.18}
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {[dict get $sizes [expr {$level == 0 ? "li" : $level}]] / 2.0}]
+        if {$level == 0} {
+            box [at [expr {$x - 0.085}]] [at [expr {$y - 0.085}]] \
+                [at [expr {$x + 0.085}]] [at [expr {$y + 0.085}]]
+            sky130::mcon_draw
+        } else {
+            box [at [expr {$x - $half}]] [at [expr {$y - $half}]] \
+                [at [expr {$x + $half}]] [at [expr {$y + $half}]]
+            sky130::via${level}_draw
+        }
+    }
+}
+
+# Generated device placed with its centre at x y. Returns a dict of its
+# terminals: the source and drain strips (left, right) and gate bars in met1,
+# and the half sizes of its guard ring. The offsets are those of the
+# generator's single-finger MOSFET.
+proc device {name kind orient x y args} {
+    global generated editing
+    set key [list $kind {*}$args]
+    if {![info exists generated($key)]} {
+        load generator_scratch
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$kind scratch {*}$args
+        set generated($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+        load $editing
+    }
+    set cell $generated($key)
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [at $x] [at $y]
+    identify $name
+
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $args]
+    set terminals [dict create cell $cell centre [list $x $y]]
+    if {[string match *fet* $kind]} {
+        set w [dict get $params w]
+        set l [dict get $params l]
+        set strip [expr {$l / 2.0 + 0.145}]
+        set bar [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
+        set ring_y [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]
+        dict set terminals left  [list [expr {$x - $strip}] $y]
+        dict set terminals right [list [expr {$x + $strip}] $y]
+        dict set terminals top    [list $x [expr {$y + $bar}]]
+        dict set terminals bottom [list $x [expr {$y - $bar}]]
+        dict set terminals ring [list [expr {$l / 2.0 + 0.715}] $ring_y]
+        dict set terminals half_bar [expr {max($l / 2.0 - 0.02, 0.145)}]
+    }
+    return $terminals
+}
+
+proc pin {name layer x y index} {
+    box [at [expr {$x - 0.1}]] [at [expr {$y - 0.1}]] \
+        [at [expr {$x + 0.1}]] [at [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+proc begin {cell} {
+    global editing
+    set editing $cell
+    load $cell
+}
+
+proc finish {} {
+    global editing
+    select top cell
+    save $editing
+}
+
+# ----------------------------------------------------------------------------
+# Capacitor
+# ----------------------------------------------------------------------------
+# Four units in a 2 x 2 array, the left column mirrored so that every top
+# plate faces the centre, where one met4 square joins P. The generator puts
+# the N contact strip (met4) on the outer side of each unit, and these are
+# joined around the bottom. Met3 between the units would have to keep
+# 1.34 um from every capm (capm.11), so the bottom plates are not joined there.
+
+begin capacitor
+set unit_x [expr {$cap_w / 2.0 + 0.73 + $cap_gap / 2.0}]
+set unit_y [expr {$cap_w / 2.0 + $cap_gap / 2.0}]
+foreach {name x y orient} [list \
+        xunit1 -$unit_x  $unit_y h \
+        xunit2  $unit_x  $unit_y 0 \
+        xunit3 -$unit_x -$unit_y h \
+        xunit4  $unit_x -$unit_y 0] {
+    device $name cap_mim_m3_1 $orient $x $y w $cap_w l $cap_w
+}
+
+# N strips joined down both sides and under the array
+set plate_y  [expr {$unit_y + $cap_w / 2.0 + 0.2}]
+set strip_in [expr {$unit_x + $cap_w / 2.0 + 0.43}]
+set strip_out [expr {$unit_x + $cap_w / 2.0 + 0.91}]
+set cap_bottom [expr {-$plate_y - 1.0}]
+set cap_top    [expr {$plate_y + 1.5}]
+foreach side {-1 1} {
+    rect metal4 [expr {$side * $strip_in}] $cap_bottom [expr {$side * $strip_out}] $cap_top
+}
+rect metal4 -$strip_out $cap_bottom $strip_out [expr {$cap_bottom + 0.8}]
+
+# P: centre square and exit to the top edge
+rect metal4 -3 -3 3 3
+rect metal4 -1.5 0 1.5 $cap_top
+
+set capacitor_pins [dict create \
+    p [list 0 [expr {$cap_top - 0.3}]] \
+    n [list [expr {-($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]] \
+    n_right [list [expr {($strip_in + $strip_out) / 2.0}] [expr {$cap_top - 0.3}]]]
+pin p metal4 {*}[dict get $capacitor_pins p] 1
+pin n metal4 {*}[dict get $capacitor_pins n] 2
+finish
+
+# ----------------------------------------------------------------------------
+# Source
+# ----------------------------------------------------------------------------
+# One row in a shared guard ring: the cascode of the reference side, the
+# eight mirror units as D A B B A A B B A D (A reference, B output, D dummy),
+# then the output cascode. Sources and drains go to met2 rails across the
+# row, gates to met1 rails above (pbias) and below (pcas).
+
+begin source
+set unit_pitch    [expr {2 * ($source_unit_l / 2.0 + 0.715)}]
+set cascode_pitch [expr {2 * ($source_cascode_l / 2.0 + 0.715)}]
+set row_h [expr {$source_unit_w / 2.0}]
+set rail_vdd   [expr {$row_h * 0.6}]
+set rail_ref   0.0
+set rail_drive [expr {-$row_h * 0.6}]
+set rail_pbias [expr {$row_h + 0.83 + 0.6}]
+set rail_pcas  [expr {-$row_h - 0.83 - 0.6}]
+
+set x 0.0
+set cascode_ref [device xm2 pfet_01v8 0 $x 0 w $source_cascode_w l $source_cascode_l nf 1]
+set x [expr {$x + ($cascode_pitch + $unit_pitch) / 2.0}]
+set units {}
+foreach {name role} {xdummy1 D xm1a A xm3a B xm3b B xm1b A xm1c A xm3c B xm3d B xm1d A xdummy2 D} {
+    lappend units [device $name pfet_01v8 0 $x 0 w $source_unit_w l $source_unit_l nf 1] $role
+    set x [expr {$x + $unit_pitch}]
+}
+set x [expr {$x - $unit_pitch + ($cascode_pitch + $unit_pitch) / 2.0}]
+set cascode_out [device xm4 pfet_01v8 0 $x 0 w $source_cascode_w l $source_cascode_l nf 1]
+
+# mirror units: source left, drain right
+set first [lindex [dict get [lindex $units 0] left] 0]
+set last  [lindex [dict get [lindex $units end-1] right] 0]
+foreach {unit role} $units {
+    lassign [dict get $unit left] sx sy
+    lassign [dict get $unit right] dx dy
+    lassign [dict get $unit top] gx gy
+    via 1 2 $sx $rail_vdd
+    switch $role {
+        A { via 1 2 $dx $rail_ref }
+        B { via 1 2 $dx $rail_drive }
+        D { via 1 2 $dx $rail_vdd }
+    }
+    if {$role eq "D"} {
+        # gate tied to its source through the bottom bar
+        lassign [dict get $unit bottom] bx by
+        set half_bar [dict get $unit half_bar]
+        rect metal1 [expr {$bx - $half_bar}] [expr {$by - 0.115}] [expr {$sx + 0.115}] [expr {$by + 0.115}]
+        rect metal1 [expr {$sx - 0.115}] [expr {$by - 0.115}] [expr {$sx + 0.115}] [expr {$sy - $row_h + 0.3}]
+    } else {
+        route metal1 0.3 $gx $gy $gx $rail_pbias
+    }
+}
+
+# guard ring to vdd at both ends of the row, beside the dummies
+foreach unit [list [lindex $units 0] [lindex $units end-1]] side {-1 1} {
+    lassign [dict get $unit [expr {$side < 0 ? "left" : "right"}]] sx sy
+    set ring_x [expr {[lindex [dict get $unit centre] 0] + $side * [lindex [dict get $unit ring] 0]}]
+    via 0 1 $ring_x 0
+    rect metal1 [expr {min($ring_x, $sx) - 0.115}] -0.145 [expr {max($ring_x, $sx) + 0.115}] 0.145
+}
+
+# rails
+route metal2 0.4 $first $rail_vdd $last $rail_vdd
+lassign [dict get $cascode_ref right] rx ry
+lassign [dict get $cascode_out left] ox oy
+route metal2 0.4 $rx $rail_ref [expr {$last - 0.2}] $rail_ref
+route metal2 0.4 [expr {$first + 0.2}] $rail_drive $ox $rail_drive
+via 1 2 $rx $rail_ref
+via 1 2 $ox $rail_drive
+
+# reference cascode drain to pbias
+lassign [dict get $cascode_ref left] lx ly
+via 1 2 $lx $rail_vdd
+route metal2 0.4 $lx $rail_vdd $lx $rail_pbias
+via 1 2 $lx $rail_pbias
+route metal1 0.4 $lx $rail_pbias [lindex [dict get [lindex $units end-3] top] 0] $rail_pbias
+
+# cascode gates to pcas
+foreach cascode [list $cascode_ref $cascode_out] {
+    lassign [dict get $cascode bottom] gx gy
+    route metal1 0.3 $gx $gy $gx $rail_pcas
+}
+route metal1 0.4 [lindex [dict get $cascode_ref bottom] 0] $rail_pcas \
+    [lindex [dict get $cascode_out bottom] 0] $rail_pcas
+
+# output cascode drain, kept short
+lassign [dict get $cascode_out right] tx ty
+via 1 2 $tx $rail_vdd
+
+set source_pins [dict create \
+    vdd   [list $first $rail_vdd] \
+    vdd_right [list $last $rail_vdd] \
+    pbias [list [expr {$lx + 1.0}] $rail_pbias] \
+    pcas  [list [lindex [dict get $cascode_ref bottom] 0] $rail_pcas] \
+    top   [list $tx $rail_vdd]]
+pin vdd   metal2 {*}[dict get $source_pins vdd]   1
+pin pbias metal1 {*}[dict get $source_pins pbias] 2
+pin pcas  metal1 {*}[dict get $source_pins pcas]  3
+pin top   metal2 {*}[dict get $source_pins top]   4
+finish
+
+# ----------------------------------------------------------------------------
+# Comparator
+# ----------------------------------------------------------------------------
+# Three rows: resistors and coupling capacitors at the bottom, NMOS, then
+# PMOS. Each row's gates and its sources and drains drop on met2 to met3
+# tracks in their own channel beside the row, and a net used in several
+# channels, or a port, also has a met2 spine at the right edge that joins
+# its tracks. The preamp and latch pairs are split into ABBA quads.
+
+# Device rows: name, size, source, gate, drain. A "|" starts a new guard
+# ring group, with its body net.
+set comparator_p_row {
+    | vdd
+    xmref      reference   vdd     pbias   pbias
+    xmtail1    tail        vdd     pbias   tail
+    xmtail2    tail        vdd     pbias   tail
+    xmtail3    tail        vdd     pbias   tail
+    xmtail4    tail        vdd     pbias   tail
+    xmtail5    tail        vdd     pbias   tail
+    xmbias     latch_bias  vdd     pbias   vbias
+    xmazp      az_p        vdd     az      azb
+    xmprp      precharge   vdd     fire    decp
+    xmprmp     precharge   vdd     fire    midp
+    xmcrpp     cross_p     vdd     decn    decp
+    xmcrpn     cross_p     vdd     decp    decn
+    xmprmn     precharge   vdd     fire    midn
+    xmprn      precharge   vdd     fire    decn
+    xsetp      inv_p       vdd     decp    setp
+    xsetn      inv_p       vdd     decn    setn
+    xnorq_a    nor_p       vdd     setn    norq
+    xnorq_b    nor_p       norq    qb      q
+    xnorqb_a   nor_p       vdd     setp    norqb
+    xnorqb_b   nor_p       norqb   q       qb
+    xbufdec    inv_p       vdd     qb      decision
+    xnoridle_a nor_p       vdd     setp    noridle
+    xnoridle_b nor_p       noridle setn    idle
+    xdone1     inv_p       vdd     idle    done1
+    xdone2     inv_p       vdd     done1   done2
+    xdone3     inv_p       vdd     done2   done3
+    xdone4     inv_p       vdd     done3   done4
+    xdone5     inv_p       vdd     done4   decided
+    | vdd
+    xmswpp     switch_p    vbias   azb     latchp
+    xmswnp     switch_p    vbias   azb     latchn
+    | tail
+    xminp_a    preamp_pair tail    p       outp
+    xminn_a    preamp_pair tail    n       outn
+    xminn_b    preamp_pair tail    n       outn
+    xminp_b    preamp_pair tail    p       outp
+}
+set comparator_n_row {
+    | vss
+    xmdiode    diode       vss     vbias   vbias
+    xmloadp    preamp_load vss     common  outp
+    xmloadn    preamp_load vss     common  outn
+    xmswpn     switch_n    vbias   az      latchp
+    xmswnn     switch_n    vbias   az      latchn
+    xmlatp_a   latch_pair  foot    latchp  midp
+    xmlatn_a   latch_pair  foot    latchn  midn
+    xmlatn_b   latch_pair  foot    latchn  midn
+    xmlatp_b   latch_pair  foot    latchp  midp
+    | vss
+    xmazn      az_n        vss     az      azb
+    xmfoot     foot        vss     fire    foot
+    xmcrnp     cross_n     midp    decn    decp
+    xmcrnn     cross_n     midn    decp    decn
+    xsetp      inv_n       vss     decp    setp
+    xsetn      inv_n       vss     decn    setn
+    xnorq_a    nor_n       vss     setn    q
+    xnorq_b    nor_n       vss     qb      q
+    xnorqb_a   nor_n       vss     setp    qb
+    xnorqb_b   nor_n       vss     q       qb
+    xbufdec    inv_n       vss     qb      decision
+    xnoridle_a nor_n       vss     setp    idle
+    xnoridle_b nor_n       vss     setn    idle
+    xdone1     inv_n       vss     idle    done1
+    xdone2     inv_n       vss     done1   done2
+    xdone3     inv_n       vss     done2   done3
+    xdone4     inv_n       vss     done3   done4
+    xdone5     inv_n       vss     done4   decided
+}
+
+# Places one row centred on y and returns its terminals as a list of
+# {net x y channel}, where channel is "gate", "strip" (source or drain) or
+# "drain" (body tap) and y is the via.
+proc mos_row {prefix entries y gate_side} {
+    global comparator_size
+    set terminals {}
+    set x 0.0
+    set previous ""
+    set index 0
+    while {$index <= [llength $entries]} {
+        if {$index == [llength $entries] || [lindex $entries $index] eq "|"} {
+            # n-well over the whole group, so that its rings share one well
+            if {$previous ne "" && [string match pfet* $kind]} {
+                rect nwell [expr {$group_x - 0.445}] [expr {$y - $group_h - 0.445}] \
+                    [expr {$x + $previous + 0.445}] [expr {$y + $group_h + 0.445}]
+            }
+            if {$index == [llength $entries]} break
+            set body [lindex $entries [expr {$index + 1}]]
+            if {$previous ne ""} { set x [expr {$x + $previous + 2.4}] }
+            set previous ""
+            set group_h 0
+            incr index 2
+            continue
+        }
+        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
+        incr index 5
+        lassign $comparator_size($size) kind w l
+        set ring_x [expr {$l / 2.0 + 0.715}]
+        set ring_y [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]
+        if {$previous eq ""} {
+            set x [expr {$x + $ring_x}]
+            set group_x [expr {$x - $ring_x}]
+        } else {
+            # rings kept apart and joined in li
+            set left [expr {$x + $previous}]
+            set x [expr {$left + 0.47 + $ring_x}]
+            rect locali $left [expr {$y - 0.085}] [expr {$x - $ring_x}] [expr {$y + 0.085}]
+        }
+        set previous $ring_x
+        set group_h [expr {max($group_h, $ring_y)}]
+        set dev [device ${prefix}$name $kind 0 $x $y w $w l $l nf 1]
+
+        set end [expr {$w / 2.0 - 0.18}]
+        set drain_y [expr {$y - $gate_side * $end}]
+        lappend terminals [list $source [expr {$x - $l / 2.0 - 0.145}] $drain_y strip]
+        lappend terminals [list $drain  [expr {$x + $l / 2.0 + 0.145}] $drain_y strip]
+        lassign [dict get $dev [expr {$gate_side > 0 ? "top" : "bottom"}]] gx gy
+        # both gate bars padded, since a short one is under the met1 area rule
+        set half [expr {max([dict get $dev half_bar], 0.18)}]
+        foreach bar {top bottom} {
+            lassign [dict get $dev $bar] bx by
+            rect metal1 [expr {$bx - $half}] [expr {$by - 0.13}] [expr {$bx + $half}] [expr {$by + 0.13}]
+        }
+        lappend terminals [list $gate $gx $gy gate]
+
+        # body tap on the first ring of each group
+        if {$group_x == $x - $ring_x} {
+            via 0 1 $group_x $drain_y
+            lappend terminals [list $body $group_x $drain_y drain]
+        }
+    }
+    return $terminals
+}
+
+# Via from met1 (or met4 with from = 4) at x y, then a met2 (met4) line to
+# the track, and the via to met3 there.
+proc drop {x y track_y {from 1} {strip 0}} {
+    if {$from == 4} {
+        route metal4 0.4 $x $y $x $track_y
+        box [at [expr {$x - 0.16}]] [at [expr {$track_y - 0.16}]] \
+            [at [expr {$x + 0.16}]] [at [expr {$track_y + 0.16}]]
+        sky130::via3_draw
+        return
+    }
+    if {$strip} {
+        # on a 0.23 um strip the extra met1 enclosure goes along the strip
+        box [at [expr {$x - 0.13}]] [at [expr {$y - 0.13}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.13}]]
+        paint via1
+        box [at [expr {$x - 0.13}]] [at [expr {$y - 0.18}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.18}]]
+        paint metal1
+        paint metal2
+    } else {
+        via 1 2 $x $y
+    }
+    route metal2 0.2 $x $y $x $track_y
+    via 2 3 $x $track_y
+}
+
+# Nets of a row's channels, sorted: {drain nets} {gate nets}
+proc row_nets {entries} {
+    set drains {}
+    set gates {}
+    set index 0
+    while {$index < [llength $entries]} {
+        if {[lindex $entries $index] eq "|"} {
+            lappend drains [lindex $entries [expr {$index + 1}]]
+            incr index 2
+            continue
+        }
+        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
+        lappend drains $source $drain
+        lappend gates $gate
+        incr index 5
+    }
+    return [list [lsort -unique $drains] [lsort -unique $gates]]
+}
+
+proc half_height {entries} {
+    global comparator_size
+    set half 0
+    foreach item $entries {
+        if {[info exists comparator_size($item)]} {
+            set half [expr {max($half, [lindex $comparator_size($item) 1] / 2.0 + 0.92)}]
+        }
+    }
+    return $half
+}
+
+# Track heights of a channel, from its edge toward or away from the row
+set track_pitch 0.75
+proc channel {nets edge direction} {
+    global track_pitch
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [expr {$edge + $direction * ($k * $track_pitch + 0.5)}]
+        incr k
+    }
+    return $tracks
+}
+
+begin comparator
+
+lassign [row_nets $comparator_n_row] n_drains n_gates
+lassign [row_nets $comparator_p_row] p_drains p_gates
+set half_n [half_height $comparator_n_row]
+set half_p [half_height $comparator_p_row]
+
+set edge [expr {$half_n + 0.3}]
+set tracks(n_drain) [channel $n_drains $edge 1]
+set edge [expr {$edge + [llength $n_drains] * $track_pitch + 0.4}]
+set tracks(p_drain) [channel $p_drains $edge 1]
+set edge [expr {$edge + [llength $p_drains] * $track_pitch + 0.3}]
+set row_p_y [expr {$edge + $half_p}]
+set tracks(p_gate) [channel $p_gates [expr {$row_p_y + $half_p + 0.3}] 1]
+set block_top [expr {$row_p_y + $half_p + 0.3 + [llength $p_gates] * $track_pitch + 1.0}]
+set tracks(n_gate) [channel $n_gates [expr {-$half_n - 0.3}] -1]
+set edge [expr {-$half_n - 0.3 - [llength $n_gates] * $track_pitch - 0.4}]
+
+# resistor and capacitor row, its channel above it
+set passive_nets {vss pbias outp common outn latchp latchn}
+set tracks(passive) [channel $passive_nets $edge -1]
+set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
+
+set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
+set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1]
+
+# passives, ends of each snake on top
+set terminals_r {}
+set x 0.0
+foreach {name size a b} [list \
+        xrref   $comparator_ref_res  pbias vss \
+        xrloadp $comparator_load_res outp  common \
+        xrloadn $comparator_load_res outn  common] {
+    lassign $size w l folds
+    # placed once at the origin to read its size
+    set probe [device $name res_high_po_0p35 v 0 0 w $w l $l nx $folds snake 1]
+    lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
+    set half_x [expr {$bx2 / 200.0}]
+    set half_y [expr {$by2 / 200.0}]
+    select cell $name
+    delete
+    set x [expr {$x + $half_x}]
+    set y [expr {$edge - $half_y - 0.3}]
+    device $name res_high_po_0p35 v $x $y w $w l $l nx $folds snake 1
+    set end_y [expr {$y + $half_y - 1.645}]
+    foreach net [list $a $b] side {-1 1} {
+        set end_x [expr {$x + $side * ($half_x - 0.74)}]
+        via 0 1 $end_x $end_y
+        lappend terminals_r [list $net $end_x $end_y passive]
+    }
+    via 0 1 [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}]
+    lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] passive]
+    set x [expr {$x + $half_x + 0.8}]
+}
+set cap_half [expr {$comparator_coupling_cap / 2.0}]
+foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
+    set x [expr {$x + $cap_half + 1.5}]
+    set y [expr {$edge - $cap_half - 1.8}]
+    device $name cap_mim_m3_1 0 $x $y w $comparator_coupling_cap l $comparator_coupling_cap
+    lappend terminals_r [list $top    [expr {$x - 0.73}] $y passive_top]
+    lappend terminals_r [list $bottom [expr {$x + $cap_half + 0.67}] [expr {$y + $cap_half}] passive_top]
+    set x [expr {$x + $cap_half + 0.67 + 1.5}]
+}
+
+# drops to the tracks
+set spans [dict create]
+foreach {terminals key_drain key_gate} [list \
+        $terminals_n n_drain n_gate \
+        $terminals_p p_drain p_gate \
+        $terminals_r passive passive] {
+    foreach terminal $terminals {
+        lassign $terminal net x y channel
+        switch $channel {
+            drain       { set key $key_drain }
+            strip       { set key $key_drain }
+            gate        { set key $key_gate }
+            passive     { set key passive }
+            passive_top { set key passive }
+        }
+        set track_y [dict get $tracks($key) $net]
+        drop $x $y $track_y [expr {$channel eq "passive_top" ? 4 : 1}] [expr {$channel eq "strip"}]
+        dict lappend spans $key,$net $x
+    }
+}
+
+# tracks, and spines for nets used in several channels and for ports
+set ports {vdd vss p n az fire decision decided}
+set right 0.0
+foreach key [dict keys $spans] {
+    foreach x [dict get $spans $key] { set right [expr {max($right, $x)}] }
+}
+set spine_x [expr {$right + 2.0}]
+set channels_of [dict create]
+foreach key [dict keys $spans] {
+    lassign [split $key ,] channel net
+    dict lappend channels_of $net $channel
+}
+set comparator_pins [dict create]
+dict for {net channels} $channels_of {
+    set spined [expr {[llength $channels] > 1 || $net in $ports}]
+    set ys {}
+    foreach channel $channels {
+        set xs [dict get $spans $channel,$net]
+        set track_y [dict get $tracks($channel) $net]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {$spined ? $spine_x : [tcl::mathfunc::max {*}$xs]}]
+        route metal3 0.4 $x1 $track_y $x2 $track_y
+        if {$spined} {
+            via 2 3 $spine_x $track_y
+            lappend ys $track_y
+        }
+    }
+    if {$spined} {
+        if {$net in $ports} { lappend ys $block_top }
+        route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports} {
+            dict set comparator_pins $net [list $spine_x [expr {$block_top - 0.3}]]
+        }
+        set spine_x [expr {$spine_x + 0.8}]
+    }
+}
+
+set index 0
+foreach net {vdd vss p n az fire decision decided} {
+    pin $net metal2 {*}[dict get $comparator_pins $net] [incr index]
+}
+finish
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+# The capacitor sits at the bottom with P leaving at the top centre, where
+# the bridge switches will be placed. The source row is above them, with its
+# output cascode (top) at the right end over the switches. The comparator
+# is mirrored and placed right of the capacitor, so that its spines and
+# ports face the plates.
+
+begin core
+box 0 0 0 0
+getcell capacitor child 0 0 parent 0 0
+identify xcapacitor
+
+set bridge_height 20.0
+set top_at [list 6.0 [expr {$cap_top + $bridge_height}]]
+box 0 0 0 0
+getcell source child {*}[lmap v [dict get $source_pins top] {at $v}] parent {*}[lmap v $top_at {at $v}]
+identify xsource
+
+# comparator: local top right corner to the parent point given
+box 0 0 0 0
+getcell comparator child 0 0 parent 0 0
+identify xcomparator
+select cell xcomparator
+lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
+delete
+set comparator_left 30.0
+set comparator_top  [expr {$cap_top + $bridge_height + 10.0}]
+box 0 0 0 0
+getcell comparator h child [at $comparator_x2] [at $comparator_y2] parent [at $comparator_left] [at $comparator_top]
+identify xcomparator
+
+proc moved {pins name origin target} {
+    lassign [dict get $pins $name] x y
+    return [list [expr {$x - [lindex $origin 0] + [lindex $target 0]}] \
+                 [expr {$y - [lindex $origin 1] + [lindex $target 1]}]]
+}
+proc comparator_pin {name} {
+    global comparator_pins comparator_x2 comparator_y2 comparator_left comparator_top
+    lassign [dict get $comparator_pins $name] x y
+    return [list [expr {$comparator_left + ($comparator_x2 - $x)}] [expr {$y - $comparator_y2 + $comparator_top}]]
+}
+foreach name {vdd vdd_right pbias pcas top} {
+    set core_pin($name) [moved $source_pins $name [dict get $source_pins top] $top_at]
+}
+foreach name {p n n_right} {
+    set core_pin($name) [dict get $capacitor_pins $name]
+}
+foreach name {vss az fire decision decided} {
+    set core_pin($name) [comparator_pin $name]
+}
+
+# ----------------------------------------------------------------------------
+# Plates to the preamp gates
+# ----------------------------------------------------------------------------
+# P and N rise beside the comparator and enter its p and n spines from above,
+# in met4 over nothing but the plates' own wiring. P crosses over the N
+# strip and stays above N all the way, which needs the p spine further in.
+
+lassign [comparator_pin p] p_x p_y
+lassign [comparator_pin n] n_x n_y
+if {$p_x < $n_x} {
+    error "the p spine must lie right of the n spine"
+}
+set riser_p [expr {$comparator_left - 2.0}]
+set riser_n [expr {$comparator_left - 1.0}]
+lassign $core_pin(p) x y
+route metal4 0.4 $x $y $x [expr {$cap_top + 3.0}] $riser_p [expr {$cap_top + 3.0}] \
+    $riser_p [expr {$comparator_top + 3.5}] $p_x [expr {$comparator_top + 3.5}] $p_x $p_y
+lassign $core_pin(n_right) x y
+route metal4 0.4 $x $y $x [expr {$cap_top + 1.5}] $riser_n [expr {$cap_top + 1.5}] \
+    $riser_n [expr {$comparator_top + 2.0}] $n_x [expr {$comparator_top + 2.0}] $n_x $n_y
+foreach {x y} [list $p_x $p_y $n_x $n_y] {
+    via 2 4 $x $y
+    rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+}
+
+# ----------------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------------
+
+lassign [comparator_pin vdd] vdd_x vdd_y
+lassign $core_pin(vdd_right) x y
+set high_vdd [expr {$comparator_top + 6.0}]
+via 2 3 $x $y
+via 2 3 $vdd_x $vdd_y
+route metal3 0.6 $x $y $x $high_vdd $vdd_x $high_vdd $vdd_x $vdd_y
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# Each port is labelled on a pad drawn over its block pin.
+
+set index 0
+foreach {name layer} {
+    vdd      metal2
+    vss      metal2
+    az       metal2
+    fire     metal2
+    pbias    metal1
+    pcas     metal1
+    decision metal2
+    decided  metal2
+    p        metal4
+    n        metal4
+    top      metal2
+} {
+    lassign $core_pin($name) x y
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pin $name $layer $x $y [incr index]
+}
+finish
+gds write core.gds
+
+writeall force
+quit -noprompt
