@@ -15,7 +15,7 @@ CELLS   := build/rtl/sequencer_cells.spice
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl sim mc test corner-check core
+.PHONY: all rtl layout sim mc test corner-check core
 
 all: rtl
 
@@ -89,8 +89,10 @@ mc: rtl
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-core:
+layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+
+core: layout
 	signoff run signoff/core.toml
 
 doc/core.png: layout/render.py build/layout/core.gds
@@ -100,6 +102,7 @@ doc/core.png: layout/render.py build/layout/core.gds
 # CI check
 # ----------------------------------------------------------------------------
 
-test: rtl
+test: rtl layout
 	tclsh tcl/tests/all.tcl
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
