@@ -48,6 +48,9 @@ set comparator_coupling_cap 6
 set build build/layout
 file mkdir $build
 cd $build
+# Magic reads a cell from the working folder before creating it, so stale
+# cells from an earlier run must go first.
+file delete {*}[glob -nocomplain *.mag *.ext *.gds]
 snap internal
 drc off
 
@@ -750,5 +753,8 @@ foreach {name layer} {
 finish
 gds write core.gds
 
+# the start-up cell and the generator's scratch cell are not written
+cellname delete generator_scratch
+cellname delete (UNNAMED)
 writeall force
 quit -noprompt
