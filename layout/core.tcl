@@ -9,9 +9,10 @@
 # Sizes
 # ----------------------------------------------------------------------------
 
-# capacitor unit, 1.00 pF
+# capacitor unit, 1.00 pF, and its top contact coverage on the inner edge (%)
 set cap_w            22.21
 set cap_gap          2.0
+set cap_contact      +5
 
 # source mirror units, dummies and cascodes
 set source_unit_w    4
@@ -161,6 +162,11 @@ proc finish {} {
 # the N contact strip (met4) on the outer side of each unit, and these are
 # joined around the bottom. Met3 between the units would have to keep
 # 1.34 um from every capm (capm.11), so the bottom plates are not joined there.
+#
+# The top plate contact is a strip of 5% of the unit's width on its inner
+# edge, and P reaches it at the corner only. Magic extracts met4 over capm
+# as coupling to the met3 plate, which the capm screens in silicon; at full
+# coverage this added 44 fF to each unit and read C 4.7% high.
 
 begin capacitor
 set unit_x [expr {$cap_w / 2.0 + 0.73 + $cap_gap / 2.0}]
@@ -170,7 +176,7 @@ foreach {name x y orient} [list \
         xunit2  $unit_x  $unit_y 0 \
         xunit3 -$unit_x -$unit_y h \
         xunit4  $unit_x -$unit_y 0] {
-    device $name cap_mim_m3_1 $orient $x $y w $cap_w l $cap_w
+    device $name cap_mim_m3_1 $orient $x $y w $cap_w l $cap_w ccov $cap_contact
 }
 
 # N strips joined down both sides and under the array
@@ -185,8 +191,8 @@ foreach side {-1 1} {
 rect metal4 -$strip_out $cap_bottom $strip_out [expr {$cap_bottom + 0.8}]
 
 # P: centre square and exit to the top edge
-rect metal4 -3 -3 3 3
-rect metal4 -1.5 0 1.5 $cap_top
+rect metal4 -2 -2 2 2
+rect metal4 -0.6 0 0.6 $cap_top
 
 set capacitor_pins [dict create \
     p [list 0 [expr {$cap_top - 0.3}]] \
