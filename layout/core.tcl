@@ -310,10 +310,12 @@ finish
 # PMOS. Each row's gates and its sources and drains drop on met2 to met3
 # tracks in their own channel beside the row, and a net used in several
 # channels, or a port, also has a met2 spine at the right edge that joins
-# its tracks. The preamp and latch pairs are split into ABBA quads.
+# its tracks. The preamp and latch pairs are cross-coupled quads, each
+# device drawn as two halves of w/2 on a diagonal.
 
 # Device rows: name, size, source, gate, drain. A "|" starts a new guard
-# ring group, with its body net.
+# ring group, with its body net. "quad" takes the next four devices as
+# upper left, upper right, lower left and lower right of a 2 x 2 block.
 set comparator_p_row {
     | vdd
     xmref      reference   vdd     pbias   pbias
@@ -348,6 +350,7 @@ set comparator_p_row {
     xmswpp     switch_p    vbias   azb     latchp
     xmswnp     switch_p    vbias   azb     latchn
     | tail
+    quad
     xminp_a    preamp_pair tail    p       outp
     xminn_a    preamp_pair tail    n       outn
     xminn_b    preamp_pair tail    n       outn
@@ -360,6 +363,7 @@ set comparator_n_row {
     xmloadn    preamp_load vss     common  outn
     xmswpn     switch_n    vbias   az      latchp
     xmswnn     switch_n    vbias   az      latchn
+    quad
     xmlatp_a   latch_pair  foot    latchp  midp
     xmlatn_a   latch_pair  foot    latchn  midn
     xmlatn_b   latch_pair  foot    latchn  midn
@@ -385,35 +389,86 @@ set comparator_n_row {
     xdone5     inv_n       vss     done4   decided
 }
 
+# Row entries as a list of items: {group body}, {single entry} or
+# {quad {entry entry entry entry}}, where an entry is {name size source gate
+# drain} and a quad lists upper left, upper right, lower left, lower right.
+proc row_items {entries} {
+    set items {}
+    set index 0
+    while {$index < [llength $entries]} {
+        switch -- [lindex $entries $index] {
+            "|" {
+                lappend items [list group [lindex $entries [expr {$index + 1}]]]
+                incr index 2
+            }
+            quad {
+                set quad {}
+                for {set k 0} {$k < 4} {incr k} {
+                    set first [expr {$index + 1 + 5 * $k}]
+                    lappend quad [lrange $entries $first [expr {$first + 4}]]
+                }
+                lappend items [list quad $quad]
+                incr index 21
+            }
+            default {
+                lappend items [list single [lrange $entries $index [expr {$index + 4}]]]
+                incr index 5
+            }
+        }
+    }
+    return $items
+}
+
+proc ring_size {size} {
+    global comparator_size
+    lassign $comparator_size($size) kind w l
+    return [list [expr {$l / 2.0 + 0.715}] \
+        [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]]
+}
+
 # Places one row centred on y and returns its terminals as a list of
-# {net x y channel}, where channel is "gate", "strip" (source or drain) or
-# "drain" (body tap) and y is the via.
+# {net x y side kind}: side is the channel ("gate" or "drain"), kind is
+# "strip" (a source or drain strip) or "via" (a gate bar or a body tap), and
+# y is the via. Gates go to the gate channel. Strips go to the drain
+# channel, except in the half of a quad next to the gate channel, whose
+# strips go there so that they cross no other device.
 proc mos_row {prefix entries y gate_side} {
     global comparator_size
     set terminals {}
     set x 0.0
     set previous ""
-    set index 0
-    while {$index <= [llength $entries]} {
-        if {$index == [llength $entries] || [lindex $entries $index] eq "|"} {
+    set items [row_items $entries]
+    lappend items {group ""}
+    foreach item $items {
+        lassign $item type content
+        if {$type eq "group"} {
             # n-well over the whole group, so that its rings share one well
             if {$previous ne "" && [string match pfet* $kind]} {
                 rect nwell [expr {$group_x - 0.445}] [expr {$y - $group_h - 0.445}] \
                     [expr {$x + $previous + 0.445}] [expr {$y + $group_h + 0.445}]
             }
-            if {$index == [llength $entries]} break
-            set body [lindex $entries [expr {$index + 1}]]
+            set body $content
             if {$previous ne ""} { set x [expr {$x + $previous + 2.4}] }
             set previous ""
             set group_h 0
-            incr index 2
             continue
         }
-        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
-        incr index 5
-        lassign $comparator_size($size) kind w l
-        set ring_x [expr {$l / 2.0 + 0.715}]
-        set ring_y [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]
+
+        # device centres and the side each one routes to
+        set first [expr {$type eq "single" ? $content : [lindex $content 0]}]
+        lassign [ring_size [lindex $first 1]] ring_x ring_y
+        if {$type eq "single"} {
+            set rise 0.0
+            set pitch 0.0
+            set places [list [list $first 0 0 0]]
+        } else {
+            set rise [expr {$ring_y + 0.235}]
+            set pitch [expr {2 * $ring_x + 0.47}]
+            set places {}
+            foreach entry $content column {0 1 0 1} row {1 1 -1 -1} {
+                lappend places [list $entry $column $row $row]
+            }
+        }
         if {$previous eq ""} {
             set x [expr {$x + $ring_x}]
             set group_x [expr {$x - $ring_x}]
@@ -423,28 +478,62 @@ proc mos_row {prefix entries y gate_side} {
             set x [expr {$left + 0.47 + $ring_x}]
             rect locali $left [expr {$y - 0.085}] [expr {$x - $ring_x}] [expr {$y + 0.085}]
         }
+        if {$type eq "quad"} {
+            foreach edge [list [expr {$x - $ring_x}] [expr {$x + $pitch + $ring_x}]] {
+                rect locali [expr {$edge - 0.085}] [expr {$y - $rise}] [expr {$edge + 0.085}] [expr {$y + $rise}]
+            }
+            foreach row {-1 1} {
+                rect locali [expr {$x + $ring_x}] [expr {$y + $row * $rise - 0.085}] \
+                    [expr {$x + $pitch - $ring_x}] [expr {$y + $row * $rise + 0.085}]
+            }
+        }
+        set group_h [expr {max($group_h, $rise + $ring_y)}]
+
+        foreach place $places {
+            lassign $place entry column row toward
+            lassign $entry name size source gate drain
+            lassign $comparator_size($size) kind w l
+            set dx [expr {$x + $column * $pitch}]
+            set dy [expr {$y + $row * $rise}]
+            set dev [device ${prefix}$name $kind 0 $dx $dy w $w l $l nf 1]
+
+            # strips away from the gate, or for a quad away from its centre
+            set direction [expr {$toward == 0 ? -$gate_side : $toward}]
+            set side [expr {$direction == $gate_side ? "gate" : "drain"}]
+            set end [expr {$w / 2.0 - 0.18}]
+            set strip_y [expr {$dy + $direction * $end}]
+            lappend terminals [list $source [expr {$dx - $l / 2.0 - 0.145}] $strip_y $side strip]
+            lappend terminals [list $drain  [expr {$dx + $l / 2.0 + 0.145}] $strip_y $side strip]
+
+            # both gate bars padded, since a short one is under the met1 area rule
+            set half [expr {max([dict get $dev half_bar], 0.18)}]
+            foreach bar {top bottom} {
+                lassign [dict get $dev $bar] bx by
+                rect metal1 [expr {$bx - $half}] [expr {$by - 0.13}] [expr {$bx + $half}] [expr {$by + 0.13}]
+            }
+            lassign [dict get $dev [expr {$gate_side > 0 ? "top" : "bottom"}]] gx gy
+
+            # A quad's gates all go to the gate channel, on met2 lines beside
+            # the strips: outside the column for the half nearer the channel,
+            # inside for the far half, which passes its neighbour's ring.
+            if {$type eq "quad"} {
+                set outward [expr {$column == 0 ? -1 : 1}]
+                if {$row != $gate_side} { set outward [expr {-$outward}] }
+                set line_x [expr {$dx + $outward * ($l / 2.0 + 0.645)}]
+                rect metal1 [expr {min($gx, $line_x) - 0.18}] [expr {$gy - 0.13}] \
+                    [expr {max($gx, $line_x) + 0.18}] [expr {$gy + 0.13}]
+                set gx $line_x
+            }
+            lappend terminals [list $gate $gx $gy gate via]
+
+            # body tap on the first ring of each group, to the drain channel
+            if {$group_x == $dx - $ring_x && $side eq "drain"} {
+                via 0 1 $group_x $strip_y
+                lappend terminals [list $body $group_x $strip_y $side via]
+            }
+        }
+        set x [expr {$x + $pitch}]
         set previous $ring_x
-        set group_h [expr {max($group_h, $ring_y)}]
-        set dev [device ${prefix}$name $kind 0 $x $y w $w l $l nf 1]
-
-        set end [expr {$w / 2.0 - 0.18}]
-        set drain_y [expr {$y - $gate_side * $end}]
-        lappend terminals [list $source [expr {$x - $l / 2.0 - 0.145}] $drain_y strip]
-        lappend terminals [list $drain  [expr {$x + $l / 2.0 + 0.145}] $drain_y strip]
-        lassign [dict get $dev [expr {$gate_side > 0 ? "top" : "bottom"}]] gx gy
-        # both gate bars padded, since a short one is under the met1 area rule
-        set half [expr {max([dict get $dev half_bar], 0.18)}]
-        foreach bar {top bottom} {
-            lassign [dict get $dev $bar] bx by
-            rect metal1 [expr {$bx - $half}] [expr {$by - 0.13}] [expr {$bx + $half}] [expr {$by + 0.13}]
-        }
-        lappend terminals [list $gate $gx $gy gate]
-
-        # body tap on the first ring of each group
-        if {$group_x == $x - $ring_x} {
-            via 0 1 $group_x $drain_y
-            lappend terminals [list $body $group_x $drain_y drain]
-        }
     }
     return $terminals
 }
@@ -474,20 +563,32 @@ proc drop {x y track_y {from 1} {strip 0}} {
 }
 
 # Nets of a row's channels, sorted: {drain nets} {gate nets}
-proc row_nets {entries} {
+proc row_nets {entries gate_side} {
     set drains {}
     set gates {}
-    set index 0
-    while {$index < [llength $entries]} {
-        if {[lindex $entries $index] eq "|"} {
-            lappend drains [lindex $entries [expr {$index + 1}]]
-            incr index 2
-            continue
+    foreach item [row_items $entries] {
+        lassign $item type content
+        switch $type {
+            group {
+                lappend drains $content
+            }
+            single {
+                lassign $content name size source gate drain
+                lappend drains $source $drain
+                lappend gates $gate
+            }
+            quad {
+                foreach entry $content row {1 1 -1 -1} {
+                    lassign $entry name size source gate drain
+                    lappend gates $gate
+                    if {$row == $gate_side} {
+                        lappend gates $source $drain
+                    } else {
+                        lappend drains $source $drain
+                    }
+                }
+            }
         }
-        lassign [lrange $entries $index [expr {$index + 4}]] name size source gate drain
-        lappend drains $source $drain
-        lappend gates $gate
-        incr index 5
     }
     return [list [lsort -unique $drains] [lsort -unique $gates]]
 }
@@ -495,9 +596,15 @@ proc row_nets {entries} {
 proc half_height {entries} {
     global comparator_size
     set half 0
-    foreach item $entries {
-        if {[info exists comparator_size($item)]} {
-            set half [expr {max($half, [lindex $comparator_size($item) 1] / 2.0 + 0.92)}]
+    foreach item [row_items $entries] {
+        lassign $item type content
+        if {$type eq "group"} continue
+        if {$type eq "single"} {
+            set size [lindex $content 1]
+            set half [expr {max($half, [lindex $comparator_size($size) 1] / 2.0 + 0.92)}]
+        } else {
+            lassign [ring_size [lindex $content 0 1]] ring_x ring_y
+            set half [expr {max($half, 2 * $ring_y + 0.37)}]
         }
     }
     return $half
@@ -518,8 +625,8 @@ proc channel {nets edge direction} {
 
 begin comparator
 
-lassign [row_nets $comparator_n_row] n_drains n_gates
-lassign [row_nets $comparator_p_row] p_drains p_gates
+lassign [row_nets $comparator_n_row -1] n_drains n_gates
+lassign [row_nets $comparator_p_row 1] p_drains p_gates
 set half_n [half_height $comparator_n_row]
 set half_p [half_height $comparator_p_row]
 
@@ -564,10 +671,10 @@ foreach {name size a b} [list \
     foreach net [list $a $b] side {-1 1} {
         set end_x [expr {$x + $side * ($half_x - 0.74)}]
         via 0 1 $end_x $end_y
-        lappend terminals_r [list $net $end_x $end_y passive]
+        lappend terminals_r [list $net $end_x $end_y drain via]
     }
     via 0 1 [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}]
-    lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] passive]
+    lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] drain via]
     set x [expr {$x + $half_x + 0.8}]
 }
 set cap_half [expr {$comparator_coupling_cap / 2.0}]
@@ -575,8 +682,8 @@ foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
     set x [expr {$x + $cap_half + 1.5}]
     set y [expr {$edge - $cap_half - 1.8}]
     device $name cap_mim_m3_1 0 $x $y w $comparator_coupling_cap l $comparator_coupling_cap
-    lappend terminals_r [list $top    [expr {$x - 0.73}] $y passive_top]
-    lappend terminals_r [list $bottom [expr {$x + $cap_half + 0.67}] [expr {$y + $cap_half}] passive_top]
+    lappend terminals_r [list $top    [expr {$x - 0.73}] $y drain top]
+    lappend terminals_r [list $bottom [expr {$x + $cap_half + 0.67}] [expr {$y + $cap_half}] drain top]
     set x [expr {$x + $cap_half + 0.67 + 1.5}]
 }
 
@@ -587,16 +694,10 @@ foreach {terminals key_drain key_gate} [list \
         $terminals_p p_drain p_gate \
         $terminals_r passive passive] {
     foreach terminal $terminals {
-        lassign $terminal net x y channel
-        switch $channel {
-            drain       { set key $key_drain }
-            strip       { set key $key_drain }
-            gate        { set key $key_gate }
-            passive     { set key passive }
-            passive_top { set key passive }
-        }
+        lassign $terminal net x y side kind
+        set key [expr {$side eq "gate" ? $key_gate : $key_drain}]
         set track_y [dict get $tracks($key) $net]
-        drop $x $y $track_y [expr {$channel eq "passive_top" ? 4 : 1}] [expr {$channel eq "strip"}]
+        drop $x $y $track_y [expr {$kind eq "top" ? 4 : 1}] [expr {$kind eq "strip"}]
         dict lappend spans $key,$net $x
     }
 }
