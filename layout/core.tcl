@@ -21,7 +21,7 @@ set source_cascode_w 4
 set source_cascode_l 1
 
 # comparator: kind, w and l of each device, and the snake of each resistor
-array set comparator_size {
+array set device_size {
     reference    {pfet_01v8      8    0.5}
     tail         {pfet_01v8      8    0.5}
     latch_bias   {pfet_01v8      4    0.5}
@@ -420,8 +420,8 @@ proc row_items {entries} {
 }
 
 proc ring_size {size} {
-    global comparator_size
-    lassign $comparator_size($size) kind w l
+    global device_size
+    lassign $device_size($size) kind w l
     return [list [expr {$l / 2.0 + 0.715}] \
         [expr {$w / 2.0 + ([string match pfet* $kind] ? 0.83 : 0.785)}]]
 }
@@ -433,7 +433,7 @@ proc ring_size {size} {
 # channel, except in the half of a quad next to the gate channel, whose
 # strips go there so that they cross no other device.
 proc mos_row {prefix entries y gate_side} {
-    global comparator_size
+    global device_size
     set terminals {}
     set x 0.0
     set previous ""
@@ -492,7 +492,7 @@ proc mos_row {prefix entries y gate_side} {
         foreach place $places {
             lassign $place entry column row toward
             lassign $entry name size source gate drain
-            lassign $comparator_size($size) kind w l
+            lassign $device_size($size) kind w l
             set dx [expr {$x + $column * $pitch}]
             set dy [expr {$y + $row * $rise}]
             set dev [device ${prefix}$name $kind 0 $dx $dy w $w l $l nf 1]
@@ -594,14 +594,14 @@ proc row_nets {entries gate_side} {
 }
 
 proc half_height {entries} {
-    global comparator_size
+    global device_size
     set half 0
     foreach item [row_items $entries] {
         lassign $item type content
         if {$type eq "group"} continue
         if {$type eq "single"} {
             set size [lindex $content 1]
-            set half [expr {max($half, [lindex $comparator_size($size) 1] / 2.0 + 0.92)}]
+            set half [expr {max($half, [lindex $device_size($size) 1] / 2.0 + 0.92)}]
         } else {
             lassign [ring_size [lindex $content 0 1]] ring_x ring_y
             set half [expr {max($half, 2 * $ring_y + 0.37)}]
@@ -623,27 +623,93 @@ proc channel {nets edge direction} {
     return $tracks
 }
 
+# Channels of an NMOS row centred on y = 0 and a PMOS row above it: the
+# NMOS gates below, both rows' strips between them, the PMOS gates above.
+# Returns {tracks row_p_y top bottom}.
+proc row_channels {n_row p_row} {
+    global track_pitch
+    lassign [row_nets $n_row -1] n_drains n_gates
+    lassign [row_nets $p_row 1] p_drains p_gates
+    set half_n [half_height $n_row]
+    set half_p [half_height $p_row]
+
+    set edge [expr {$half_n + 0.3}]
+    dict set tracks n_drain [channel $n_drains $edge 1]
+    set edge [expr {$edge + [llength $n_drains] * $track_pitch + 0.4}]
+    dict set tracks p_drain [channel $p_drains $edge 1]
+    set edge [expr {$edge + [llength $p_drains] * $track_pitch + 0.3}]
+    set row_p_y [expr {$edge + $half_p}]
+    set edge [expr {$row_p_y + $half_p + 0.3}]
+    dict set tracks p_gate [channel $p_gates $edge 1]
+    set top [expr {$edge + [llength $p_gates] * $track_pitch + 1.0}]
+    set edge [expr {-$half_n - 0.3}]
+    dict set tracks n_gate [channel $n_gates $edge -1]
+    set bottom [expr {$edge - [llength $n_gates] * $track_pitch - 0.4}]
+    return [list $tracks $row_p_y $top $bottom]
+}
+
+# Drops each terminal to its track and draws the tracks. A net used in
+# several channels, or a port, gets a met2 spine right of the block that
+# joins its tracks, and a port's spine rises to top_y. The spines follow
+# the order given, then the order of use. Returns {pins ends}: the top of
+# each port's spine and the left end of every other net's track.
+proc wire_channels {sets tracks ports top_y {order {}}} {
+    set spans [dict create]
+    foreach {terminals key_drain key_gate} $sets {
+        foreach terminal $terminals {
+            lassign $terminal net x y side kind
+            set key [expr {$side eq "gate" ? $key_gate : $key_drain}]
+            drop $x $y [dict get $tracks $key $net] [expr {$kind eq "top" ? 4 : 1}] [expr {$kind eq "strip"}]
+            dict lappend spans $key,$net $x
+        }
+    }
+
+    set right 0.0
+    set channels_of [dict create]
+    foreach net $order { dict set channels_of $net {} }
+    foreach key [dict keys $spans] {
+        foreach x [dict get $spans $key] { set right [expr {max($right, $x)}] }
+        lassign [split $key ,] channel net
+        dict lappend channels_of $net $channel
+    }
+    set spine_x [expr {$right + 2.0}]
+    set pins [dict create]
+    set ends [dict create]
+    dict for {net channels} $channels_of {
+        set spined [expr {[llength $channels] > 1 || $net in $ports}]
+        set ys {}
+        foreach channel $channels {
+            set xs [dict get $spans $channel,$net]
+            set track_y [dict get $tracks $channel $net]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [expr {$spined ? $spine_x : [tcl::mathfunc::max {*}$xs]}]
+            route metal3 0.4 $x1 $track_y $x2 $track_y
+            if {$spined} {
+                via 2 3 $spine_x $track_y
+                lappend ys $track_y
+            } else {
+                dict set ends $net [list $x1 $track_y]
+            }
+        }
+        if {$spined} {
+            if {$net in $ports} { lappend ys $top_y }
+            route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
+            if {$net in $ports} {
+                dict set pins $net [list $spine_x [expr {$top_y - 0.3}]]
+            }
+            set spine_x [expr {$spine_x + 0.8}]
+        }
+    }
+    return [list $pins $ends]
+}
+
 begin comparator
 
-lassign [row_nets $comparator_n_row -1] n_drains n_gates
-lassign [row_nets $comparator_p_row 1] p_drains p_gates
-set half_n [half_height $comparator_n_row]
-set half_p [half_height $comparator_p_row]
-
-set edge [expr {$half_n + 0.3}]
-set tracks(n_drain) [channel $n_drains $edge 1]
-set edge [expr {$edge + [llength $n_drains] * $track_pitch + 0.4}]
-set tracks(p_drain) [channel $p_drains $edge 1]
-set edge [expr {$edge + [llength $p_drains] * $track_pitch + 0.3}]
-set row_p_y [expr {$edge + $half_p}]
-set tracks(p_gate) [channel $p_gates [expr {$row_p_y + $half_p + 0.3}] 1]
-set block_top [expr {$row_p_y + $half_p + 0.3 + [llength $p_gates] * $track_pitch + 1.0}]
-set tracks(n_gate) [channel $n_gates [expr {-$half_n - 0.3}] -1]
-set edge [expr {-$half_n - 0.3 - [llength $n_gates] * $track_pitch - 0.4}]
+lassign [row_channels $comparator_n_row $comparator_p_row] tracks row_p_y block_top edge
 
 # resistor and capacitor row, its channel above it
 set passive_nets {vss pbias outp common outn latchp latchn}
-set tracks(passive) [channel $passive_nets $edge -1]
+dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
 set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
@@ -687,57 +753,8 @@ foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
     set x [expr {$x + $cap_half + 0.67 + 1.5}]
 }
 
-# drops to the tracks
-set spans [dict create]
-foreach {terminals key_drain key_gate} [list \
-        $terminals_n n_drain n_gate \
-        $terminals_p p_drain p_gate \
-        $terminals_r passive passive] {
-    foreach terminal $terminals {
-        lassign $terminal net x y side kind
-        set key [expr {$side eq "gate" ? $key_gate : $key_drain}]
-        set track_y [dict get $tracks($key) $net]
-        drop $x $y $track_y [expr {$kind eq "top" ? 4 : 1}] [expr {$kind eq "strip"}]
-        dict lappend spans $key,$net $x
-    }
-}
-
-# tracks, and spines for nets used in several channels and for ports
-set ports {vdd vss p n az fire decision decided}
-set right 0.0
-foreach key [dict keys $spans] {
-    foreach x [dict get $spans $key] { set right [expr {max($right, $x)}] }
-}
-set spine_x [expr {$right + 2.0}]
-set channels_of [dict create]
-foreach key [dict keys $spans] {
-    lassign [split $key ,] channel net
-    dict lappend channels_of $net $channel
-}
-set comparator_pins [dict create]
-dict for {net channels} $channels_of {
-    set spined [expr {[llength $channels] > 1 || $net in $ports}]
-    set ys {}
-    foreach channel $channels {
-        set xs [dict get $spans $channel,$net]
-        set track_y [dict get $tracks($channel) $net]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [expr {$spined ? $spine_x : [tcl::mathfunc::max {*}$xs]}]
-        route metal3 0.4 $x1 $track_y $x2 $track_y
-        if {$spined} {
-            via 2 3 $spine_x $track_y
-            lappend ys $track_y
-        }
-    }
-    if {$spined} {
-        if {$net in $ports} { lappend ys $block_top }
-        route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
-        if {$net in $ports} {
-            dict set comparator_pins $net [list $spine_x [expr {$block_top - 0.3}]]
-        }
-        set spine_x [expr {$spine_x + 0.8}]
-    }
-}
+set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate $terminals_r passive passive]
+set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top] 0]
 
 set index 0
 foreach net {vdd vss p n az fire decision decided} {
