@@ -20,7 +20,7 @@ set source_unit_l    4
 set source_cascode_w 4
 set source_cascode_l 1
 
-# comparator: kind, w and l of each device, and the snake of each resistor
+# kind, w and l of each device; a quad's devices are halves of w/2
 array set device_size {
     reference    {pfet_01v8      8    0.5}
     tail         {pfet_01v8      8    0.5}
@@ -41,7 +41,12 @@ array set device_size {
     inv_p        {pfet_01v8      1    0.15}
     nor_n        {nfet_01v8      0.5  0.15}
     nor_p        {pfet_01v8      2    0.15}
+    gate_n       {nfet_01v8_lvt  0.42 0.15}
+    gate_p       {pfet_01v8_lvt  0.42 0.35}
+    plate_reset  {nfet_01v8_lvt  2    0.15}
 }
+
+# comparator resistor snakes (w, l, folds) and coupling capacitor
 set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
@@ -683,6 +688,8 @@ proc wire_channels {sets tracks ports top_y {order {}}} {
             set track_y [dict get $tracks $channel $net]
             set x1 [tcl::mathfunc::min {*}$xs]
             set x2 [expr {$spined ? $spine_x : [tcl::mathfunc::max {*}$xs]}]
+            # a track of one drop is lengthened to the met3 area rule
+            set x1 [expr {min($x1, $x2 - 0.8)}]
             route metal3 0.4 $x1 $track_y $x2 $track_y
             if {$spined} {
                 via 2 3 $spine_x $track_y
@@ -760,37 +767,87 @@ set index 0
 foreach net {vdd vss p n az fire decision decided} {
     pin $net metal2 {*}[dict get $comparator_pins $net] [incr index]
 }
+select top cell
+lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
+finish
+
+# ----------------------------------------------------------------------------
+# Bridge switches
+# ----------------------------------------------------------------------------
+# Transmission gates and plate resets in the comparator's row style, with
+# the spines of top, vref, vdd, vss, P and N at the right edge in that
+# order. Each switch gate is a labelled track end, where the logic row
+# will connect.
+
+set bridge_n_row {
+    | vss
+    xresetp    plate_reset vref    reset    p
+    xs4n       gate_n      vref    s4_on    p
+    xs1n       gate_n      p       s1_on    top
+    xdumpn     gate_n      vref    dump_on  top
+    xs3n       gate_n      n       s3_on    top
+    xs2n       gate_n      vref    s2_on    n
+    xresetn    plate_reset vref    reset    n
+}
+set bridge_p_row {
+    | vdd
+    xs4p       gate_p      vref    s4_off   p
+    xs1p       gate_p      p       s1_off   top
+    xdumpp     gate_p      vref    dump_off top
+    xs3p       gate_p      n       s3_off   top
+    xs2p       gate_p      vref    s2_off   n
+}
+
+begin bridge
+lassign [row_channels $bridge_n_row $bridge_p_row] tracks row_p_y bridge_top bridge_bottom
+set sets [list \
+    [mos_row "" $bridge_n_row 0.0 -1] n_drain n_gate \
+    [mos_row "" $bridge_p_row $row_p_y 1] p_drain p_gate]
+set ports {top vref vdd vss p n}
+lassign [wire_channels $sets $tracks $ports $bridge_top $ports] bridge_pins bridge_ends
+
+set index 0
+foreach net $ports {
+    pin $net metal2 {*}[dict get $bridge_pins $net] [incr index]
+}
+dict for {net end} $bridge_ends {
+    lassign $end x y
+    pin $net metal3 [expr {$x - 0.1}] $y [incr index]
+}
+select top cell
+set bridge_right [expr {[lindex [box values] 2] / 200.0}]
 finish
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# The capacitor sits at the bottom with P leaving at the top centre, where
-# the bridge switches will be placed. The source row is above them, with its
-# output cascode (top) at the right end over the switches. The comparator
-# is mirrored and placed right of the capacitor, so that its spines and
-# ports face the plates.
+# The capacitor sits at the bottom with P leaving at the top centre. The
+# bridge switches are above it, left of the plate risers, and the source row
+# is above them with its output cascode (top) at the right end. The
+# comparator is mirrored and placed right of the capacitor, so that its
+# spines and ports face the plates.
 
 begin core
 box 0 0 0 0
 getcell capacitor child 0 0 parent 0 0
 identify xcapacitor
 
-set bridge_height 20.0
-set top_at [list 6.0 [expr {$cap_top + $bridge_height}]]
+set comparator_left 30.0
+set riser_p [expr {$comparator_left - 2.0}]
+set riser_n [expr {$comparator_left - 1.0}]
+
+set bridge_at [list [expr {$riser_p - 1.0 - $bridge_right}] [expr {$cap_top + 4.0 - $bridge_bottom}]]
+box 0 0 0 0
+getcell bridge child 0 0 parent {*}[lmap v $bridge_at {at $v}]
+identify xbridge
+
+set top_at [list 6.0 [expr {[lindex $bridge_at 1] + $bridge_top + 5.0}]]
 box 0 0 0 0
 getcell source child {*}[lmap v [dict get $source_pins top] {at $v}] parent {*}[lmap v $top_at {at $v}]
 identify xsource
 
 # comparator: local top right corner to the parent point given
-box 0 0 0 0
-getcell comparator child 0 0 parent 0 0
-identify xcomparator
-select cell xcomparator
-lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
-delete
-set comparator_left 30.0
-set comparator_top  [expr {$cap_top + $bridge_height + 10.0}]
+set comparator_top [expr {[lindex $top_at 1] + 10.0}]
 box 0 0 0 0
 getcell comparator h child [at $comparator_x2] [at $comparator_y2] parent [at $comparator_left] [at $comparator_top]
 identify xcomparator
@@ -814,6 +871,9 @@ foreach name {p n n_right} {
 foreach name {vss az fire decision decided} {
     set core_pin($name) [comparator_pin $name]
 }
+foreach name {top vref vdd vss p n} {
+    set bridge_pin($name) [moved $bridge_pins $name {0 0} $bridge_at]
+}
 
 # ----------------------------------------------------------------------------
 # Plates to the preamp gates
@@ -827,8 +887,6 @@ lassign [comparator_pin n] n_x n_y
 if {$p_x < $n_x} {
     error "the p spine must lie right of the n spine"
 }
-set riser_p [expr {$comparator_left - 2.0}]
-set riser_n [expr {$comparator_left - 1.0}]
 lassign $core_pin(p) x y
 route metal4 0.4 $x $y $x [expr {$cap_top + 3.0}] $riser_p [expr {$cap_top + 3.0}] \
     $riser_p [expr {$comparator_top + 3.5}] $p_x [expr {$comparator_top + 3.5}] $p_x $p_y
@@ -841,6 +899,28 @@ foreach {x y} [list $p_x $p_y $n_x $n_y] {
 }
 
 # ----------------------------------------------------------------------------
+# Bridge to the plates and top
+# ----------------------------------------------------------------------------
+# P joins its riser in met4, and N passes under it in met3 to its own.
+# top drops from the source's output cascode to the bridge in met3.
+
+lassign $bridge_pin(p) x y
+via 2 4 $x $y
+rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+route metal4 0.4 $x $y $riser_p $y
+lassign $bridge_pin(n) x y
+via 2 3 $x $y
+route metal3 0.4 $x $y $riser_n $y
+via 3 4 $riser_n $y
+
+lassign $core_pin(top) x y
+lassign $bridge_pin(top) top_x top_y
+set top_track [expr {$top_y + 1.5}]
+via 2 3 $x $y
+via 2 3 $top_x $top_y
+route metal3 0.4 $x $y $x $top_track $top_x $top_track $top_x $top_y
+
+# ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
 
@@ -851,12 +931,22 @@ via 2 3 $x $y
 via 2 3 $vdd_x $vdd_y
 route metal3 0.6 $x $y $x $high_vdd $vdd_x $high_vdd $vdd_x $vdd_y
 
+# bridge supplies, vss in met2 under the comparator's vdd
+lassign $bridge_pin(vdd) x y
+route metal2 0.3 $x $y $x $high_vdd
+via 2 3 $x $high_vdd
+lassign $bridge_pin(vss) x y
+set vss_track [expr {$comparator_top + 1.0}]
+lassign $core_pin(vss) vss_x vss_y
+route metal2 0.3 $x $y $x $vss_track $vss_x $vss_track $vss_x $vss_y
+
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 # Each port is labelled on a pad drawn over its block pin.
 
 set index 0
+set core_pin(vref) $bridge_pin(vref)
 foreach {name layer} {
     vdd      metal2
     vss      metal2
@@ -864,6 +954,7 @@ foreach {name layer} {
     fire     metal2
     pbias    metal1
     pcas     metal1
+    vref     metal2
     decision metal2
     decided  metal2
     p        metal4
