@@ -776,26 +776,27 @@ finish
 # ----------------------------------------------------------------------------
 # Transmission gates and plate resets in the comparator's row style, with
 # the spines of top, vref, vdd, vss, P and N at the right edge in that
-# order. Each switch gate is a labelled track end, where the logic row
+# order. The switches on P and top are placed nearest the spines, because
+# every track runs from its first drop to its spine. Each switch gate is a labelled track end, where the logic row
 # will connect.
 
 set bridge_n_row {
     | vss
-    xresetp    plate_reset vref    reset    p
-    xs4n       gate_n      vref    s4_on    p
-    xs1n       gate_n      p       s1_on    top
-    xdumpn     gate_n      vref    dump_on  top
-    xs3n       gate_n      n       s3_on    top
-    xs2n       gate_n      vref    s2_on    n
     xresetn    plate_reset vref    reset    n
+    xs2n       gate_n      vref    s2_on    n
+    xs3n       gate_n      n       s3_on    top
+    xdumpn     gate_n      vref    dump_on  top
+    xs1n       gate_n      p       s1_on    top
+    xs4n       gate_n      vref    s4_on    p
+    xresetp    plate_reset vref    reset    p
 }
 set bridge_p_row {
     | vdd
-    xs4p       gate_p      vref    s4_off   p
-    xs1p       gate_p      p       s1_off   top
-    xdumpp     gate_p      vref    dump_off top
-    xs3p       gate_p      n       s3_off   top
     xs2p       gate_p      vref    s2_off   n
+    xs3p       gate_p      n       s3_off   top
+    xdumpp     gate_p      vref    dump_off top
+    xs1p       gate_p      p       s1_off   top
+    xs4p       gate_p      vref    s4_off   p
 }
 
 begin bridge
@@ -841,13 +842,14 @@ box 0 0 0 0
 getcell bridge child 0 0 parent {*}[lmap v $bridge_at {at $v}]
 identify xbridge
 
-set top_at [list 6.0 [expr {[lindex $bridge_at 1] + $bridge_top + 5.0}]]
+set top_at [list [expr {[lindex $bridge_at 0] + [lindex [dict get $bridge_pins top] 0] - 1.5}] \
+    [expr {[lindex $bridge_at 1] + $bridge_top + 5.0}]]
 box 0 0 0 0
 getcell source child {*}[lmap v [dict get $source_pins top] {at $v}] parent {*}[lmap v $top_at {at $v}]
 identify xsource
 
 # comparator: local top right corner to the parent point given
-set comparator_top [expr {[lindex $top_at 1] + 10.0}]
+set comparator_top [expr {[lindex $bridge_at 1] + $bridge_top + 2.5}]
 box 0 0 0 0
 getcell comparator h child [at $comparator_x2] [at $comparator_y2] parent [at $comparator_left] [at $comparator_top]
 identify xcomparator
