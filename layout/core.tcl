@@ -51,6 +51,13 @@ set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
 
+# bridge logic row: length, tap pitch, cells as {instance cell} in row
+# order, and nets as paths from the row origin
+set logic_length    28.0
+set logic_tap_pitch 12.0
+set logic_cells     {}
+set logic_nets      {}
+
 set build build/layout
 file mkdir $build
 cd $build
@@ -59,6 +66,8 @@ cd $build
 file delete {*}[glob -nocomplain *.mag *.ext *.gds]
 snap internal
 drc off
+set kit_mag $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath $kit_mag
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -800,10 +809,10 @@ set bridge_p_row {
 }
 
 begin bridge
-lassign [row_channels $bridge_n_row $bridge_p_row] tracks row_p_y bridge_top bridge_bottom
+lassign [row_channels $bridge_n_row $bridge_p_row] tracks bridge_row_p_y bridge_top bridge_bottom
 set sets [list \
     [mos_row "" $bridge_n_row 0.0 -1] n_drain n_gate \
-    [mos_row "" $bridge_p_row $row_p_y 1] p_drain p_gate]
+    [mos_row "" $bridge_p_row $bridge_row_p_y 1] p_drain p_gate]
 set ports {top vref vdd vss p n}
 lassign [wire_channels $sets $tracks $ports $bridge_top $ports] bridge_pins bridge_ends
 
@@ -921,6 +930,93 @@ set top_track [expr {$top_y + 1.5}]
 via 2 3 $x $y
 via 2 3 $top_x $top_y
 route metal3 0.4 $x $y $x $top_track $top_x $top_track $top_x $top_y
+
+# ----------------------------------------------------------------------------
+# Bridge logic row
+# ----------------------------------------------------------------------------
+# One row of kit cells left of the switches, with its ground rail level
+# with the switch NMOS row. Taps go in at least every logic_tap_pitch and
+# fill cells pad the row to its length. Each net in logic_nets is a list
+# of paths, {layer width x y x y ...} or {via from to x y}, in um from the
+# row origin. The rails join the switch rows' body rings.
+
+proc kit_width {cell} {
+    global kit_mag
+    set file [open $kit_mag/$cell.mag]
+    regexp {FIXED_BBOX 0 0 (\d+)} [read $file] -> width
+    close $file
+    return [expr {$width / 200.0}]
+}
+
+proc kit_cell {cell x y {name ""}} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [at $x] [at $y]
+    if {$name ne ""} { identify $name }
+    return [expr {$x + [kit_width $cell]}]
+}
+
+# Places the cells from x y and returns the origin of each instance.
+proc kit_row {x y length cells tap_pitch} {
+    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+    set end [expr {$x + $length}]
+    set origins [dict create]
+    set x [kit_cell $tap $x $y]
+    set tapped $x
+    foreach {instance cell} $cells {
+        if {$x + [kit_width $cell] - $tapped > $tap_pitch} {
+            set x [kit_cell $tap $x $y]
+            set tapped $x
+        }
+        dict set origins $instance [list $x $y]
+        set x [kit_cell $cell $x $y $instance]
+    }
+    foreach size {8 4 2 1} {
+        set fill sky130_fd_sc_hd__fill_$size
+        while {$x + [kit_width $fill] + [kit_width $tap] <= $end + 1e-6} {
+            if {$x + [kit_width $fill] - $tapped > $tap_pitch} {
+                set x [kit_cell $tap $x $y]
+                set tapped $x
+                continue
+            }
+            set x [kit_cell $fill $x $y]
+        }
+    }
+    kit_cell $tap $x $y
+    return $origins
+}
+
+proc wire_paths {origin paths} {
+    lassign $origin ox oy
+    foreach path $paths {
+        if {[lindex $path 0] eq "via"} {
+            lassign $path - from to x y
+            via $from $to [expr {$ox + $x}] [expr {$oy + $y}]
+        } else {
+            set points {}
+            foreach {x y} [lrange $path 2 end] {
+                lappend points [expr {$ox + $x}] [expr {$oy + $y}]
+            }
+            route [lindex $path 0] [lindex $path 1] {*}$points
+        }
+    }
+}
+
+set logic_right [expr {[lindex $bridge_at 0] - 1.2}]
+set logic_at [list [expr {$logic_right - $logic_length}] [lindex $bridge_at 1]]
+kit_row {*}$logic_at $logic_length $logic_cells $logic_tap_pitch
+foreach net $logic_nets {
+    wire_paths $logic_at $net
+}
+
+# ground rail to the NMOS ring, supply rail to the PMOS ring
+lassign $bridge_at bx by
+route metal1 0.48 $logic_right $by $bx $by
+via 0 1 $bx $by
+set supply_y [expr {$by + 2.72}]
+# kept clear of the ring's own body tap
+set ring_y [expr {$by + $bridge_row_p_y - 0.6}]
+route metal1 0.48 $logic_right $supply_y [expr {$bx - 0.6}] $supply_y [expr {$bx - 0.6}] $ring_y $bx $ring_y
+via 0 1 $bx $ring_y
 
 # ----------------------------------------------------------------------------
 # Supply
