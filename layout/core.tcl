@@ -832,8 +832,9 @@ finish
 # Core
 # ----------------------------------------------------------------------------
 # The capacitor sits at the bottom with P leaving at the top centre. The
-# bridge switches are above it, left of the plate risers, and the source row
-# is above them with its output cascode (top) at the right end. The
+# bridge switches are above it, left of the plate risers, with the logic row
+# to their left. The source row is above them with its output cascode (top)
+# at the right end, over the bridge's top spine. The
 # comparator is mirrored and placed right of the capacitor, so that its
 # spines and ports face the plates.
 
