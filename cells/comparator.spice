@@ -3,47 +3,58 @@
 * ------------------------------------------------------------
 
 .subckt comparator vdd vss p n az fire decision decided
+xpreamp  vdd vss p n outp outn pbias common common       comparator_preamp
+xlatch   vdd vss outp outn pbias az fire decision decided comparator_latch
+.ends comparator
 
 * ------------------------------------------------------------
-* bias
+* preamplifier
 * ------------------------------------------------------------
+* The sink gates (gate) and the resistor midpoint (common) are separate
+* ports so that a testbench can open the common-mode loop between them.
+* The comparator joins the two.
+
+.subckt comparator_preamp vdd vss p n outp outn pbias common gate
 
 * reference, about 2 uA at typical
 xmref    pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
 xrref    pbias  vss    vss         sky130_fd_pr__res_high_po   w=0.35 l=340
+
+* tail, 7.5 times the reference for gm, wide for headroom at ss
+xmtail   tail   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=60   l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 nf=1 mult=1
+
+* input pair, long enough for its output resistance at ff
+* It adds 6.9 fF to p over a full ramp (2.0 fF at L=0.35), as the tail
+* bootstraps much of the gate.
+xminp    outp   p      tail   tail sky130_fd_pr__pfet_01v8_lvt w=6    l=0.6  ad=1.74  as=1.74  pd=12.58 ps=12.58 nf=1 mult=1
+xminn    outn   n      tail   tail sky130_fd_pr__pfet_01v8_lvt w=6    l=0.6  ad=1.74  as=1.74  pd=12.58 ps=12.58 nf=1 mult=1
+
+* loads
+* The sinks carry the DC current and the resistors carry only the signal, so
+* the resistor midpoint sets the output common mode near 0.58 V. Long sinks
+* and 0.69 Mohm a side give a gain of 15 or more at every corner.
+xmloadp  outp   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=3    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
+xmloadn  outn   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=3    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
+xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
+xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
+
+* estimated wire loads of the outputs
+cwire_outp outp vss 2f
+cwire_outn outn vss 2f
+
+.ends comparator_preamp
+
+* ------------------------------------------------------------
+* offset storage and latch
+* ------------------------------------------------------------
+
+.subckt comparator_latch vdd vss outp outn pbias az fire decision decided
 
 * latch input bias
 * The long diode holds vbias near 0.8 V at every corner, which keeps
 * the latch fast at ss and the auto-zero switches conducting at -40 C.
 xmbias   vbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1 mult=1
 xmdiode  vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
-
-* ------------------------------------------------------------
-* preamplifier
-* ------------------------------------------------------------
-
-* tail, five times the reference, wide for headroom at ss
-xmtail   tail   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=40   l=0.5  ad=11.6  as=11.6  pd=80.58 ps=80.58 nf=1 mult=1
-
-* input pair, 2.5 fF seen on p because the tail bootstraps the gate
-xminp    outp   p      tail   tail sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1 mult=1
-xminn    outn   n      tail   tail sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1 mult=1
-
-* loads
-* The sinks carry the DC current and the resistors carry only the signal, so
-* the resistor midpoint sets the output common mode near 0.53 V.
-xmloadp  outp   common vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
-xmloadn  outn   common vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
-xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=300
-xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=300
-
-* estimated wire loads of the preamp outputs
-cwire_outp outp vss 2f
-cwire_outn outn vss 2f
-
-* ------------------------------------------------------------
-* offset storage
-* ------------------------------------------------------------
 
 * coupling capacitors, top plate on the floating latch side
 xccp     latchp outp                sky130_fd_pr__cap_mim_m3_1  w=6    l=6
@@ -60,10 +71,6 @@ xmswpn   latchp az     vbias  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 xmswpp   latchp azb    vbias  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
 xmswnn   latchn az     vbias  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
 xmswnp   latchn azb    vbias  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
-
-* ------------------------------------------------------------
-* StrongARM latch
-* ------------------------------------------------------------
 
 * clocked foot
 xmfoot   foot   fire   vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  nf=1 mult=1
@@ -84,15 +91,11 @@ xmprn    decn   fire   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=
 xmprmp   midp   fire   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  nf=1 mult=1
 xmprmn   midn   fire   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  nf=1 mult=1
 
-* ------------------------------------------------------------
-* SR latch and outputs
-* ------------------------------------------------------------
-
 * one inverter on each latch output for equal loading
 xsetp    setp   decp   vdd    vss  comparator_inv
 xsetn    setn   decn   vdd    vss  comparator_inv
 
-* set when n is above p
+* SR latch, set when n is above p
 xnorq    q      setn   qb     vdd  vss comparator_nor
 xnorqb   qb     setp   q      vdd  vss comparator_nor
 xbufdec  decision qb   vdd    vss  comparator_inv
@@ -107,7 +110,7 @@ xdone3   done3  done2  vdd    vss  comparator_inv
 xdone4   done4  done3  vdd    vss  comparator_inv
 xdone5   decided done4 vdd    vss  comparator_inv
 
-.ends comparator
+.ends comparator_latch
 
 * ------------------------------------------------------------
 * gates
