@@ -9,7 +9,8 @@
 * Supply, inputs and latch side
 * ============================================================
 * The plates sit at vref, and the latch side is held in auto-zero, which
-* is the load that the preamp settles into before fire.
+* is the load that the preamp settles into before fire. The last sweep
+* releases it, as between az falling and fire.
 vdd     vdd  0  {vdd}
 vp      p    0  dc {vref} ac 0
 vn      n    0  dc {vref} ac 0 180
@@ -61,6 +62,17 @@ let output = vm(outp,outn)
 meas ac gain              find output at=10k
 let corner = gain/sqrt(2)
 meas ac bandwidth_hz      when output=corner fall=1
+
+* released latch side, as between az falling and fire
+alter @vinject[acmag] = 1
+alter @vp[acmag] = 0
+alter @vn[acmag] = 0
+alter vaz dc 0
+ac dec 40 1 10g
+meas ac released_unity_gain_hz  when vm(sense)=1 fall=1
+meas ac released_phase_rad      find vp(sense) when vm(sense)=1 fall=1
+let released_phase_margin_deg = released_phase_rad*180/pi
+echo released_phase_margin_deg = $&released_phase_margin_deg
 .endc
 
 .end

@@ -38,6 +38,9 @@ xmloadn  outn   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=3    ad=
 xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
 xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
 
+* common-mode loop damping, 56 degrees or more in both latch states
+xcommon  common vss                 sky130_fd_pr__cap_mim_m3_1  w=25   l=25
+
 * estimated wire loads of the outputs
 cwire_outp outp vss 2f
 cwire_outn outn vss 2f
