@@ -11,13 +11,15 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|
 RTL     := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM   := build/rtl/sequencer_cosim.vvp
 CELLS   := build/rtl/sequencer_cells.spice
+KIT     := build/kit/sky130_fd_sc_hd.spice
+USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(CELLS)
 
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl sim mc test corner-check
+.PHONY: all rtl kit sim mc test corner-check
 
-all: rtl
+all: rtl kit
 
 # ----------------------------------------------------------------------------
 # Sequencer for the decks, HOLDOFF = 4 cycles
@@ -50,6 +52,20 @@ $(CELLS): build/rtl/sequencer_cells.json tcl/netlist.tcl
 	tclsh tcl/netlist.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice sequencer $@
 
 # ----------------------------------------------------------------------------
+# Kit cells with junction areas
+# ----------------------------------------------------------------------------
+# The kit's SPICE cells have no ad, as, pd or ps. Every kit cell named in
+# cells/, benches/ and the sequencer netlist is extracted from the kit's
+# layout, which also gives its inner wiring, rather than given areas by a
+# rule. signoff/ticora.toml includes the library ahead of the cells in every
+# deck and command bench.
+
+kit: $(KIT)
+
+$(KIT): $(USERS) tcl/kit_cells.tcl
+	tclsh tcl/kit_cells.tcl $@ $(USERS)
+
+# ----------------------------------------------------------------------------
 # Whole circuit on seeded arrivals
 # ----------------------------------------------------------------------------
 
@@ -59,7 +75,7 @@ corner-check:
 	    exit 2; \
 	fi
 
-sim: corner-check rtl
+sim: corner-check rtl kit
 	@start=$$(date +%s); \
 	SIM_SEED=$(SEED) signoff sim $(CONFIG) arrivals --corner $(CORNER) --samples 0; \
 	status=$$?; \
@@ -73,7 +89,7 @@ sim: corner-check rtl
 
 # signoff draws the samples from its own fixed seeds, 1 to N for N samples,
 # which is the set that CI runs.
-mc: rtl
+mc: rtl kit
 	@if [ "$(SEED)" != 1 ]; then \
 	    echo "SEED=$(SEED): the mismatch set uses the fixed seeds 1 to N of signoff's samples, selected by SEED=1" >&2; \
 	    exit 2; \
@@ -85,6 +101,6 @@ mc: rtl
 # CI check
 # ----------------------------------------------------------------------------
 
-test: rtl
+test: rtl kit
 	tclsh tcl/tests/all.tcl
 	signoff run $(CONFIG)

@@ -1,97 +1,10 @@
 * ----------------------------------------------------------------------------
 * bridge.spice   phase counter, switch bridge, reset and ready delay
 * ----------------------------------------------------------------------------
-* The counter is a three-flop thermometer (000, 100, 110, 111) decoded to the
-* Gray state. Every pulse-driven transition is then the rising edge of an
-* identical flop and delay chain, which matches the three switch paths.
-
-* ----------------------------------------------------------------------------
-* Logic cells
-* ----------------------------------------------------------------------------
-
-.subckt bridge_inv in out vdd vss
-* minimum, 2:1 for equal edges
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-.ends bridge_inv
-
-.subckt bridge_slow in out vdd vss
-* long channel sets the break-before-make step
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-.ends bridge_slow
-
-.subckt bridge_nand2 a b out vdd vss
-* stacked NMOS doubled
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-.ends bridge_nand2
-
-.subckt bridge_nand3 a b c out vdd vss
-* stacked NMOS tripled
-xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 mult=1
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 mult=1
-xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 mult=1
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1
-.ends bridge_nand3
-
-.subckt bridge_nor2 a b out vdd vss
-* stacked PMOS doubled
-xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 mult=1
-xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 mult=1
-.ends bridge_nor2
-
-.subckt bridge_pass a b on off vdd vss
-* minimum, flop internal
-xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-xp a off b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-.ends bridge_pass
-
-* ----------------------------------------------------------------------------
-* Flop with asynchronous clear
-* ----------------------------------------------------------------------------
-* Static master-slave on the rising clock. The clear drives the master NAND
-* and the slave NOR, so it holds q low in either clock phase.
-
-.subckt bridge_flop d clk clkb clear clear_b q vdd vss
-
-* master, open while clk is low
-xmaster_in   d     a     clkb  clk    vdd vss bridge_pass
-xmaster      a     clear_b  b         vdd vss bridge_nand2
-xmaster_fb   b     a_fb               vdd vss bridge_inv
-xmaster_hold a_fb  a     clk   clkb   vdd vss bridge_pass
-
-* slave, open while clk is high
-xslave_in    b     c     clk   clkb   vdd vss bridge_pass
-xslave       c     clear  dq          vdd vss bridge_nor2
-xslave_fb    dq    c_fb               vdd vss bridge_inv
-xslave_hold  c_fb  c     clkb  clk    vdd vss bridge_pass
-
-* output
-xout1        dq    q_b                vdd vss bridge_inv
-xout2        q_b   q                  vdd vss bridge_inv
-
-.ends bridge_flop
-
-* ----------------------------------------------------------------------------
-* Delay chain
-* ----------------------------------------------------------------------------
-* Odd taps are inverted.
-
-.subckt bridge_chain in tap1 tap2 tap3 tap4 tap5 tap6 vdd vss
-xstage1 in   tap1 vdd vss bridge_slow
-xstage2 tap1 tap2 vdd vss bridge_slow
-xstage3 tap2 tap3 vdd vss bridge_slow
-xstage4 tap3 tap4 vdd vss bridge_slow
-xstage5 tap4 tap5 vdd vss bridge_slow
-xstage6 tap5 tap6 vdd vss bridge_slow
-.ends bridge_chain
+* The counter is a three-flop thermometer (000, 100, 110, 111) in kit flops
+* clocked by pulse, decoded to the Gray state. The start and end of each
+* interval pass through the same cell types with the same loads in both
+* intervals, so their delays cancel in the difference.
 
 * ----------------------------------------------------------------------------
 * Ready delay section
@@ -114,64 +27,60 @@ xc out vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .subckt bridge vdd vss pulse arm rst vref top p n state1 state0 ready
 
-* clock and clear
-xclock1   pulse  clkb                 vdd vss bridge_inv
-xclock2   clkb   clk                  vdd vss bridge_inv
-xreset1   rst    rst_b                vdd vss bridge_inv
-xreset2   rst_b  reset                vdd vss bridge_inv
-xclear    arm    rst_b  clear         vdd vss bridge_nand2
-xclear_b  clear  clear_b              vdd vss bridge_inv
+* clear and plate reset
+xclear    rst arm          vss vss vdd vdd clear_b    sky130_fd_sc_hd__nor2b_1
+xreset    rst              vss vss vdd vdd reset      sky130_fd_sc_hd__buf_1
 
 * thermometer counter, saturates at 111
-* clk and clkb overlap for one gate at both pulse edges, so each flop takes
-* its data from tap 4 of the chain before it, midway between the edges of
-* a 6 ns pulse. Tap 2 came within 1.4 ns of the rising edge at ss, and
-* tap 6 reached the falling edge at ff.
-xflop1 vdd    clk clkb clear clear_b t1 vdd vss bridge_flop
-xflop2 t1_4   clk clkb clear clear_b t2 vdd vss bridge_flop
-xflop3 t2_4   clk clkb clear clear_b t3 vdd vss bridge_flop
+xflop1    pulse vdd clear_b vss vss vdd vdd q1        sky130_fd_sc_hd__dfrtp_1
+xflop2    pulse q1  clear_b vss vss vdd vdd q2        sky130_fd_sc_hd__dfrtp_1
+xflop3    pulse q2  clear_b vss vss vdd vdd q3        sky130_fd_sc_hd__dfrtp_1
 
-* prompt complements end the intervals
-xt1b t1 t1b vdd vss bridge_inv
-xt2b t2 t2b vdd vss bridge_inv
-xt3b t3 t3b vdd vss bridge_inv
+* ----------------------------------------------------------------------------
+* Phase delays
+* ----------------------------------------------------------------------------
+* Tap 1 closes dump after the prompt opening of S1 or S3, tap 2 opens it to
+* start an interval, and tap 3 closes S1, S3 and S4 once dump has opened.
+* The third phase ends the second interval and needs tap 1 alone.
 
-* delayed phases open and close the switches
-xchain1 t1 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 vdd vss bridge_chain
-xchain2 t2 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 vdd vss bridge_chain
-xchain3 t3 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 vdd vss bridge_chain
+xdelay1a  q1               vss vss vdd vdd t1_1       sky130_fd_sc_hd__dlygate4sd1_1
+xdelay1b  t1_1             vss vss vdd vdd t1_2       sky130_fd_sc_hd__dlygate4sd3_1
+xdelay1c  t1_2             vss vss vdd vdd t1_3       sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2a  q2               vss vss vdd vdd t2_1       sky130_fd_sc_hd__dlygate4sd1_1
+xdelay2b  t2_1             vss vss vdd vdd t2_2       sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2c  t2_2             vss vss vdd vdd t2_3       sky130_fd_sc_hd__dlygate4sd3_1
+xdelay3a  q3               vss vss vdd vdd t3_1       sky130_fd_sc_hd__dlygate4sd1_1
+
+* load balance of the first phase against the second
+xbalance1 q1 vss           vss vss vdd vdd balance1   sky130_fd_sc_hd__nand2b_1
+xbalance2 t1_1 vss         vss vss vdd vdd balance2   sky130_fd_sc_hd__nand2b_1
+xbalance3 t1_1             vss vss vdd vdd balance3   sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-* Each interval starts when dump opens at tap 4 and ends on the prompt
-* complement, and the start and end paths are the same gates in the two
-* intervals. Top is parked on dump from tap 1 to tap 4 of the swap.
+* An interval starts when dump opens from tap 2 of its phase and ends when
+* S1 or S3 opens from the next flop's output through the same gates.
 
 * S1, first interval
-xs1_off  t2b t1_2 t1_6 s1_off  vdd vss bridge_nand3
-xs1_on   s1_off s1_on          vdd vss bridge_inv
+xs1_off   q2 t1_3          vss vss vdd vdd s1_off     sky130_fd_sc_hd__nand2b_1
+xs1_on    s1_off           vss vss vdd vdd s1_on      sky130_fd_sc_hd__inv_1
 
 * S3, second interval
-xs3_off  t3b t2_2 t2_6 s3_off  vdd vss bridge_nand3
-xs3_on   s3_off s3_on          vdd vss bridge_inv
+xs3_off   q3 t2_3          vss vss vdd vdd s3_off     sky130_fd_sc_hd__nand2b_1
+xs3_on    s3_off           vss vss vdd vdd s3_on      sky130_fd_sc_hd__inv_1
 
 * dump, open during either interval
-xwindow1 t1_4 t2_1 window1_b   vdd vss bridge_nand2
-xwindow3 t2_4 t3_1 window3_b   vdd vss bridge_nand2
-xdump    window1_b window3_b dump_off vdd vss bridge_nand2
-xdump_on dump_off dump_on      vdd vss bridge_inv
+xwindow1  t2_1 t1_2        vss vss vdd vdd window1_b  sky130_fd_sc_hd__nand2b_1
+xwindow3  t3_1 t2_2        vss vss vdd vdd window3_b  sky130_fd_sc_hd__nand2b_1
+xdump_off window1_b window3_b vss vss vdd vdd dump_off sky130_fd_sc_hd__nand2_1
+xdump_on  dump_off         vss vss vdd vdd dump_on    sky130_fd_sc_hd__inv_1
 
-* S2 opens at tap 4 after N has settled, S4 closes at tap 6
-xs2_on   t2_4 t2_6 s2_on       vdd vss bridge_nor2
-xs2_off  s2_on s2_off          vdd vss bridge_inv
-xs4_off  t2_4 t2_6 s4_off      vdd vss bridge_nand2
-xs4_on   s4_off s4_on          vdd vss bridge_inv
-
-* load balance of the first chain against the second
-xbalance1 vdd  t1_1 balance1     vdd vss bridge_nand2
-xbalance2 t1_4 vss  balance2     vdd vss bridge_nor2
-xbalance3 t1_4 vss  balance3     vdd vss bridge_nand2
+* S2 opens at tap 1 of the swap, S4 closes at tap 3
+xs2_on    t2_1             vss vss vdd vdd s2_on      sky130_fd_sc_hd__inv_1
+xs2_off   s2_on            vss vss vdd vdd s2_off     sky130_fd_sc_hd__inv_1
+xs4_off   t2_3             vss vss vdd vdd s4_off     sky130_fd_sc_hd__inv_1
+xs4_on    s4_off           vss vss vdd vdd s4_on      sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Switches
@@ -205,16 +114,15 @@ xresetn  n    reset     vref  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 * ----------------------------------------------------------------------------
 
 * Gray state: state1 = t2, state0 = t1 and not t3
-xstate1a t2_6 state1_b         vdd vss bridge_inv
-xstate1b state1_b state1       vdd vss bridge_inv
-xstate0a t1_6 t3_5 state0_b    vdd vss bridge_nand2
-xstate0b state0_b state0       vdd vss bridge_inv
+xstate1   vss t2_1         vss vss vdd vdd state1     sky130_fd_sc_hd__and2b_1
+xstate0   t3_1 t1_1        vss vss vdd vdd state0     sky130_fd_sc_hd__and2b_1
 
 * hold delayed by three preamp load copies
-xsection1 t3_5     delayed1    vdd vss bridge_section
+* The buffer also loads q3 as the next flop's D pin loads q2.
+xhold     q3               vss vss vdd vdd hold       sky130_fd_sc_hd__buf_1
+xsection1 hold     delayed1    vdd vss bridge_section
 xsection2 delayed1 delayed2    vdd vss bridge_section
 xsection3 delayed2 delayed3    vdd vss bridge_section
-xready_b  delayed3 t3_2 ready_b vdd vss bridge_nand2
-xready    ready_b ready        vdd vss bridge_inv
+xready    delayed3 t3_1    vss vss vdd vdd ready      sky130_fd_sc_hd__and2b_1
 
 .ends bridge
