@@ -24,17 +24,21 @@ xc out vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * ----------------------------------------------------------------------------
 * Bridge
 * ----------------------------------------------------------------------------
+* Kit cells are all of drive 1, since each drives a few gates nearby.
 
 .subckt bridge vdd vss pulse arm rst vref top p n state1 state0 ready
 
 * clear and plate reset
-xclear    rst arm          vss vss vdd vdd clear_b    sky130_fd_sc_hd__nor2b_1
-xreset    rst              vss vss vdd vdd reset      sky130_fd_sc_hd__buf_1
+* three RESET_B pins
+xclear    rst arm            vss vss vdd vdd clear_b   sky130_fd_sc_hd__nor2b_1
+* two 2 um reset gates
+xreset    rst                vss vss vdd vdd reset     sky130_fd_sc_hd__buf_1
 
 * thermometer counter, saturates at 111
-xflop1    pulse vdd clear_b vss vss vdd vdd q1        sky130_fd_sc_hd__dfrtp_1
-xflop2    pulse q1  clear_b vss vss vdd vdd q2        sky130_fd_sc_hd__dfrtp_1
-xflop3    pulse q2  clear_b vss vss vdd vdd q3        sky130_fd_sc_hd__dfrtp_1
+* one D pin and two gates each
+xflop1    pulse vdd clear_b  vss vss vdd vdd q1        sky130_fd_sc_hd__dfrtp_1
+xflop2    pulse q1  clear_b  vss vss vdd vdd q2        sky130_fd_sc_hd__dfrtp_1
+xflop3    pulse q2  clear_b  vss vss vdd vdd q3        sky130_fd_sc_hd__dfrtp_1
 
 * ----------------------------------------------------------------------------
 * Phase delays
@@ -43,44 +47,62 @@ xflop3    pulse q2  clear_b vss vss vdd vdd q3        sky130_fd_sc_hd__dfrtp_1
 * start an interval, and tap 3 closes S1, S3 and S4 once dump has opened.
 * The third phase ends the second interval and needs tap 1 alone.
 
-xdelay1a  q1               vss vss vdd vdd t1_1       sky130_fd_sc_hd__dlygate4sd1_1
-xdelay1b  t1_1             vss vss vdd vdd t1_2       sky130_fd_sc_hd__dlygate4sd3_1
-xdelay1c  t1_2             vss vss vdd vdd t1_3       sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2a  q2               vss vss vdd vdd t2_1       sky130_fd_sc_hd__dlygate4sd1_1
-xdelay2b  t2_1             vss vss vdd vdd t2_2       sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2c  t2_2             vss vss vdd vdd t2_3       sky130_fd_sc_hd__dlygate4sd3_1
-xdelay3a  q3               vss vss vdd vdd t3_1       sky130_fd_sc_hd__dlygate4sd1_1
+* 0.1 to 0.3 ns over corners, keeps dump shut until S1 or S3 is open
+xdelay1a  q1                 vss vss vdd vdd t1_1      sky130_fd_sc_hd__dlygate4sd1_1
+xdelay2a  q2                 vss vss vdd vdd t2_1      sky130_fd_sc_hd__dlygate4sd1_1
+xdelay3a  q3                 vss vss vdd vdd t3_1      sky130_fd_sc_hd__dlygate4sd1_1
+
+* 0.4 to 1 ns over corners, the parking gap and the lead of dump over S1 and S3
+xdelay1b  t1_1               vss vss vdd vdd t1_2      sky130_fd_sc_hd__dlygate4sd3_1
+xdelay1c  t1_2               vss vss vdd vdd t1_3      sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2b  t2_1               vss vss vdd vdd t2_2      sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2c  t2_2               vss vss vdd vdd t2_3      sky130_fd_sc_hd__dlygate4sd3_1
 
 * load balance of the first phase against the second
-xbalance1 q1 vss           vss vss vdd vdd balance1   sky130_fd_sc_hd__nand2b_1
-xbalance2 t1_1 vss         vss vss vdd vdd balance2   sky130_fd_sc_hd__nand2b_1
-xbalance3 t1_1             vss vss vdd vdd balance3   sky130_fd_sc_hd__inv_1
+* as the S1 driver on q2, and the dump window and S2 driver on t2_1
+xbalance1 q1 vss             vss vss vdd vdd balance1  sky130_fd_sc_hd__nand2b_1
+xbalance2 t1_1 vss           vss vss vdd vdd balance2  sky130_fd_sc_hd__nand2b_1
+xbalance3 t1_1               vss vss vdd vdd balance3  sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
 * An interval starts when dump opens from tap 2 of its phase and ends when
-* S1 or S3 opens from the next flop's output through the same gates.
+* S1 or S3 opens from the next flop's output through the same gates. Each
+* driver carries one switch gate.
 
 * S1, first interval
-xs1_off   q2 t1_3          vss vss vdd vdd s1_off     sky130_fd_sc_hd__nand2b_1
-xs1_on    s1_off           vss vss vdd vdd s1_on      sky130_fd_sc_hd__inv_1
+xs1_off   q2 t1_3            vss vss vdd vdd s1_off    sky130_fd_sc_hd__nand2b_1
+xs1_on    s1_off             vss vss vdd vdd s1_on     sky130_fd_sc_hd__inv_1
 
 * S3, second interval
-xs3_off   q3 t2_3          vss vss vdd vdd s3_off     sky130_fd_sc_hd__nand2b_1
-xs3_on    s3_off           vss vss vdd vdd s3_on      sky130_fd_sc_hd__inv_1
+xs3_off   q3 t2_3            vss vss vdd vdd s3_off    sky130_fd_sc_hd__nand2b_1
+xs3_on    s3_off             vss vss vdd vdd s3_on     sky130_fd_sc_hd__inv_1
 
 * dump, open during either interval
-xwindow1  t2_1 t1_2        vss vss vdd vdd window1_b  sky130_fd_sc_hd__nand2b_1
-xwindow3  t3_1 t2_2        vss vss vdd vdd window3_b  sky130_fd_sc_hd__nand2b_1
+xwindow1  t2_1 t1_2          vss vss vdd vdd window1_b sky130_fd_sc_hd__nand2b_1
+xwindow3  t3_1 t2_2          vss vss vdd vdd window3_b sky130_fd_sc_hd__nand2b_1
 xdump_off window1_b window3_b vss vss vdd vdd dump_off sky130_fd_sc_hd__nand2_1
-xdump_on  dump_off         vss vss vdd vdd dump_on    sky130_fd_sc_hd__inv_1
+xdump_on  dump_off           vss vss vdd vdd dump_on   sky130_fd_sc_hd__inv_1
 
 * S2 opens at tap 1 of the swap, S4 closes at tap 3
-xs2_on    t2_1             vss vss vdd vdd s2_on      sky130_fd_sc_hd__inv_1
-xs2_off   s2_on            vss vss vdd vdd s2_off     sky130_fd_sc_hd__inv_1
-xs4_off   t2_3             vss vss vdd vdd s4_off     sky130_fd_sc_hd__inv_1
-xs4_on    s4_off           vss vss vdd vdd s4_on      sky130_fd_sc_hd__inv_1
+xs2_on    t2_1               vss vss vdd vdd s2_on     sky130_fd_sc_hd__inv_1
+xs2_off   s2_on              vss vss vdd vdd s2_off    sky130_fd_sc_hd__inv_1
+xs4_off   t2_3               vss vss vdd vdd s4_off    sky130_fd_sc_hd__inv_1
+xs4_on    s4_off             vss vss vdd vdd s4_on     sky130_fd_sc_hd__inv_1
+
+* estimated wire loads of the gate drives, from the cell row to the switches
+cwire_s1_on    s1_on    vss 2f
+cwire_s1_off   s1_off   vss 2f
+cwire_s2_on    s2_on    vss 2f
+cwire_s2_off   s2_off   vss 2f
+cwire_s3_on    s3_on    vss 2f
+cwire_s3_off   s3_off   vss 2f
+cwire_s4_on    s4_on    vss 2f
+cwire_s4_off   s4_off   vss 2f
+cwire_dump_on  dump_on  vss 2f
+cwire_dump_off dump_off vss 2f
+cwire_reset    reset    vss 2f
 
 * ----------------------------------------------------------------------------
 * Switches
@@ -114,15 +136,17 @@ xresetn  n    reset     vref  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 * ----------------------------------------------------------------------------
 
 * Gray state: state1 = t2, state0 = t1 and not t3
-xstate1   vss t2_1         vss vss vdd vdd state1     sky130_fd_sc_hd__and2b_1
-xstate0   t3_1 t1_1        vss vss vdd vdd state0     sky130_fd_sc_hd__and2b_1
+* one cell type on both lines, 5 fF of sequencer input each
+xstate1   vss t2_1           vss vss vdd vdd state1    sky130_fd_sc_hd__and2b_1
+xstate0   t3_1 t1_1          vss vss vdd vdd state0    sky130_fd_sc_hd__and2b_1
 
 * hold delayed by three preamp load copies
-* The buffer also loads q3 as the next flop's D pin loads q2.
-xhold     q3               vss vss vdd vdd hold       sky130_fd_sc_hd__buf_1
-xsection1 hold     delayed1    vdd vss bridge_section
-xsection2 delayed1 delayed2    vdd vss bridge_section
-xsection3 delayed2 delayed3    vdd vss bridge_section
-xready    delayed3 t3_1    vss vss vdd vdd ready      sky130_fd_sc_hd__and2b_1
+* The buffer loads q3 as the D pin of the next flop loads q2.
+xhold     q3                 vss vss vdd vdd hold      sky130_fd_sc_hd__buf_1
+xsection1 hold     delayed1  vdd vss bridge_section
+xsection2 delayed1 delayed2  vdd vss bridge_section
+xsection3 delayed2 delayed3  vdd vss bridge_section
+* ready falls with t3_1 when arm clears the counter
+xready    delayed3 t3_1      vss vss vdd vdd ready     sky130_fd_sc_hd__and2b_1
 
 .ends bridge
