@@ -71,8 +71,11 @@ vtime time 0 pwl(0 0 1u 1u)
 * ----------------------------------------------------------------------------
 * Run and measure
 * ----------------------------------------------------------------------------
+* reltol is ten times tighter than the default, which let the skew move by
+* 0.1 ns with the time steps. It now agrees within 20 ps with runs at 25 ps
+* steps, for 30% more run time.
 
-.options method=gear
+.options method=gear reltol=1e-4
 .tran 0.2n {finish}
 
 .meas tran change1 integ v(change) from={pulse1} to={pulse2}
