@@ -40,20 +40,8 @@ vspad spad_source 0 pwl(
 * ----------------------------------------------------------------------------
 * State changes
 * ----------------------------------------------------------------------------
-* Each state line is squared at vdd/2 to a 1 V step and smoothed over
-* 0.5 ns, and the charge moved in the smoothing capacitor counts the
-* crossings. A step taken within one time step is too sharp for ddt() of a
-* behavioural source, which misread single changes as 0.5 to 1.8.
 
-bstep1   step1   0 v=0.5*(1 + tanh((v(state1) - {vdd/2})*100))
-bstep0   step0   0 v=0.5*(1 + tanh((v(state0) - {vdd/2})*100))
-rsmooth1 step1   smooth1 500
-rsmooth0 step0   smooth0 500
-csmooth1 smooth1 sense1  1p
-csmooth0 smooth0 sense0  1p
-vsense1  sense1  0       0
-vsense0  sense0  0       0
-bchange  change  0 v=(abs(i(vsense1)) + abs(i(vsense0)))*1e12
+.include benches/state_changes.inc
 
 * ----------------------------------------------------------------------------
 * Switch gate drives
@@ -64,6 +52,8 @@ bchange  change  0 v=(abs(i(vsense1)) + abs(i(vsense0)))*1e12
 bs1   s1   0 v=(v(xdut.xcore.xbridge.s1_on)   - v(xdut.xcore.xbridge.s1_off))/2
 bs3   s3   0 v=(v(xdut.xcore.xbridge.s3_on)   - v(xdut.xcore.xbridge.s3_off))/2
 bdump dump 0 v=(v(xdut.xcore.xbridge.dump_on) - v(xdut.xcore.xbridge.dump_off))/2
+
+* pulse times for the measures, since .meas param lines see no .param
 vtime time 0 pwl(0 0 1u 1u)
 
 .save v(change) v(s1) v(s3) v(dump) v(time) v(state1) v(state0)
