@@ -14,7 +14,8 @@ venable enable 0 {vdd}
 * Sequencer
 * ----------------------------------------------------------------------------
 * The output delay of 1 ns is the clock-to-output of sky130_fd_sc_hd__dfrtp_1
-* at ss_n40C_1v60 with a light load.
+* at ss_n40C_1v60 with a light load. The bridge's edges then pass through
+* kit buffers, so the analog top sees a real driver's edge and strength.
 
 asequencer_in [clk rst_n enable state1 state0 ready decision decided]
 + [d_clk d_rst_n d_enable d_state1 d_state0 d_ready d_decision d_decided]
@@ -22,7 +23,19 @@ asequencer_in [clk rst_n enable state1 state0 ready decision decided]
 asequencer [d_clk d_rst_n d_enable d_state1 d_state0 d_ready d_decision d_decided]
 + [d_arm d_rst d_az d_fire d_data d_data_valid] sequencer
 asequencer_out [d_arm d_rst d_az d_fire d_data d_data_valid]
-+ [arm rst az fire data data_valid] sequencer_out
++ [arm_q rst_q az_q fire_q data_q data_valid_q] sequencer_out
+
+* output buffers, as after the flow's insbuf on every port
+xbuffer_arm        arm_q        0 0 vdd vdd arm        sky130_fd_sc_hd__buf_2
+xbuffer_rst        rst_q        0 0 vdd vdd rst        sky130_fd_sc_hd__buf_2
+xbuffer_az         az_q         0 0 vdd vdd az         sky130_fd_sc_hd__buf_2
+xbuffer_fire       fire_q       0 0 vdd vdd fire       sky130_fd_sc_hd__buf_2
+xbuffer_data       data_q       0 0 vdd vdd data       sky130_fd_sc_hd__buf_2
+xbuffer_data_valid data_valid_q 0 0 vdd vdd data_valid sky130_fd_sc_hd__buf_2
+
+* loads of the data pins
+cload_data       data       0 10f
+cload_data_valid data_valid 0 10f
 
 .model sequencer_in  adc_bridge(in_low={vdd/2} in_high={vdd/2}
 +                               rise_delay=1p fall_delay=1p)
