@@ -44,6 +44,8 @@ array set device_size {
     gate_n       {nfet_01v8_lvt  0.42 0.15}
     gate_p       {pfet_01v8_lvt  0.42 0.35}
     plate_reset  {nfet_01v8_lvt  2    0.15}
+    section_n    {nfet_01v8      1    0.15}
+    section_p    {pfet_01v8      2    0.15}
 }
 
 # comparator resistor snakes (w, l, folds) and coupling capacitor
@@ -51,12 +53,101 @@ set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
 
-# bridge logic row: length, tap pitch, cells as {instance cell} in row
-# order, and nets as paths from the row origin
-set logic_length    28.0
-set logic_tap_pitch 12.0
-set logic_cells     {}
-set logic_nets      {}
+# ready delay sections: resistor {w l folds} and capacitor side
+set section_res {0.69 10 2}
+set section_cap 8
+
+# ----------------------------------------------------------------------------
+# Bridge logic
+# ----------------------------------------------------------------------------
+# Two rows of kit cells, left to right, "-" for a tap or fill cell. The
+# first row is the lower one. Cells of the two counter chains stand in the
+# same columns, so that t1_x and t2_x, and the S1 and S3 drivers, are wired
+# alike.
+
+set logic_rows {
+    {
+        - tapvpwrvgnd_1  xclear nor2b_1  xflop1 dfrtp_1  - tapvpwrvgnd_1
+        xdelay1a dlygate4sd1_1  xdelay1b dlygate4sd3_1  xdelay1c dlygate4sd3_1
+        - tapvpwrvgnd_1  xbalance2 nand2b_1  xwindow3 nand2b_1  xbalance3 inv_1
+        xstate0 and2b_1  xs1_off nand2b_1  xs1_on inv_1  - tapvpwrvgnd_1
+        xflop3 dfrtp_1  xdelay3a dlygate4sd1_1  - tapvpwrvgnd_1
+    }
+    {
+        - tapvpwrvgnd_1  xreset buf_1  - fill_2  xflop2 dfrtp_1  - tapvpwrvgnd_1
+        xdelay2a dlygate4sd1_1  xdelay2b dlygate4sd3_1  xdelay2c dlygate4sd3_1
+        - tapvpwrvgnd_1  xwindow1 nand2b_1  xbalance1 nand2b_1  xs2_on inv_1
+        xstate1 and2b_1  xs3_off nand2b_1  xs3_on inv_1  - tapvpwrvgnd_1
+        xs2_off inv_1  xs4_off inv_1  xs4_on inv_1  xdump_off nand2_1
+        xdump_on inv_1  xhold buf_1  xready and2b_1  - tapvpwrvgnd_1
+    }
+}
+
+# Net, channel track (0 is the lowest), where it leaves the rows, pins.
+# A net leaves to a switch gate of the bridge, to the ready sections, or
+# is a port of the core labelled on its track.
+set logic_nets {
+    pulse      3  port     xflop1/CLK xflop2/CLK xflop3/CLK
+    rst        3  port     xclear/A xreset/A
+    arm        2  port     xclear/B_N
+    clear_b    2  -        xclear/Y xflop1/RESET_B xflop2/RESET_B xflop3/RESET_B
+    reset      4  bridge   xreset/X
+    q1        11  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
+    q2        12  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
+    q3        16  -        xflop3/Q xdelay3a/A xs3_off/A_N xhold/A
+    t1_1       5  -        xdelay1a/X xdelay1b/A xbalance2/A_N xbalance3/A xstate0/B
+    t1_2       7  -        xdelay1b/X xdelay1c/A xwindow1/B
+    t1_3       9  -        xdelay1c/X xs1_off/B
+    t2_1       6  -        xdelay2a/X xdelay2b/A xwindow1/A_N xs2_on/A xstate1/B
+    t2_2       8  -        xdelay2b/X xdelay2c/A xwindow3/B
+    t2_3      13  -        xdelay2c/X xs3_off/B xs4_off/A
+    t3_1      10  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/A_N
+    s1_off     5  bridge   xs1_off/Y xs1_on/A
+    s1_on     14  bridge   xs1_on/Y
+    s3_off     6  bridge   xs3_off/Y xs3_on/A
+    s3_on     15  bridge   xs3_on/Y
+    window1_b  7  -        xwindow1/Y xdump_off/A
+    window3_b  8  -        xwindow3/Y xdump_off/B
+    dump_off   3  bridge   xdump_off/Y xdump_on/A
+    dump_on    7  bridge   xdump_on/Y
+    s2_on     11  bridge   xs2_on/Y xs2_off/A
+    s2_off     9  bridge   xs2_off/Y
+    s4_off    17  bridge   xs4_off/Y xs4_on/A
+    s4_on     12  bridge   xs4_on/Y
+    state1    15  port     xstate1/X
+    state0    14  port     xstate0/X
+    ready      1  port     xready/X
+    hold       1  section  xhold/X
+    delayed3   0  section  xready/B
+}
+
+# Column order right of the rows. The gates under the bridge's NMOS row
+# come last, reset first, because their met3 runs right from the column
+# at heights that the channel's own tracks reach.
+set logic_columns {s1_off s3_off dump_off s2_off s4_off reset dump_on s1_on s2_on s3_on s4_on}
+
+# inputs tied to a rail
+set logic_ties {
+    xflop1/D      vdd
+    xbalance1/B   vss
+    xbalance2/B   vss
+    xstate1/A_N   vss
+}
+
+# Pin access: the li1 point of each pin that takes a contact, from the
+# kit's layouts. "side" puts the via beside the contact, where the flop's
+# own met1 leaves no room above it, and "metal" is a pin already on met1.
+array set kit_pins {
+    dfrtp_1       {CLK {0.235 1.19} D {1.61 1.53 side} RESET_B {7.49 0.85 metal} Q {8.965 1.53}}
+    dlygate4sd1_1 {A {0.225 1.19} X {2.55 1.87}}
+    dlygate4sd3_1 {A {0.23 1.19} X {3.47 1.53}}
+    nand2b_1      {A_N {0.235 1.19} B {0.695 1.19} Y {2.07 1.53}}
+    nand2_1       {B {0.225 1.19} Y {0.685 1.19} A {1.145 1.19}}
+    inv_1         {A {0.445 1.19} Y {0.905 1.53}}
+    nor2b_1       {B_N {0.23 1.19} A {1.15 1.19} Y {2.125 1.53}}
+    buf_1         {A {0.23 1.19} X {1.14 1.87}}
+    and2b_1       {A_N {0.23 1.19} B {1.61 1.87} X {2.53 1.87}}
+}
 
 set build build/layout
 file mkdir $build
@@ -829,6 +920,101 @@ set bridge_right [expr {[lindex [box values] 2] / 200.0}]
 finish
 
 # ----------------------------------------------------------------------------
+# Ready delay section
+# ----------------------------------------------------------------------------
+# Inverter, resistor snake and capacitor, with the supply buses and the
+# in/out column at the left edge. Sections stack at section_pitch: the out
+# stub at the bottom meets the in stub of the section below.
+
+set section_pitch 15.0
+set section_half  [expr {$section_pitch / 2.0}]
+set section_vss   -7.0
+set section_vdd   -6.3
+set section_chain -5.6
+
+begin section
+lassign $section_res res_w res_l res_folds
+device xr res_high_po_0p69 0 0 0 w $res_w l $res_l nx $res_folds snake 1
+set cap_x [expr {$section_cap / 2.0 + 3.3}]
+device xc cap_mim_m3_1 0 $cap_x 0 w $section_cap l $section_cap
+lassign $device_size(section_n) kind w l
+set inv_n [device xn $kind 0 -3.4 -3.0 w $w l $l nf 1]
+lassign $device_size(section_p) kind w l
+set inv_p [device xp $kind 0 -3.4 3.0 w $w l $l nf 1]
+
+# buses and chain column
+route metal2 0.4 $section_vss -$section_half $section_vss $section_half
+route metal2 0.4 $section_vdd -$section_half $section_vdd $section_half
+
+# input to both gates
+lassign [dict get $inv_n top] gx gy_n
+lassign [dict get $inv_p bottom] gx gy_p
+foreach gy [list $gy_n $gy_p] {
+    rect metal1 [expr {$gx - 0.18}] [expr {$gy - 0.13}] [expr {$gx + 0.18}] [expr {$gy + 0.13}]
+}
+foreach dev [list $inv_n $inv_p] bar {bottom top} {
+    lassign [dict get $dev $bar] bx by
+    rect metal1 [expr {$bx - 0.18}] [expr {$by - 0.13}] [expr {$bx + 0.18}] [expr {$by + 0.13}]
+}
+route metal1 0.2 $gx $gy_n $gx $gy_p
+route metal1 0.26 $gx 0 $section_chain 0
+via 1 2 $section_chain 0
+route metal2 0.3 $section_chain 0 $section_chain $section_half
+
+# resistor ends: contact low on the end, via above it
+set end_y -5.9
+set end_via -4.7
+foreach x {-0.585 0.585} {
+    via 0 1 $x $end_y
+    rect metal1 [expr {$x - 0.13}] [expr {$end_y - 0.16}] [expr {$x + 0.13}] [expr {$end_via + 0.16}]
+}
+
+# drains and the resistor's driven end
+set drain_x [lindex [dict get $inv_n right] 0]
+foreach dev [list $inv_n $inv_p] {
+    lassign [dict get $dev right] x y
+    box [at [expr {$x - 0.13}]] [at [expr {$y - 0.13}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.13}]]
+    paint via1
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+via 1 2 -0.585 $end_via
+route metal2 0.26 -0.585 $end_via $drain_x $end_via $drain_x [lindex [dict get $inv_p right] 1]
+
+# output: capacitor top in met4, and down the chain column
+via 1 4 0.585 $end_via
+rect metal3 0.385 [expr {$end_via - 0.3}] 0.785 [expr {$end_via + 0.3}]
+set cap_top_x [expr {$cap_x - 0.73}]
+route metal4 0.4 0.585 $end_via $cap_top_x $end_via $cap_top_x 0
+set out_y [expr {-$section_half + 0.5}]
+route metal2 0.26 0.585 $end_via 0.585 $out_y $section_chain $out_y $section_chain -$section_half
+
+# sources to the rings, rings to the buses
+foreach dev [list $inv_n $inv_p] bus [list $section_vss $section_vdd] {
+    lassign [dict get $dev left] sx sy
+    set ring_x [expr {[lindex [dict get $dev centre] 0] - [lindex [dict get $dev ring] 0]}]
+    via 0 1 $ring_x $sy
+    route metal1 0.26 $sx $sy $bus $sy
+    via 1 2 $bus $sy
+}
+
+# resistor guard ring and capacitor bottom plate to vss
+set ground_y 6.0
+set plate_x [expr {$cap_x + $section_cap / 2.0 + 0.67}]
+via 1 3 $plate_x 3.5
+route metal1 0.26 $plate_x 3.5 $plate_x $ground_y $section_vss $ground_y
+foreach x {-1.495 1.495} {
+    via 0 1 $x $ground_y
+}
+via 1 2 $section_vss $ground_y
+
+pin in  metal2 $section_chain [expr {$section_half - 0.2}] 1
+pin out metal2 $section_chain [expr {-$section_half + 0.2}] 2
+pin vdd metal2 $section_vdd 0 3
+pin vss metal2 $section_vss 0 4
+finish
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 # The capacitor sits at the bottom with P leaving at the top centre. The
@@ -933,91 +1119,239 @@ via 2 3 $top_x $top_y
 route metal3 0.4 $x $y $x $top_track $top_x $top_track $top_x $top_y
 
 # ----------------------------------------------------------------------------
-# Bridge logic row
+# Bridge logic
 # ----------------------------------------------------------------------------
-# One row of kit cells left of the switches, with its ground rail level
-# with the switch NMOS row. Taps go in at least every logic_tap_pitch and
-# fill cells pad the row to its length. Each net in logic_nets is a list
-# of paths, {layer width x y x y ...} or {via from to x y}, in um from the
-# row origin. The rails join the switch rows' body rings.
+# Two rows of kit cells left of the switches with a channel between them.
+# Every pin takes a contact and a via, and a met2 line into the channel,
+# up from the lower row and down from the upper one, to its net's met3
+# track. Nets to the switch gates run on past the rows into a column of
+# their own, then in met3 along the bridge's own gate track. Where pins of
+# the two rows share a column, the lower row's track must be the lower.
 
 proc kit_width {cell} {
     global kit_mag
-    set file [open $kit_mag/$cell.mag]
+    set file [open $kit_mag/sky130_fd_sc_hd__$cell.mag]
     regexp {FIXED_BBOX 0 0 (\d+)} [read $file] -> width
     close $file
     return [expr {$width / 200.0}]
 }
 
-proc kit_cell {cell x y {name ""}} {
+# Places a row from x y and returns the origin and cell of each instance.
+proc kit_row {x y entries} {
+    set placed [dict create]
+    foreach {instance cell} $entries {
+        box 0 0 0 0
+        getcell sky130_fd_sc_hd__$cell child 0 0 parent [at $x] [at $y]
+        if {$instance ne "-"} {
+            identify $instance
+            dict set placed $instance [list $x $y $cell]
+        }
+        set x [expr {$x + [kit_width $cell]}]
+    }
+    return [list $placed $x]
+}
+
+# Bare mcon: the met1 drawn around it sets the enclosure, narrow across
+# the row so that neighbouring pins keep their spacing.
+proc contact {x y} {
+    box [at [expr {$x - 0.085}]] [at [expr {$y - 0.085}]] [at [expr {$x + 0.085}]] [at [expr {$y + 0.085}]]
+    paint mcon
+}
+
+# Contact, met1 and via1 on a pin, the via offset by dir (+1 up, -1 down)
+# because Magic cannot hold mcon and via1 on one spot. Returns the via.
+proc kit_pin {instance pin dir} {
+    global logic_cells kit_pins
+    lassign [dict get $logic_cells $instance] ox oy cell
+    lassign [dict get $kit_pins($cell) $pin] px py kind
+    set x [expr {$ox + $px}]
+    set y [expr {$oy + $py}]
+    switch -- $kind {
+        metal {
+            set vx $x
+            set vy $y
+            rect metal1 [expr {$x - 0.155}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+        }
+        side {
+            set vx [expr {$x + 0.35}]
+            set vy $y
+            contact $x $y
+            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$vx + 0.16}] [expr {$y + 0.13}]
+        }
+        default {
+            set vx $x
+            set vy [expr {$y + $dir * 0.3}]
+            contact $x $y
+            rect metal1 [expr {$x - 0.13}] [expr {min($y, $vy) - 0.16}] [expr {$x + 0.13}] [expr {max($y, $vy) + 0.16}]
+        }
+    }
+    box [at [expr {$vx - 0.13}]] [at [expr {$vy - 0.13}]] [at [expr {$vx + 0.13}]] [at [expr {$vy + 0.13}]]
+    paint via1
+    if {$kind eq "side"} {
+        rect metal2 [expr {$vx - 0.16}] [expr {$vy - 0.13}] [expr {$vx + 0.16}] [expr {$vy + 0.13}]
+    } else {
+        rect metal2 [expr {$vx - 0.13}] [expr {$vy - 0.16}] [expr {$vx + 0.13}] [expr {$vy + 0.16}]
+    }
+    return [list $vx $vy]
+}
+
+# rows and channel
+set logic_row_gap  15.5
+set logic_pitch    0.7
+set logic_right    [expr {[lindex $bridge_at 0] - 11.0}]
+set logic_y        [expr {$cap_top + 1.1}]
+set logic_cells    [dict create]
+set logic_length   0.0
+foreach entries $logic_rows {
+    set length 0.0
+    foreach {instance cell} $entries { set length [expr {$length + [kit_width $cell]}] }
+    set logic_length [expr {max($logic_length, $length)}]
+}
+set logic_left [expr {$logic_right - $logic_length}]
+set row_y $logic_y
+foreach entries $logic_rows {
+    lassign [kit_row $logic_left $row_y $entries] placed row_end
+    set logic_cells [dict merge $logic_cells $placed]
+    lappend logic_rails [list $row_end $row_y]
+    set row_y [expr {$row_y + $logic_row_gap}]
+}
+set upper_y [expr {$logic_y + $logic_row_gap}]
+proc track_y {track} {
+    global logic_y logic_pitch
+    return [expr {$logic_y + 2.9 + $track * $logic_pitch}]
+}
+
+# columns right of the rows: vss, vdd, then one for each switch gate
+set column_vss [expr {$logic_right + 0.6}]
+set column_vdd [expr {$logic_right + 1.2}]
+set column_x   [expr {$logic_right + 1.9}]
+set column_pitch 0.75
+
+# ready sections left of the capacitor, below the rows
+set section_x [expr {$logic_left + 4.9}]
+set section_top [expr {$logic_y - 0.6}]
+for {set k 1} {$k <= 3} {incr k} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [at $x] [at $y]
-    if {$name ne ""} { identify $name }
-    return [expr {$x + [kit_width $cell]}]
+    getcell section child 0 0 parent [at $section_x] [at [expr {$section_top - ($k - 0.5) * $section_pitch}]]
+    identify xsection$k
+}
+set section_bottom [expr {$section_top - 3 * $section_pitch}]
+set hold_x     [expr {$section_x + $section_chain}]
+set delayed3_x [expr {$section_x + $section_chain - 2.1}]
+
+# ties to the rails
+foreach {pin rail} $logic_ties {
+    lassign [split $pin /] instance name
+    lassign [dict get $logic_cells $instance] ox oy
+    set dir [expr {$rail eq "vdd" ? 1 : -1}]
+    lassign [kit_pin $instance $name $dir] vx vy
+    set rail_y [expr {$oy + ($rail eq "vdd" ? 2.72 : 0.0)}]
+    route metal2 0.2 $vx $vy $vx $rail_y
+    via 1 2 $vx $rail_y
 }
 
-# Places the cells from x y and returns the origin of each instance.
-proc kit_row {x y length cells tap_pitch} {
-    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
-    set end [expr {$x + $length}]
-    set origins [dict create]
-    set x [kit_cell $tap $x $y]
-    set tapped $x
-    foreach {instance cell} $cells {
-        if {$x + [kit_width $cell] - $tapped > $tap_pitch} {
-            set x [kit_cell $tap $x $y]
-            set tapped $x
-        }
-        dict set origins $instance [list $x $y]
-        set x [kit_cell $cell $x $y $instance]
-    }
-    foreach size {8 4 2 1} {
-        set fill sky130_fd_sc_hd__fill_$size
-        while {$x + [kit_width $fill] + [kit_width $tap] <= $end + 1e-6} {
-            if {$x + [kit_width $fill] - $tapped > $tap_pitch} {
-                set x [kit_cell $tap $x $y]
-                set tapped $x
-                continue
+# nets
+set pin_column [dict create]
+set occupied [dict create]
+foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_nets] \n] {
+        set fields [string trim $line]
+        list [lindex $fields 0] [lindex $fields 1] [lindex $fields 2] [lrange $fields 3 end]
+    }]] {
+    set ty [track_y $track]
+    set xs {}
+    foreach pin $pins {
+        lassign [split $pin /] instance name
+        set row [expr {[lindex [dict get $logic_cells $instance] 1] > $logic_y ? 1 : 0}]
+        lassign [kit_pin $instance $name [expr {$row ? -1 : 1}]] vx vy
+        foreach {other} [dict keys $pin_column] {
+            lassign $other ox orow
+            lassign [dict get $pin_column $other] onet otrack
+            if {$onet ne $net && $orow != $row && abs($ox - $vx) < 0.42} {
+                set low [expr {$row ? $otrack : $track}]
+                set high [expr {$row ? $track : $otrack}]
+                if {$low >= $high} {
+                    error "$net and $onet share the column at $vx: the lower row's track must be the lower"
+                }
             }
-            set x [kit_cell $fill $x $y]
         }
+        dict set pin_column [list $vx $row] [list $net $track]
+        route metal2 0.2 $vx $vy $vx $ty
+        via 2 3 $vx $ty
+        lappend xs $vx
     }
-    kit_cell $tap $x $y
-    return $origins
-}
 
-proc wire_paths {origin paths} {
-    lassign $origin ox oy
-    foreach path $paths {
-        if {[lindex $path 0] eq "via"} {
-            lassign $path - from to x y
-            via $from $to [expr {$ox + $x}] [expr {$oy + $y}]
-        } else {
-            set points {}
-            foreach {x y} [lrange $path 2 end] {
-                lappend points [expr {$ox + $x}] [expr {$oy + $y}]
+    switch -- $exit {
+        bridge {
+            set column [expr {$column_x + [lsearch $logic_columns $net] * $column_pitch}]
+            lassign [dict get $bridge_ends $net] gx gy
+            set gx [expr {$gx + [lindex $bridge_at 0]}]
+            set gy [expr {$gy + [lindex $bridge_at 1]}]
+            lappend xs $column
+            route metal2 0.3 $column $ty $column $gy
+            via 2 3 $column $ty
+            via 2 3 $column $gy
+            route metal3 0.3 $column $gy $gx $gy
+            if {abs($gy - $ty) < 1.0} {
+                rect metal3 [expr {$column - 0.19}] $gy [expr {$column + 0.19}] $ty
             }
-            route [lindex $path 0] [lindex $path 1] {*}$points
+            dict set logic_route $net [list [expr {abs($gy - $ty)}] [expr {$gx - $column}]]
+        }
+        section {
+            set column [expr {$net eq "hold" ? $hold_x : $delayed3_x}]
+            lappend xs $column
+            via 2 3 $column $ty
+        }
+        port {
+            set core_pin($net) [list [tcl::mathfunc::max {*}$xs] $ty]
         }
     }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 < 0.8} { set x1 [expr {$x2 - 0.8}] }
+    foreach span [dict get [dict merge [dict create $track {}] $occupied] $track] {
+        lassign $span net_other a b
+        if {!($b + 0.7 < $x1 || $x2 + 0.7 < $a)} {
+            error "$net and $net_other overlap on track $track"
+        }
+    }
+    dict lappend occupied $track [list $net $x1 $x2]
+    # as tall as a via2 pad, so that pads of one net side by side leave no notch
+    route metal3 0.34 $x1 $ty $x2 $ty
+    dict set logic_span $net [list $x1 $x2 $ty]
 }
 
-set logic_right [expr {[lindex $bridge_at 0] - 1.2}]
-set logic_at [list [expr {$logic_right - $logic_length}] [lindex $bridge_at 1]]
-kit_row {*}$logic_at $logic_length $logic_cells $logic_tap_pitch
-foreach net $logic_nets {
-    wire_paths $logic_at $net
-}
+# sections: hold in at the top, delayed3 back from the bottom
+lassign [dict get $logic_span hold] - - hold_y
+route metal2 0.3 $hold_x $section_top $hold_x $hold_y
+lassign [dict get $logic_span delayed3] - - delayed3_y
+set out_y [expr {$section_bottom - 0.8}]
+route metal2 0.3 $hold_x $section_bottom $hold_x $out_y $delayed3_x $out_y $delayed3_x $delayed3_y
 
-# ground rail to the NMOS ring, supply rail to the PMOS ring
-lassign $bridge_at bx by
-route metal1 0.48 $logic_right $by $bx $by
-via 0 1 $bx $by
-set supply_y [expr {$by + 2.72}]
-# kept clear of the ring's own body tap
-set ring_y [expr {$by + $bridge_row_p_y - 0.6}]
-route metal1 0.48 $logic_right $supply_y [expr {$bx - 0.6}] $supply_y [expr {$bx - 0.6}] $ring_y $bx $ring_y
-via 0 1 $bx $ring_y
+# supplies: rails to the section buses on the left and to the bridge's
+# vss and vdd tracks through the columns on the right
+set bus_vss [expr {$section_x + $section_vss}]
+set bus_vdd [expr {$section_x + $section_vdd}]
+foreach bus [list $bus_vss $bus_vdd] {
+    route metal2 0.4 $bus $section_top $bus [expr {$logic_y + ($bus == $bus_vss ? 0.0 : 2.72)}]
+}
+foreach rail $logic_rails {
+    lassign $rail x y
+    route metal1 0.48 $bus_vss $y $column_vss $y
+    route metal1 0.48 $bus_vdd [expr {$y + 2.72}] $column_vdd [expr {$y + 2.72}]
+    foreach {bus_x rail_y} [list $column_vss $y $column_vdd [expr {$y + 2.72}]] {
+        via 1 2 $bus_x $rail_y
+    }
+}
+via 1 2 $bus_vss $logic_y
+via 1 2 $bus_vdd [expr {$logic_y + 2.72}]
+set bridge_vss_y [expr {[lindex $bridge_at 1] + [dict get $tracks n_drain vss]}]
+set bridge_vdd_y [expr {[lindex $bridge_at 1] + [dict get $tracks p_drain vdd]}]
+route metal2 0.4 $column_vss $logic_y $column_vss $bridge_vss_y
+route metal2 0.4 $column_vdd [expr {$logic_y + 2.72}] $column_vdd $bridge_vdd_y
+via 2 3 $column_vss $bridge_vss_y
+via 2 3 $column_vdd $bridge_vdd_y
+route metal3 0.4 $column_vss $bridge_vss_y [lindex $bridge_at 0] $bridge_vss_y
+route metal3 0.4 $column_vdd $bridge_vdd_y [lindex $bridge_at 0] $bridge_vdd_y
 
 # ----------------------------------------------------------------------------
 # Supply
@@ -1059,6 +1393,12 @@ foreach {name layer} {
     p        metal4
     n        metal4
     top      metal2
+    pulse    metal3
+    arm      metal3
+    rst      metal3
+    state1   metal3
+    state0   metal3
+    ready    metal3
 } {
     lassign $core_pin($name) x y
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
