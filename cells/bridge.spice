@@ -91,19 +91,6 @@ xs2_off   s2_on              vss vss vdd vdd s2_off    sky130_fd_sc_hd__inv_1
 xs4_off   t2_3               vss vss vdd vdd s4_off    sky130_fd_sc_hd__inv_1
 xs4_on    s4_off             vss vss vdd vdd s4_on     sky130_fd_sc_hd__inv_1
 
-* estimated wire loads of the gate drives, from the cell row to the switches
-cwire_s1_on    s1_on    vss 2f
-cwire_s1_off   s1_off   vss 2f
-cwire_s2_on    s2_on    vss 2f
-cwire_s2_off   s2_off   vss 2f
-cwire_s3_on    s3_on    vss 2f
-cwire_s3_off   s3_off   vss 2f
-cwire_s4_on    s4_on    vss 2f
-cwire_s4_off   s4_off   vss 2f
-cwire_dump_on  dump_on  vss 2f
-cwire_dump_off dump_off vss 2f
-cwire_reset    reset    vss 2f
-
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------

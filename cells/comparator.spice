@@ -37,10 +37,6 @@ xmloadn  outn   common vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=
 xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=300
 xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=300
 
-* estimated wire loads of the preamp outputs
-cwire_outp outp vss 2f
-cwire_outn outn vss 2f
-
 * ------------------------------------------------------------
 * offset storage
 * ------------------------------------------------------------

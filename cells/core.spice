@@ -12,11 +12,4 @@ xsource     vdd pbias pcas top                              source
 xbridge     vdd vss pulse arm rst vref top p n state1 state0 ready bridge
 xcapacitor  p n                                             capacitor
 xcomparator vdd vss p n az fire decision decided            comparator
-
-* estimated wire loads
-* n is the MIM bottom plate, so it carries the plate's area to substrate
-cwire_top top vss 5f
-cwire_p   p   vss 3f
-cwire_n   n   vss 55f
-
 .ends core
