@@ -53,8 +53,10 @@ set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
 
-# ready delay sections: resistor {w l folds} and capacitor side
-set section_res {0.69 10 2}
+# ready delay sections: resistor {w l folds} and capacitor side. The
+# extraction reads the snake 0.99 um longer than its folds, so they are
+# drawn short to give the schematic's 20 um.
+set section_res {0.69 9.5 2}
 set section_cap 8
 
 # ----------------------------------------------------------------------------
@@ -92,39 +94,40 @@ set logic_nets {
     arm        2  port     xclear/B_N
     clear_b    2  -        xclear/Y xflop1/RESET_B xflop2/RESET_B xflop3/RESET_B
     reset      4  bridge   xreset/X
-    q1        11  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
-    q2        12  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
+    q1        10  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
+    q2        11  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
     q3        16  -        xflop3/Q xdelay3a/A xs3_off/A_N xhold/A
     t1_1       5  -        xdelay1a/X xdelay1b/A xbalance2/A_N xbalance3/A xstate0/B
     t1_2       7  -        xdelay1b/X xdelay1c/A xwindow1/B
     t1_3       9  -        xdelay1c/X xs1_off/B
     t2_1       6  -        xdelay2a/X xdelay2b/A xwindow1/A_N xs2_on/A xstate1/B
     t2_2       8  -        xdelay2b/X xdelay2c/A xwindow3/B
-    t2_3      13  -        xdelay2c/X xs3_off/B xs4_off/A
-    t3_1      10  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/A_N
+    t2_3      12  -        xdelay2c/X xs3_off/B xs4_off/A
+    t3_1       7  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/B
     s1_off     5  bridge   xs1_off/Y xs1_on/A
     s1_on     14  bridge   xs1_on/Y
     s3_off     6  bridge   xs3_off/Y xs3_on/A
     s3_on     15  bridge   xs3_on/Y
-    window1_b  7  -        xwindow1/Y xdump_off/A
+    window1_b 13  -        xwindow1/Y xdump_off/A
     window3_b  8  -        xwindow3/Y xdump_off/B
-    dump_off   3  bridge   xdump_off/Y xdump_on/A
-    dump_on    7  bridge   xdump_on/Y
-    s2_on     11  bridge   xs2_on/Y xs2_off/A
+    dump_off  11  bridge   xdump_off/Y xdump_on/A
+    dump_on    8  bridge   xdump_on/Y
+    s2_on     10  bridge   xs2_on/Y xs2_off/A
     s2_off     9  bridge   xs2_off/Y
     s4_off    17  bridge   xs4_off/Y xs4_on/A
-    s4_on     12  bridge   xs4_on/Y
+    s4_on      3  bridge   xs4_on/Y
     state1    15  port     xstate1/X
     state0    14  port     xstate0/X
-    ready      1  port     xready/X
-    hold       1  section  xhold/X
-    delayed3   0  section  xready/B
+    ready      0  port     xready/X
+    hold       0  section  xhold/X
+    delayed3   1  section  xready/A_N
 }
 
 # Column order right of the rows. The gates under the bridge's NMOS row
-# come last, reset first, because their met3 runs right from the column
-# at heights that the channel's own tracks reach.
-set logic_columns {s1_off s3_off dump_off s2_off s4_off reset dump_on s1_on s2_on s3_on s4_on}
+# come last, because their met3 runs right from the column at heights
+# that the channel's own tracks reach: a net whose track ends near another
+# one's gate height takes the column before it.
+set logic_columns {s1_off s3_off dump_off s2_off s4_off reset s4_on dump_on s1_on s2_on s3_on}
 
 # inputs tied to a rail
 set logic_ties {
@@ -1252,6 +1255,8 @@ foreach {pin rail} $logic_ties {
 
 # nets
 set pin_column [dict create]
+set met3_runs {}
+set wire_length [dict create]
 set occupied [dict create]
 foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_nets] \n] {
         set fields [string trim $line]
@@ -1278,6 +1283,8 @@ foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_n
         route metal2 0.2 $vx $vy $vx $ty
         via 2 3 $vx $ty
         lappend xs $vx
+        if {![dict exists $wire_length $net]} { dict set wire_length $net 0.0 }
+        dict set wire_length $net [expr {[dict get $wire_length $net] + abs($ty - $vy)}]
     }
 
     switch -- $exit {
@@ -1291,6 +1298,8 @@ foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_n
             via 2 3 $column $ty
             via 2 3 $column $gy
             route metal3 0.3 $column $gy $gx $gy
+            lappend met3_runs [list $net $gy $column $gx]
+            dict set wire_length $net [expr {[dict get $wire_length $net] + abs($gy - $ty) + $gx - $column}]
             if {abs($gy - $ty) < 1.0} {
                 rect metal3 [expr {$column - 0.19}] $gy [expr {$column + 0.19}] $ty
             }
@@ -1317,7 +1326,25 @@ foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_n
     dict lappend occupied $track [list $net $x1 $x2]
     # as tall as a via2 pad, so that pads of one net side by side leave no notch
     route metal3 0.34 $x1 $ty $x2 $ty
+    lappend met3_runs [list $net $ty $x1 $x2]
+    dict set wire_length $net [expr {[dict get $wire_length $net] + $x2 - $x1}]
     dict set logic_span $net [list $x1 $x2 $ty]
+}
+
+foreach run $met3_runs {
+    lassign $run net y a b
+    foreach other $met3_runs {
+        lassign $other net_other y_other c d
+        if {$net ne $net_other && abs($y - $y_other) < 0.69 && !($b + 0.7 < $c || $d + 0.7 < $a)} {
+            error "met3 of $net and $net_other meet near y = $y"
+        }
+    }
+}
+
+# matched pairs, wire from the pins to the far end in um
+foreach {first second} {s1_off s3_off s1_on s3_on q1 q2 t1_1 t2_1 t1_2 t2_2 t1_3 t2_3} {
+    puts [format "wire %-6s %6.1f   %-6s %6.1f" $first [dict get $wire_length $first] \
+        $second [dict get $wire_length $second]]
 }
 
 # sections: hold in at the top, delayed3 back from the bottom
