@@ -87,40 +87,42 @@ set logic_rows {
 
 # Net, channel track (0 is the lowest), where it leaves the rows, pins.
 # A net leaves to a switch gate of the bridge, to the ready sections, or
-# is a port of the core labelled on its track.
+# is a port of the core labelled on its track. The tracks of s1_off and
+# s3_off, s1_on and s3_on, and t1_x and t2_x are chosen so that each pair's
+# wire lengths, printed by the script, agree within a few um.
 set logic_nets {
-    pulse      3  port     xflop1/CLK xflop2/CLK xflop3/CLK
-    rst        3  port     xclear/A xreset/A
-    arm        2  port     xclear/B_N
-    clear_b    2  -        xclear/Y xflop1/RESET_B xflop2/RESET_B xflop3/RESET_B
-    reset      4  bridge   xreset/X
-    q1        10  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
-    q2        11  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
-    q3        16  -        xflop3/Q xdelay3a/A xs3_off/A_N xhold/A
-    t1_1       5  -        xdelay1a/X xdelay1b/A xbalance2/A_N xbalance3/A xstate0/B
-    t1_2       7  -        xdelay1b/X xdelay1c/A xwindow1/B
+    pulse      7  port     xflop1/CLK xflop2/CLK xflop3/CLK
+    rst       14  port     xclear/A xreset/A
+    arm        0  port     xclear/B_N
+    clear_b    0  -        xclear/Y xflop1/RESET_B xflop2/RESET_B xflop3/RESET_B
+    reset     16  bridge   xreset/X
+    q1         2  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
+    q2         5  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
+    q3        11  -        xflop3/Q xdelay3a/A xs3_off/A_N xhold/A
+    t1_1       4  -        xdelay1a/X xdelay1b/A xbalance2/A_N xbalance3/A xstate0/B
+    t1_2       8  -        xdelay1b/X xdelay1c/A xwindow1/B
     t1_3       9  -        xdelay1c/X xs1_off/B
-    t2_1       6  -        xdelay2a/X xdelay2b/A xwindow1/A_N xs2_on/A xstate1/B
-    t2_2       8  -        xdelay2b/X xdelay2c/A xwindow3/B
-    t2_3      12  -        xdelay2c/X xs3_off/B xs4_off/A
-    t3_1       7  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/B
-    s1_off     5  bridge   xs1_off/Y xs1_on/A
-    s1_on     14  bridge   xs1_on/Y
-    s3_off     6  bridge   xs3_off/Y xs3_on/A
-    s3_on     15  bridge   xs3_on/Y
-    window1_b 13  -        xwindow1/Y xdump_off/A
-    window3_b  8  -        xwindow3/Y xdump_off/B
-    dump_off  11  bridge   xdump_off/Y xdump_on/A
-    dump_on    8  bridge   xdump_on/Y
-    s2_on     10  bridge   xs2_on/Y xs2_off/A
-    s2_off     9  bridge   xs2_off/Y
-    s4_off    17  bridge   xs4_off/Y xs4_on/A
-    s4_on      3  bridge   xs4_on/Y
-    state1    15  port     xstate1/X
-    state0    14  port     xstate0/X
-    ready      0  port     xready/X
-    hold       0  section  xhold/X
-    delayed3   1  section  xready/A_N
+    t2_1      14  -        xdelay2a/X xdelay2b/A xwindow1/A_N xs2_on/A xstate1/B
+    t2_2      13  -        xdelay2b/X xdelay2c/A xwindow3/B
+    t2_3      15  -        xdelay2c/X xs3_off/B xs4_off/A
+    t3_1       1  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/B
+    s1_off     6  bridge   xs1_off/Y xs1_on/A
+    s1_on      9  bridge   xs1_on/Y
+    s3_off     8  bridge   xs3_off/Y xs3_on/A
+    s3_on     14  bridge   xs3_on/Y
+    window1_b 10  -        xwindow1/Y xdump_off/A
+    window3_b  2  -        xwindow3/Y xdump_off/B
+    dump_off  15  bridge   xdump_off/Y xdump_on/A
+    dump_on   10  bridge   xdump_on/Y
+    s2_on     13  bridge   xs2_on/Y xs2_off/A
+    s2_off     4  bridge   xs2_off/Y
+    s4_off    12  bridge   xs4_off/Y xs4_on/A
+    s4_on      7  bridge   xs4_on/Y
+    state1    12  port     xstate1/X
+    state0     6  port     xstate0/X
+    ready     17  port     xready/X
+    hold      17  section  xhold/X
+    delayed3   3  section  xready/A_N
 }
 
 # Column order right of the rows. The gates under the bridge's NMOS row
