@@ -760,10 +760,11 @@ proc row_channels {n_row p_row} {
 
 # Drops each terminal to its track and draws the tracks. A net used in
 # several channels, or a port, gets a met2 spine right of the block that
-# joins its tracks, and a port's spine rises to top_y. The spines follow
-# the order given, then the order of use. Returns {pins ends}: the top of
-# each port's spine and the left end of every other net's track.
-proc wire_channels {sets tracks ports top_y {order {}}} {
+# joins its tracks, and a port's spine rises to top_y, except for the held
+# ports, whose pin stays at their highest track. The spines follow the
+# order given, then the order of use. Returns {pins ends}: the pin of each
+# port and the left end of every other net's track.
+proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
     set spans [dict create]
     foreach {terminals key_drain key_gate} $sets {
         foreach terminal $terminals {
@@ -804,10 +805,15 @@ proc wire_channels {sets tracks ports top_y {order {}}} {
             }
         }
         if {$spined} {
-            if {$net in $ports} { lappend ys $top_y }
+            set pin_y [expr {$top_y - 0.3}]
+            if {$net in $held} {
+                set pin_y [tcl::mathfunc::max {*}$ys]
+            } elseif {$net in $ports} {
+                lappend ys $top_y
+            }
             route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
             if {$net in $ports} {
-                dict set pins $net [list $spine_x [expr {$top_y - 0.3}]]
+                dict set pins $net [list $spine_x $pin_y]
             }
             set spine_x [expr {$spine_x + 0.8}]
         }
@@ -866,7 +872,8 @@ foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
 }
 
 set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate $terminals_r passive passive]
-set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top] 0]
+# p and n stay at their tracks, where the plates come in from the side
+set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top {} {p n}] 0]
 
 set index 0
 foreach net {vdd vss p n az fire decision decided} {
@@ -910,7 +917,7 @@ set sets [list \
     [mos_row "" $bridge_n_row 0.0 -1] n_drain n_gate \
     [mos_row "" $bridge_p_row $bridge_row_p_y 1] p_drain p_gate]
 set ports {top vref vdd vss p n}
-lassign [wire_channels $sets $tracks $ports $bridge_top $ports] bridge_pins bridge_ends
+lassign [wire_channels $sets $tracks $ports $bridge_top $ports {p n}] bridge_pins bridge_ends
 
 set index 0
 foreach net $ports {
@@ -1092,13 +1099,13 @@ if {$p_x < $n_x} {
 }
 lassign $core_pin(p) x y
 route metal4 0.4 $x $y $x [expr {$cap_top + 3.0}] $riser_p [expr {$cap_top + 3.0}] \
-    $riser_p [expr {$comparator_top + 3.5}] $p_x [expr {$comparator_top + 3.5}] $p_x $p_y
+    $riser_p $p_y $p_x $p_y
 lassign $core_pin(n_right) x y
 route metal4 0.4 $x $y $x [expr {$cap_top + 1.5}] $riser_n [expr {$cap_top + 1.5}] \
-    $riser_n [expr {$comparator_top + 2.0}] $n_x [expr {$comparator_top + 2.0}] $n_x $n_y
+    $riser_n $n_y $n_x $n_y
 foreach {x y} [list $p_x $p_y $n_x $n_y] {
     via 2 4 $x $y
-    rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
@@ -1109,7 +1116,7 @@ foreach {x y} [list $p_x $p_y $n_x $n_y] {
 
 lassign $bridge_pin(p) x y
 via 2 4 $x $y
-rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 route metal4 0.4 $x $y $riser_p $y
 lassign $bridge_pin(n) x y
 via 2 3 $x $y
