@@ -1030,11 +1030,11 @@ finish
 # Core
 # ----------------------------------------------------------------------------
 # The capacitor sits at the bottom with P leaving at the top centre. The
-# bridge switches are above it, left of the plate risers, with the logic row
-# to their left. The source row is above them with its output cascode (top)
-# at the right end, over the bridge's top spine. The
-# comparator is mirrored and placed right of the capacitor, so that its
-# spines and ports face the plates.
+# bridge switches are above it, left of the plate risers, with the logic
+# rows to their left and the ready sections left of the capacitor. The
+# source row is above them with its output cascode (top) at the right end,
+# over the bridge's top spine. The comparator is mirrored and placed right
+# of the capacitor, so that its spines and ports face the plates.
 
 begin core
 box 0 0 0 0
@@ -1088,9 +1088,9 @@ foreach name {top vref vdd vss p n} {
 # ----------------------------------------------------------------------------
 # Plates to the preamp gates
 # ----------------------------------------------------------------------------
-# P and N rise beside the comparator and enter its p and n spines from above,
-# in met4 over nothing but the plates' own wiring. P crosses over the N
-# strip and stays above N all the way, which needs the p spine further in.
+# P and N rise beside the comparator and turn in at the height of their
+# own tracks, in met4 over nothing but the plates' own wiring. P crosses
+# over the N strip and turns in above N, which needs the p spine further in.
 
 lassign [comparator_pin p] p_x p_y
 lassign [comparator_pin n] n_x n_y

@@ -29,8 +29,8 @@ shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
 for props in view.each_layer():
     props.visible = (props.source_layer, props.source_datatype) in shown
 
-view.zoom_fit()
-box = view.box()
+# the cell's own extent, since the view's box takes the window's shape
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
 height = int(width * box.height() / box.width())
-view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 print(f"{png}: {width} x {height} px, {box.width():.1f} x {box.height():.1f} um")
