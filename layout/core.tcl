@@ -542,10 +542,10 @@ proc ring_size {size} {
 # y is the via. Gates go to the gate channel. Strips go to the drain
 # channel, except in the half of a quad next to the gate channel, whose
 # strips go there so that they cross no other device.
-proc mos_row {prefix entries y gate_side} {
+proc mos_row {prefix entries y gate_side {start 0.0}} {
     global device_size
     set terminals {}
-    set x 0.0
+    set x $start
     set previous ""
     set items [row_items $entries]
     lappend items {group ""}
@@ -821,7 +821,14 @@ proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
     return [list $pins $ends]
 }
 
+# PMOS row length, from a trial placement in a cell of its own
+begin row_probe
+mos_row probe_ $comparator_p_row 0.0 1
+select top cell
+set p_row_length [expr {[lindex [box values] 2] / 200.0}]
+
 begin comparator
+cellname delete row_probe
 
 lassign [row_channels $comparator_n_row $comparator_p_row] tracks row_p_y block_top edge
 
@@ -831,7 +838,6 @@ dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
 set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
-set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1]
 
 # passives, ends of each snake on top
 set terminals_r {}
@@ -871,9 +877,17 @@ foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
     set x [expr {$x + $cap_half + 0.67 + 1.5}]
 }
 
+# The PMOS row ends flush with the rest of the block, so that the preamp
+# quad at its end sits next to the spines, where P and N come in.
+select top cell
+set block_right [expr {[lindex [box values] 2] / 200.0}]
+set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1 [expr {max(0.0, $block_right - $p_row_length)}]]
+
 set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate $terminals_r passive passive]
-# p and n stay at their tracks, where the plates come in from the side
-set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top {} {p n}] 0]
+# p and n stay at their tracks, where the plates come in from the side, and
+# p takes the innermost spine, so that P crosses the other spines in met4
+# rather than running beside them in the channel
+set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top {p} {p n}] 0]
 
 set index 0
 foreach net {vdd vss p n az fire decision decided} {
