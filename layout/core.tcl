@@ -735,11 +735,16 @@ proc channel {nets edge direction} {
 
 # Channels of an NMOS row centred on y = 0 and a PMOS row above it: the
 # NMOS gates below, both rows' strips between them, the PMOS gates above.
+# The edge nets take the strip tracks next to each row, the first nearest.
 # Returns {tracks row_p_y top bottom}.
-proc row_channels {n_row p_row} {
+proc row_channels {n_row p_row {edge_nets {}}} {
     global track_pitch
     lassign [row_nets $n_row -1] n_drains n_gates
     lassign [row_nets $p_row 1] p_drains p_gates
+    set n_edge [lmap net $edge_nets {expr {$net in $n_drains ? $net : [continue]}}]
+    set p_edge [lmap net $edge_nets {expr {$net in $p_drains ? $net : [continue]}}]
+    set n_drains [concat $n_edge [lmap net $n_drains {expr {$net in $edge_nets ? [continue] : $net}}]]
+    set p_drains [concat [lmap net $p_drains {expr {$net in $edge_nets ? [continue] : $net}}] [lreverse $p_edge]]
     set half_n [half_height $n_row]
     set half_p [half_height $p_row]
 
@@ -926,7 +931,9 @@ set bridge_p_row {
 }
 
 begin bridge
-lassign [row_channels $bridge_n_row $bridge_p_row] tracks bridge_row_p_y bridge_top bridge_bottom
+# P's tracks lie next to their rows, with N as their only neighbour, since
+# every other net beside them would add to Cp
+lassign [row_channels $bridge_n_row $bridge_p_row {p n}] tracks bridge_row_p_y bridge_top bridge_bottom
 set sets [list \
     [mos_row "" $bridge_n_row 0.0 -1] n_drain n_gate \
     [mos_row "" $bridge_p_row $bridge_row_p_y 1] p_drain p_gate]
@@ -1396,8 +1403,9 @@ via 1 2 $bus_vss $logic_y
 via 1 2 $bus_vdd [expr {$logic_y + 2.72}]
 set bridge_vss_y [expr {[lindex $bridge_at 1] + [dict get $tracks n_drain vss]}]
 set bridge_vdd_y [expr {[lindex $bridge_at 1] + [dict get $tracks p_drain vdd]}]
-route metal2 0.4 $column_vss $logic_y $column_vss $bridge_vss_y
-route metal2 0.4 $column_vdd [expr {$logic_y + 2.72}] $column_vdd $bridge_vdd_y
+set top_rail [expr {[lindex $logic_rails end 1] + 2.72}]
+route metal2 0.4 $column_vss $logic_y $column_vss [expr {max($bridge_vss_y, $top_rail - 2.72)}]
+route metal2 0.4 $column_vdd [expr {$logic_y + 2.72}] $column_vdd [expr {max($bridge_vdd_y, $top_rail)}]
 via 2 3 $column_vss $bridge_vss_y
 via 2 3 $column_vdd $bridge_vdd_y
 route metal3 0.4 $column_vss $bridge_vss_y [lindex $bridge_at 0] $bridge_vss_y
