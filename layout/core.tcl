@@ -956,18 +956,20 @@ finish
 # Ready delay section
 # ----------------------------------------------------------------------------
 # Inverter, resistor snake and capacitor, with the supply buses and the
-# in/out column at the left edge. Sections stack at section_pitch: the out
-# stub at the bottom meets the in stub of the section below.
+# in/out column at the left edge. Sections stack at section_pitch, set by
+# the resistor's height: the out stub at the bottom meets the in stub of
+# the section below.
 
-set section_pitch 15.0
-set section_half  [expr {$section_pitch / 2.0}]
 set section_vss   -7.0
 set section_vdd   -6.3
 set section_chain -5.6
 
 begin section
 lassign $section_res res_w res_l res_folds
-device xr res_high_po_0p69 0 0 0 w $res_w l $res_l nx $res_folds snake 1
+set res [device xr res_high_po_0p69 0 0 0 w $res_w l $res_l nx $res_folds snake 1]
+set res_half [expr {[lindex [cellname list property [dict get $res cell] FIXED_BBOX] 3] / 200.0}]
+set section_pitch [expr {max(15.0, 2 * $res_half + 0.7)}]
+set section_half  [expr {$section_pitch / 2.0}]
 set cap_x [expr {$section_cap / 2.0 + 3.3}]
 device xc cap_mim_m3_1 0 $cap_x 0 w $section_cap l $section_cap
 lassign $device_size(section_n) kind w l
@@ -995,8 +997,8 @@ via 1 2 $section_chain 0
 route metal2 0.3 $section_chain 0 $section_chain $section_half
 
 # resistor ends: contact low on the end, via above it
-set end_y -5.9
-set end_via -4.7
+set end_y   [expr {-$res_half + 1.27}]
+set end_via [expr {-$res_half + 2.47}]
 foreach x {-0.585 0.585} {
     via 0 1 $x $end_y
     rect metal1 [expr {$x - 0.13}] [expr {$end_y - 0.16}] [expr {$x + 0.13}] [expr {$end_via + 0.16}]
@@ -1018,7 +1020,9 @@ route metal2 0.26 -0.585 $end_via $drain_x $end_via $drain_x [lindex [dict get $
 via 1 4 0.585 $end_via
 rect metal3 0.385 [expr {$end_via - 0.3}] 0.785 [expr {$end_via + 0.3}]
 set cap_top_x [expr {$cap_x - 0.73}]
-route metal4 0.4 0.585 $end_via $cap_top_x $end_via $cap_top_x 0
+# below the plate edge, clear of the wide top contact
+set cap_low [expr {-$section_cap / 2.0 - 0.9}]
+route metal4 0.4 0.585 $end_via 0.585 $cap_low $cap_top_x $cap_low $cap_top_x 0
 set out_y [expr {-$section_half + 0.5}]
 route metal2 0.26 0.585 $end_via 0.585 $out_y $section_chain $out_y $section_chain -$section_half
 
@@ -1032,7 +1036,7 @@ foreach dev [list $inv_n $inv_p] bus [list $section_vss $section_vdd] {
 }
 
 # resistor guard ring and capacitor bottom plate to vss
-set ground_y 6.0
+set ground_y [expr {$res_half - 1.2}]
 set plate_x [expr {$cap_x + $section_cap / 2.0 + 0.67}]
 via 1 3 $plate_x 3.5
 route metal1 0.26 $plate_x 3.5 $plate_x $ground_y $section_vss $ground_y
