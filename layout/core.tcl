@@ -1185,7 +1185,7 @@ proc kit_row {x y entries} {
         }
         set x [expr {$x + [kit_width $cell]}]
     }
-    return [list $placed $x]
+    return $placed
 }
 
 # Bare mcon: the met1 drawn around it sets the enclosure, narrow across
@@ -1195,8 +1195,9 @@ proc contact {x y} {
     paint mcon
 }
 
-# Contact, met1 and via1 on a pin, the via offset by dir (+1 up, -1 down)
-# because Magic cannot hold mcon and via1 on one spot. Returns the via.
+# Contact, met1 and via1 on a pin. The via sits beside the contact, offset
+# by dir (+1 up, -1 down), since Magic splits a via1 drawn over an mcon.
+# Returns the via.
 proc kit_pin {instance pin dir} {
     global logic_cells kit_pins
     lassign [dict get $logic_cells $instance] ox oy cell
@@ -1247,12 +1248,10 @@ foreach entries $logic_rows {
 set logic_left [expr {$logic_right - $logic_length}]
 set row_y $logic_y
 foreach entries $logic_rows {
-    lassign [kit_row $logic_left $row_y $entries] placed row_end
-    set logic_cells [dict merge $logic_cells $placed]
-    lappend logic_rails [list $row_end $row_y]
+    set logic_cells [dict merge $logic_cells [kit_row $logic_left $row_y $entries]]
+    lappend logic_rails $row_y
     set row_y [expr {$row_y + $logic_row_gap}]
 }
-set upper_y [expr {$logic_y + $logic_row_gap}]
 proc track_y {track} {
     global logic_y logic_pitch
     return [expr {$logic_y + 2.9 + $track * $logic_pitch}]
@@ -1292,10 +1291,8 @@ set pin_column [dict create]
 set met3_runs {}
 set wire_length [dict create]
 set occupied [dict create]
-foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_nets] \n] {
-        set fields [string trim $line]
-        list [lindex $fields 0] [lindex $fields 1] [lindex $fields 2] [lrange $fields 3 end]
-    }]] {
+foreach line [split [string trim $logic_nets] \n] {
+    set pins [lassign [string trim $line] net track exit]
     set ty [track_y $track]
     set xs {}
     foreach pin $pins {
@@ -1337,7 +1334,6 @@ foreach {net track exit pins} [concat {*}[lmap line [split [string trim $logic_n
             if {abs($gy - $ty) < 1.0} {
                 rect metal3 [expr {$column - 0.19}] $gy [expr {$column + 0.19}] $ty
             }
-            dict set logic_route $net [list [expr {abs($gy - $ty)}] [expr {$gx - $column}]]
         }
         section {
             set column [expr {$net eq "hold" ? $hold_x : $delayed3_x}]
@@ -1395,10 +1391,11 @@ set bus_vdd [expr {$section_x + $section_vdd}]
 foreach bus [list $bus_vss $bus_vdd] {
     route metal2 0.4 $bus $section_top $bus [expr {$logic_y + ($bus == $bus_vss ? 0.0 : 2.72)}]
 }
-foreach rail $logic_rails {
-    lassign $rail x y
-    route metal1 0.48 $bus_vss $y $column_vss $y
-    route metal1 0.48 $bus_vdd [expr {$y + 2.72}] $column_vdd [expr {$y + 2.72}]
+foreach y $logic_rails {
+    set start [expr {$y == $logic_y ? $bus_vss : $logic_left}]
+    route metal1 0.48 $start $y $column_vss $y
+    set start [expr {$y == $logic_y ? $bus_vdd : $logic_left}]
+    route metal1 0.48 $start [expr {$y + 2.72}] $column_vdd [expr {$y + 2.72}]
     foreach {bus_x rail_y} [list $column_vss $y $column_vdd [expr {$y + 2.72}]] {
         via 1 2 $bus_x $rail_y
     }
@@ -1407,7 +1404,7 @@ via 1 2 $bus_vss $logic_y
 via 1 2 $bus_vdd [expr {$logic_y + 2.72}]
 set bridge_vss_y [expr {[lindex $bridge_at 1] + [dict get $tracks n_drain vss]}]
 set bridge_vdd_y [expr {[lindex $bridge_at 1] + [dict get $tracks p_drain vdd]}]
-set top_rail [expr {[lindex $logic_rails end 1] + 2.72}]
+set top_rail [expr {[lindex $logic_rails end] + 2.72}]
 route metal2 0.4 $column_vss $logic_y $column_vss [expr {max($bridge_vss_y, $top_rail - 2.72)}]
 route metal2 0.4 $column_vdd [expr {$logic_y + 2.72}] $column_vdd [expr {max($bridge_vdd_y, $top_rail)}]
 via 2 3 $column_vss $bridge_vss_y
