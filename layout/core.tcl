@@ -44,6 +44,8 @@ array set device_size {
     gate_n       {nfet_01v8_lvt  0.42 0.15}
     gate_p       {pfet_01v8_lvt  0.42 0.35}
     plate_reset  {nfet_01v8_lvt  2    0.15}
+    section_n    {nfet_01v8      1    0.15}
+    section_p    {pfet_01v8      2    0.15}
 }
 
 # comparator resistor snakes (w, l, folds) and coupling capacitor
@@ -51,12 +53,106 @@ set comparator_load_res     {0.35 15 20}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
 
-# bridge logic row: length, tap pitch, cells as {instance cell} in row
-# order, and nets as paths from the row origin
-set logic_length    28.0
-set logic_tap_pitch 12.0
-set logic_cells     {}
-set logic_nets      {}
+# ready delay sections: resistor {w l folds} and capacitor side. The
+# extraction reads the snake 0.99 um longer than its folds, so they are
+# drawn short to give the schematic's 20 um.
+set section_res {0.69 9.5 2}
+set section_cap 8
+
+# ----------------------------------------------------------------------------
+# Bridge logic
+# ----------------------------------------------------------------------------
+# Two rows of kit cells, left to right, "-" for a tap or fill cell. The
+# first row is the lower one. Cells of the two counter chains stand in the
+# same columns, so that t1_x and t2_x, and the S1 and S3 drivers, are wired
+# alike.
+
+set logic_rows {
+    {
+        - tapvpwrvgnd_1  xclear nor2b_1  xflop1 dfrtp_1  - tapvpwrvgnd_1
+        xdelay1a dlygate4sd1_1  xdelay1b dlygate4sd3_1  xdelay1c dlygate4sd3_1
+        - tapvpwrvgnd_1  xbalance2 nand2b_1  xwindow3 nand2b_1  xbalance3 inv_1
+        xstate0 and2b_1  xs1_off nand2b_1  xs1_on inv_1  - tapvpwrvgnd_1
+        xflop3 dfrtp_1  xdelay3a dlygate4sd1_1  - tapvpwrvgnd_1
+    }
+    {
+        - tapvpwrvgnd_1  xreset buf_1  - fill_2  xflop2 dfrtp_1  - tapvpwrvgnd_1
+        xdelay2a dlygate4sd1_1  xdelay2b dlygate4sd3_1  xdelay2c dlygate4sd3_1
+        - tapvpwrvgnd_1  xwindow1 nand2b_1  xbalance1 nand2b_1  xs2_on inv_1
+        xstate1 and2b_1  xs3_off nand2b_1  xs3_on inv_1  - tapvpwrvgnd_1
+        xs2_off inv_1  xs4_off inv_1  xs4_on inv_1  xdump_off nand2_1
+        xdump_on inv_1  xhold buf_1  xready and2b_1  - tapvpwrvgnd_1
+    }
+}
+
+# Net, channel track (0 is the lowest), where it leaves the rows, pins.
+# A net leaves to a switch gate of the bridge, to the ready sections, or
+# is a port of the core labelled on its track. The tracks of s1_off and
+# s3_off, s1_on and s3_on, and t1_x and t2_x are chosen so that each pair's
+# wire lengths, printed by the script, agree within a few um.
+set logic_nets {
+    pulse      7  port     xflop1/CLK xflop2/CLK xflop3/CLK
+    rst       14  port     xclear/A xreset/A
+    arm        0  port     xclear/B_N
+    clear_b    0  -        xclear/Y xflop1/RESET_B xflop2/RESET_B xflop3/RESET_B
+    reset     16  bridge   xreset/X
+    q1         2  -        xflop1/Q xflop2/D xdelay1a/A xbalance1/A_N
+    q2         5  -        xflop2/Q xflop3/D xdelay2a/A xs1_off/A_N
+    q3        11  -        xflop3/Q xdelay3a/A xs3_off/A_N xhold/A
+    t1_1       4  -        xdelay1a/X xdelay1b/A xbalance2/A_N xbalance3/A xstate0/B
+    t1_2       8  -        xdelay1b/X xdelay1c/A xwindow1/B
+    t1_3       9  -        xdelay1c/X xs1_off/B
+    t2_1      14  -        xdelay2a/X xdelay2b/A xwindow1/A_N xs2_on/A xstate1/B
+    t2_2      13  -        xdelay2b/X xdelay2c/A xwindow3/B
+    t2_3      15  -        xdelay2c/X xs3_off/B xs4_off/A
+    t3_1       1  -        xdelay3a/X xwindow3/A_N xstate0/A_N xready/B
+    s1_off     6  bridge   xs1_off/Y xs1_on/A
+    s1_on      9  bridge   xs1_on/Y
+    s3_off     8  bridge   xs3_off/Y xs3_on/A
+    s3_on     14  bridge   xs3_on/Y
+    window1_b 10  -        xwindow1/Y xdump_off/A
+    window3_b  2  -        xwindow3/Y xdump_off/B
+    dump_off  15  bridge   xdump_off/Y xdump_on/A
+    dump_on   10  bridge   xdump_on/Y
+    s2_on     13  bridge   xs2_on/Y xs2_off/A
+    s2_off     4  bridge   xs2_off/Y
+    s4_off    12  bridge   xs4_off/Y xs4_on/A
+    s4_on      7  bridge   xs4_on/Y
+    state1    12  port     xstate1/X
+    state0     6  port     xstate0/X
+    ready     17  port     xready/X
+    hold      17  section  xhold/X
+    delayed3   3  section  xready/A_N
+}
+
+# Column order right of the rows. The gates under the bridge's NMOS row
+# come last, because their met3 runs right from the column at heights
+# that the channel's own tracks reach: a net whose track ends near another
+# one's gate height takes the column before it.
+set logic_columns {s1_off s3_off dump_off s2_off s4_off reset s4_on dump_on s1_on s2_on s3_on}
+
+# inputs tied to a rail
+set logic_ties {
+    xflop1/D      vdd
+    xbalance1/B   vss
+    xbalance2/B   vss
+    xstate1/A_N   vss
+}
+
+# Pin access: the li1 point of each pin that takes a contact, from the
+# kit's layouts. "side" puts the via beside the contact, where the flop's
+# own met1 leaves no room above it, and "metal" is a pin already on met1.
+array set kit_pins {
+    dfrtp_1       {CLK {0.235 1.19} D {1.61 1.53 side} RESET_B {7.49 0.85 metal} Q {8.965 1.53}}
+    dlygate4sd1_1 {A {0.225 1.19} X {2.55 1.87}}
+    dlygate4sd3_1 {A {0.23 1.19} X {3.47 1.53}}
+    nand2b_1      {A_N {0.235 1.19} B {0.695 1.19} Y {2.07 1.53}}
+    nand2_1       {B {0.225 1.19} Y {0.685 1.19} A {1.145 1.19}}
+    inv_1         {A {0.445 1.19} Y {0.905 1.53}}
+    nor2b_1       {B_N {0.23 1.19} A {1.15 1.19} Y {2.125 1.53}}
+    buf_1         {A {0.23 1.19} X {1.14 1.87}}
+    and2b_1       {A_N {0.23 1.19} B {1.61 1.87} X {2.53 1.87}}
+}
 
 set build build/layout
 file mkdir $build
@@ -446,10 +542,10 @@ proc ring_size {size} {
 # y is the via. Gates go to the gate channel. Strips go to the drain
 # channel, except in the half of a quad next to the gate channel, whose
 # strips go there so that they cross no other device.
-proc mos_row {prefix entries y gate_side} {
+proc mos_row {prefix entries y gate_side {start 0.0}} {
     global device_size
     set terminals {}
-    set x 0.0
+    set x $start
     set previous ""
     set items [row_items $entries]
     lappend items {group ""}
@@ -639,11 +735,16 @@ proc channel {nets edge direction} {
 
 # Channels of an NMOS row centred on y = 0 and a PMOS row above it: the
 # NMOS gates below, both rows' strips between them, the PMOS gates above.
+# The edge nets take the strip tracks next to each row, the first nearest.
 # Returns {tracks row_p_y top bottom}.
-proc row_channels {n_row p_row} {
+proc row_channels {n_row p_row {edge_nets {}}} {
     global track_pitch
     lassign [row_nets $n_row -1] n_drains n_gates
     lassign [row_nets $p_row 1] p_drains p_gates
+    set n_edge [lmap net $edge_nets {expr {$net in $n_drains ? $net : [continue]}}]
+    set p_edge [lmap net $edge_nets {expr {$net in $p_drains ? $net : [continue]}}]
+    set n_drains [concat $n_edge [lmap net $n_drains {expr {$net in $edge_nets ? [continue] : $net}}]]
+    set p_drains [concat [lmap net $p_drains {expr {$net in $edge_nets ? [continue] : $net}}] [lreverse $p_edge]]
     set half_n [half_height $n_row]
     set half_p [half_height $p_row]
 
@@ -664,10 +765,11 @@ proc row_channels {n_row p_row} {
 
 # Drops each terminal to its track and draws the tracks. A net used in
 # several channels, or a port, gets a met2 spine right of the block that
-# joins its tracks, and a port's spine rises to top_y. The spines follow
-# the order given, then the order of use. Returns {pins ends}: the top of
-# each port's spine and the left end of every other net's track.
-proc wire_channels {sets tracks ports top_y {order {}}} {
+# joins its tracks, and a port's spine rises to top_y, except for the held
+# ports, whose pin stays at their highest track. The spines follow the
+# order given, then the order of use. Returns {pins ends}: the pin of each
+# port and the left end of every other net's track.
+proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
     set spans [dict create]
     foreach {terminals key_drain key_gate} $sets {
         foreach terminal $terminals {
@@ -708,10 +810,15 @@ proc wire_channels {sets tracks ports top_y {order {}}} {
             }
         }
         if {$spined} {
-            if {$net in $ports} { lappend ys $top_y }
+            set pin_y [expr {$top_y - 0.3}]
+            if {$net in $held} {
+                set pin_y [tcl::mathfunc::max {*}$ys]
+            } elseif {$net in $ports} {
+                lappend ys $top_y
+            }
             route metal2 0.3 $spine_x [tcl::mathfunc::min {*}$ys] $spine_x [tcl::mathfunc::max {*}$ys]
             if {$net in $ports} {
-                dict set pins $net [list $spine_x [expr {$top_y - 0.3}]]
+                dict set pins $net [list $spine_x $pin_y]
             }
             set spine_x [expr {$spine_x + 0.8}]
         }
@@ -719,7 +826,14 @@ proc wire_channels {sets tracks ports top_y {order {}}} {
     return [list $pins $ends]
 }
 
+# PMOS row length, from a trial placement in a cell of its own
+begin row_probe
+mos_row probe_ $comparator_p_row 0.0 1
+select top cell
+set p_row_length [expr {[lindex [box values] 2] / 200.0}]
+
 begin comparator
+cellname delete row_probe
 
 lassign [row_channels $comparator_n_row $comparator_p_row] tracks row_p_y block_top edge
 
@@ -729,7 +843,6 @@ dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
 set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
-set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1]
 
 # passives, ends of each snake on top
 set terminals_r {}
@@ -769,8 +882,17 @@ foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
     set x [expr {$x + $cap_half + 0.67 + 1.5}]
 }
 
+# The PMOS row ends flush with the rest of the block, so that the preamp
+# quad at its end sits next to the spines, where P and N come in.
+select top cell
+set block_right [expr {[lindex [box values] 2] / 200.0}]
+set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1 [expr {max(0.0, $block_right - $p_row_length)}]]
+
 set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate $terminals_r passive passive]
-set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top] 0]
+# p and n stay at their tracks, where the plates come in from the side, and
+# p takes the innermost spine, so that P crosses the other spines in met4
+# rather than running beside them in the channel
+set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top {p} {p n}] 0]
 
 set index 0
 foreach net {vdd vss p n az fire decision decided} {
@@ -809,12 +931,14 @@ set bridge_p_row {
 }
 
 begin bridge
-lassign [row_channels $bridge_n_row $bridge_p_row] tracks bridge_row_p_y bridge_top bridge_bottom
+# P's tracks lie next to their rows, with N as their only neighbour, since
+# every other net beside them would add to Cp
+lassign [row_channels $bridge_n_row $bridge_p_row {p n}] tracks bridge_row_p_y bridge_top bridge_bottom
 set sets [list \
     [mos_row "" $bridge_n_row 0.0 -1] n_drain n_gate \
     [mos_row "" $bridge_p_row $bridge_row_p_y 1] p_drain p_gate]
 set ports {top vref vdd vss p n}
-lassign [wire_channels $sets $tracks $ports $bridge_top $ports] bridge_pins bridge_ends
+lassign [wire_channels $sets $tracks $ports $bridge_top $ports {p n}] bridge_pins bridge_ends
 
 set index 0
 foreach net $ports {
@@ -829,14 +953,113 @@ set bridge_right [expr {[lindex [box values] 2] / 200.0}]
 finish
 
 # ----------------------------------------------------------------------------
+# Ready delay section
+# ----------------------------------------------------------------------------
+# Inverter, resistor snake and capacitor, with the supply buses and the
+# in/out column at the left edge. Sections stack at section_pitch, set by
+# the resistor's height: the out stub at the bottom meets the in stub of
+# the section below.
+
+set section_vss   -7.0
+set section_vdd   -6.3
+set section_chain -5.6
+
+begin section
+lassign $section_res res_w res_l res_folds
+set res [device xr res_high_po_0p69 0 0 0 w $res_w l $res_l nx $res_folds snake 1]
+set res_half [expr {[lindex [cellname list property [dict get $res cell] FIXED_BBOX] 3] / 200.0}]
+set section_pitch [expr {max(15.0, 2 * $res_half + 0.7)}]
+set section_half  [expr {$section_pitch / 2.0}]
+set cap_x [expr {$section_cap / 2.0 + 3.3}]
+device xc cap_mim_m3_1 0 $cap_x 0 w $section_cap l $section_cap
+lassign $device_size(section_n) kind w l
+set inv_n [device xn $kind 0 -3.4 -3.0 w $w l $l nf 1]
+lassign $device_size(section_p) kind w l
+set inv_p [device xp $kind 0 -3.4 3.0 w $w l $l nf 1]
+
+# buses and chain column
+route metal2 0.4 $section_vss -$section_half $section_vss $section_half
+route metal2 0.4 $section_vdd -$section_half $section_vdd $section_half
+
+# input to both gates
+lassign [dict get $inv_n top] gx gy_n
+lassign [dict get $inv_p bottom] gx gy_p
+foreach gy [list $gy_n $gy_p] {
+    rect metal1 [expr {$gx - 0.18}] [expr {$gy - 0.13}] [expr {$gx + 0.18}] [expr {$gy + 0.13}]
+}
+foreach dev [list $inv_n $inv_p] bar {bottom top} {
+    lassign [dict get $dev $bar] bx by
+    rect metal1 [expr {$bx - 0.18}] [expr {$by - 0.13}] [expr {$bx + 0.18}] [expr {$by + 0.13}]
+}
+route metal1 0.2 $gx $gy_n $gx $gy_p
+route metal1 0.26 $gx 0 $section_chain 0
+via 1 2 $section_chain 0
+route metal2 0.3 $section_chain 0 $section_chain $section_half
+
+# resistor ends: contact low on the end, via above it
+set end_y   [expr {-$res_half + 1.27}]
+set end_via [expr {-$res_half + 2.47}]
+foreach x {-0.585 0.585} {
+    via 0 1 $x $end_y
+    rect metal1 [expr {$x - 0.13}] [expr {$end_y - 0.16}] [expr {$x + 0.13}] [expr {$end_via + 0.16}]
+}
+
+# drains and the resistor's driven end
+set drain_x [lindex [dict get $inv_n right] 0]
+foreach dev [list $inv_n $inv_p] {
+    lassign [dict get $dev right] x y
+    box [at [expr {$x - 0.13}]] [at [expr {$y - 0.13}]] [at [expr {$x + 0.13}]] [at [expr {$y + 0.13}]]
+    paint via1
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+via 1 2 -0.585 $end_via
+route metal2 0.26 -0.585 $end_via $drain_x $end_via $drain_x [lindex [dict get $inv_p right] 1]
+
+# output: capacitor top in met4, and down the chain column
+via 1 4 0.585 $end_via
+rect metal3 0.385 [expr {$end_via - 0.3}] 0.785 [expr {$end_via + 0.3}]
+set cap_top_x [expr {$cap_x - 0.73}]
+# below the plate edge, clear of the wide top contact
+set cap_low [expr {-$section_cap / 2.0 - 0.9}]
+route metal4 0.4 0.585 $end_via 0.585 $cap_low $cap_top_x $cap_low $cap_top_x 0
+set out_y [expr {-$section_half + 0.5}]
+route metal2 0.26 0.585 $end_via 0.585 $out_y $section_chain $out_y $section_chain -$section_half
+
+# sources to the rings, rings to the buses
+foreach dev [list $inv_n $inv_p] bus [list $section_vss $section_vdd] {
+    lassign [dict get $dev left] sx sy
+    set ring_x [expr {[lindex [dict get $dev centre] 0] - [lindex [dict get $dev ring] 0]}]
+    via 0 1 $ring_x $sy
+    route metal1 0.26 $sx $sy $bus $sy
+    via 1 2 $bus $sy
+}
+
+# resistor guard ring and capacitor bottom plate to vss
+set ground_y [expr {$res_half - 1.2}]
+set plate_x [expr {$cap_x + $section_cap / 2.0 + 0.67}]
+via 1 3 $plate_x 3.5
+route metal1 0.26 $plate_x 3.5 $plate_x $ground_y $section_vss $ground_y
+foreach x {-1.495 1.495} {
+    via 0 1 $x $ground_y
+}
+via 1 2 $section_vss $ground_y
+
+pin in  metal2 $section_chain [expr {$section_half - 0.2}] 1
+pin out metal2 $section_chain [expr {-$section_half + 0.2}] 2
+pin vdd metal2 $section_vdd 0 3
+pin vss metal2 $section_vss 0 4
+finish
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 # The capacitor sits at the bottom with P leaving at the top centre. The
-# bridge switches are above it, left of the plate risers, with the logic row
-# to their left. The source row is above them with its output cascode (top)
-# at the right end, over the bridge's top spine. The
-# comparator is mirrored and placed right of the capacitor, so that its
-# spines and ports face the plates.
+# bridge switches are above it, left of the plate risers, with the logic
+# rows to their left and the ready sections left of the capacitor. The
+# source row is above them with its output cascode (top) at the right end,
+# over the bridge's top spine. The comparator is mirrored and placed right
+# of the capacitor, so that its spines and ports face the plates.
 
 begin core
 box 0 0 0 0
@@ -890,9 +1113,9 @@ foreach name {top vref vdd vss p n} {
 # ----------------------------------------------------------------------------
 # Plates to the preamp gates
 # ----------------------------------------------------------------------------
-# P and N rise beside the comparator and enter its p and n spines from above,
-# in met4 over nothing but the plates' own wiring. P crosses over the N
-# strip and stays above N all the way, which needs the p spine further in.
+# P and N rise beside the comparator and turn in at the height of their
+# own tracks, in met4 over nothing but the plates' own wiring. P crosses
+# over the N strip and turns in above N, which needs the p spine further in.
 
 lassign [comparator_pin p] p_x p_y
 lassign [comparator_pin n] n_x n_y
@@ -901,13 +1124,13 @@ if {$p_x < $n_x} {
 }
 lassign $core_pin(p) x y
 route metal4 0.4 $x $y $x [expr {$cap_top + 3.0}] $riser_p [expr {$cap_top + 3.0}] \
-    $riser_p [expr {$comparator_top + 3.5}] $p_x [expr {$comparator_top + 3.5}] $p_x $p_y
+    $riser_p $p_y $p_x $p_y
 lassign $core_pin(n_right) x y
 route metal4 0.4 $x $y $x [expr {$cap_top + 1.5}] $riser_n [expr {$cap_top + 1.5}] \
-    $riser_n [expr {$comparator_top + 2.0}] $n_x [expr {$comparator_top + 2.0}] $n_x $n_y
+    $riser_n $n_y $n_x $n_y
 foreach {x y} [list $p_x $p_y $n_x $n_y] {
     via 2 4 $x $y
-    rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
@@ -918,7 +1141,7 @@ foreach {x y} [list $p_x $p_y $n_x $n_y] {
 
 lassign $bridge_pin(p) x y
 via 2 4 $x $y
-rect metal3 [expr {$x - 0.24}] [expr {$y - 0.26}] [expr {$x + 0.24}] [expr {$y + 0.26}]
+rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
 route metal4 0.4 $x $y $riser_p $y
 lassign $bridge_pin(n) x y
 via 2 3 $x $y
@@ -933,91 +1156,261 @@ via 2 3 $top_x $top_y
 route metal3 0.4 $x $y $x $top_track $top_x $top_track $top_x $top_y
 
 # ----------------------------------------------------------------------------
-# Bridge logic row
+# Bridge logic
 # ----------------------------------------------------------------------------
-# One row of kit cells left of the switches, with its ground rail level
-# with the switch NMOS row. Taps go in at least every logic_tap_pitch and
-# fill cells pad the row to its length. Each net in logic_nets is a list
-# of paths, {layer width x y x y ...} or {via from to x y}, in um from the
-# row origin. The rails join the switch rows' body rings.
+# Two rows of kit cells left of the switches with a channel between them.
+# Every pin takes a contact and a via, and a met2 line into the channel,
+# up from the lower row and down from the upper one, to its net's met3
+# track. Nets to the switch gates run on past the rows into a column of
+# their own, then in met3 along the bridge's own gate track. Where pins of
+# the two rows share a column, the lower row's track must be the lower.
 
 proc kit_width {cell} {
     global kit_mag
-    set file [open $kit_mag/$cell.mag]
+    set file [open $kit_mag/sky130_fd_sc_hd__$cell.mag]
     regexp {FIXED_BBOX 0 0 (\d+)} [read $file] -> width
     close $file
     return [expr {$width / 200.0}]
 }
 
-proc kit_cell {cell x y {name ""}} {
+# Places a row from x y and returns the origin and cell of each instance.
+proc kit_row {x y entries} {
+    set placed [dict create]
+    foreach {instance cell} $entries {
+        box 0 0 0 0
+        getcell sky130_fd_sc_hd__$cell child 0 0 parent [at $x] [at $y]
+        if {$instance ne "-"} {
+            identify $instance
+            dict set placed $instance [list $x $y $cell]
+        }
+        set x [expr {$x + [kit_width $cell]}]
+    }
+    return $placed
+}
+
+# Bare mcon: the met1 drawn around it sets the enclosure, narrow across
+# the row so that neighbouring pins keep their spacing.
+proc contact {x y} {
+    box [at [expr {$x - 0.085}]] [at [expr {$y - 0.085}]] [at [expr {$x + 0.085}]] [at [expr {$y + 0.085}]]
+    paint mcon
+}
+
+# Contact, met1 and via1 on a pin. The via sits beside the contact, offset
+# by dir (+1 up, -1 down), since Magic splits a via1 drawn over an mcon.
+# Returns the via.
+proc kit_pin {instance pin dir} {
+    global logic_cells kit_pins
+    lassign [dict get $logic_cells $instance] ox oy cell
+    lassign [dict get $kit_pins($cell) $pin] px py kind
+    set x [expr {$ox + $px}]
+    set y [expr {$oy + $py}]
+    switch -- $kind {
+        metal {
+            set vx $x
+            set vy $y
+            rect metal1 [expr {$x - 0.155}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+        }
+        side {
+            set vx [expr {$x + 0.35}]
+            set vy $y
+            contact $x $y
+            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$vx + 0.16}] [expr {$y + 0.13}]
+        }
+        default {
+            set vx $x
+            set vy [expr {$y + $dir * 0.3}]
+            contact $x $y
+            rect metal1 [expr {$x - 0.13}] [expr {min($y, $vy) - 0.16}] [expr {$x + 0.13}] [expr {max($y, $vy) + 0.16}]
+        }
+    }
+    box [at [expr {$vx - 0.13}]] [at [expr {$vy - 0.13}]] [at [expr {$vx + 0.13}]] [at [expr {$vy + 0.13}]]
+    paint via1
+    if {$kind eq "side"} {
+        rect metal2 [expr {$vx - 0.16}] [expr {$vy - 0.13}] [expr {$vx + 0.16}] [expr {$vy + 0.13}]
+    } else {
+        rect metal2 [expr {$vx - 0.13}] [expr {$vy - 0.16}] [expr {$vx + 0.13}] [expr {$vy + 0.16}]
+    }
+    return [list $vx $vy]
+}
+
+# rows and channel
+set logic_row_gap  15.5
+set logic_pitch    0.7
+set logic_right    [expr {[lindex $bridge_at 0] - 11.0}]
+set logic_y        [expr {$cap_top + 1.1}]
+set logic_cells    [dict create]
+set logic_length   0.0
+foreach entries $logic_rows {
+    set length 0.0
+    foreach {instance cell} $entries { set length [expr {$length + [kit_width $cell]}] }
+    set logic_length [expr {max($logic_length, $length)}]
+}
+set logic_left [expr {$logic_right - $logic_length}]
+set row_y $logic_y
+foreach entries $logic_rows {
+    set logic_cells [dict merge $logic_cells [kit_row $logic_left $row_y $entries]]
+    lappend logic_rails $row_y
+    set row_y [expr {$row_y + $logic_row_gap}]
+}
+proc track_y {track} {
+    global logic_y logic_pitch
+    return [expr {$logic_y + 2.9 + $track * $logic_pitch}]
+}
+
+# columns right of the rows: vss, vdd, then one for each switch gate
+set column_vss [expr {$logic_right + 0.6}]
+set column_vdd [expr {$logic_right + 1.2}]
+set column_x   [expr {$logic_right + 1.9}]
+set column_pitch 0.75
+
+# ready sections left of the capacitor, below the rows
+set section_x [expr {$logic_left + 4.9}]
+set section_top [expr {$logic_y - 0.6}]
+for {set k 1} {$k <= 3} {incr k} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [at $x] [at $y]
-    if {$name ne ""} { identify $name }
-    return [expr {$x + [kit_width $cell]}]
+    getcell section child 0 0 parent [at $section_x] [at [expr {$section_top - ($k - 0.5) * $section_pitch}]]
+    identify xsection$k
+}
+set section_bottom [expr {$section_top - 3 * $section_pitch}]
+set hold_x     [expr {$section_x + $section_chain}]
+set delayed3_x [expr {$section_x + $section_chain - 2.1}]
+
+# ties to the rails
+foreach {pin rail} $logic_ties {
+    lassign [split $pin /] instance name
+    lassign [dict get $logic_cells $instance] ox oy
+    set dir [expr {$rail eq "vdd" ? 1 : -1}]
+    lassign [kit_pin $instance $name $dir] vx vy
+    set rail_y [expr {$oy + ($rail eq "vdd" ? 2.72 : 0.0)}]
+    route metal2 0.2 $vx $vy $vx $rail_y
+    via 1 2 $vx $rail_y
 }
 
-# Places the cells from x y and returns the origin of each instance.
-proc kit_row {x y length cells tap_pitch} {
-    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
-    set end [expr {$x + $length}]
-    set origins [dict create]
-    set x [kit_cell $tap $x $y]
-    set tapped $x
-    foreach {instance cell} $cells {
-        if {$x + [kit_width $cell] - $tapped > $tap_pitch} {
-            set x [kit_cell $tap $x $y]
-            set tapped $x
-        }
-        dict set origins $instance [list $x $y]
-        set x [kit_cell $cell $x $y $instance]
-    }
-    foreach size {8 4 2 1} {
-        set fill sky130_fd_sc_hd__fill_$size
-        while {$x + [kit_width $fill] + [kit_width $tap] <= $end + 1e-6} {
-            if {$x + [kit_width $fill] - $tapped > $tap_pitch} {
-                set x [kit_cell $tap $x $y]
-                set tapped $x
-                continue
+# nets
+set pin_column [dict create]
+set met3_runs {}
+set wire_length [dict create]
+set occupied [dict create]
+foreach line [split [string trim $logic_nets] \n] {
+    set pins [lassign [string trim $line] net track exit]
+    set ty [track_y $track]
+    set xs {}
+    foreach pin $pins {
+        lassign [split $pin /] instance name
+        set row [expr {[lindex [dict get $logic_cells $instance] 1] > $logic_y ? 1 : 0}]
+        lassign [kit_pin $instance $name [expr {$row ? -1 : 1}]] vx vy
+        foreach {other} [dict keys $pin_column] {
+            lassign $other ox orow
+            lassign [dict get $pin_column $other] onet otrack
+            if {$onet ne $net && $orow != $row && abs($ox - $vx) < 0.42} {
+                set low [expr {$row ? $otrack : $track}]
+                set high [expr {$row ? $track : $otrack}]
+                if {$low >= $high} {
+                    error "$net and $onet share the column at $vx: the lower row's track must be the lower"
+                }
             }
-            set x [kit_cell $fill $x $y]
         }
+        dict set pin_column [list $vx $row] [list $net $track]
+        route metal2 0.2 $vx $vy $vx $ty
+        via 2 3 $vx $ty
+        lappend xs $vx
+        if {![dict exists $wire_length $net]} { dict set wire_length $net 0.0 }
+        dict set wire_length $net [expr {[dict get $wire_length $net] + abs($ty - $vy)}]
     }
-    kit_cell $tap $x $y
-    return $origins
-}
 
-proc wire_paths {origin paths} {
-    lassign $origin ox oy
-    foreach path $paths {
-        if {[lindex $path 0] eq "via"} {
-            lassign $path - from to x y
-            via $from $to [expr {$ox + $x}] [expr {$oy + $y}]
-        } else {
-            set points {}
-            foreach {x y} [lrange $path 2 end] {
-                lappend points [expr {$ox + $x}] [expr {$oy + $y}]
+    switch -- $exit {
+        bridge {
+            set column [expr {$column_x + [lsearch $logic_columns $net] * $column_pitch}]
+            lassign [dict get $bridge_ends $net] gx gy
+            set gx [expr {$gx + [lindex $bridge_at 0]}]
+            set gy [expr {$gy + [lindex $bridge_at 1]}]
+            lappend xs $column
+            route metal2 0.3 $column $ty $column $gy
+            via 2 3 $column $ty
+            via 2 3 $column $gy
+            route metal3 0.3 $column $gy $gx $gy
+            lappend met3_runs [list $net $gy $column $gx]
+            dict set wire_length $net [expr {[dict get $wire_length $net] + abs($gy - $ty) + $gx - $column}]
+            if {abs($gy - $ty) < 1.0} {
+                rect metal3 [expr {$column - 0.19}] $gy [expr {$column + 0.19}] $ty
             }
-            route [lindex $path 0] [lindex $path 1] {*}$points
+        }
+        section {
+            set column [expr {$net eq "hold" ? $hold_x : $delayed3_x}]
+            lappend xs $column
+            via 2 3 $column $ty
+        }
+        port {
+            set core_pin($net) [list [tcl::mathfunc::max {*}$xs] $ty]
+        }
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 < 0.8} { set x1 [expr {$x2 - 0.8}] }
+    foreach span [dict get [dict merge [dict create $track {}] $occupied] $track] {
+        lassign $span net_other a b
+        if {!($b + 0.7 < $x1 || $x2 + 0.7 < $a)} {
+            error "$net and $net_other overlap on track $track"
+        }
+    }
+    dict lappend occupied $track [list $net $x1 $x2]
+    # as tall as a via2 pad, so that pads of one net side by side leave no notch
+    route metal3 0.34 $x1 $ty $x2 $ty
+    lappend met3_runs [list $net $ty $x1 $x2]
+    dict set wire_length $net [expr {[dict get $wire_length $net] + $x2 - $x1}]
+    dict set logic_span $net [list $x1 $x2 $ty]
+}
+
+foreach run $met3_runs {
+    lassign $run net y a b
+    foreach other $met3_runs {
+        lassign $other net_other y_other c d
+        if {$net ne $net_other && abs($y - $y_other) < 0.69 && !($b + 0.7 < $c || $d + 0.7 < $a)} {
+            error "met3 of $net and $net_other meet near y = $y"
         }
     }
 }
 
-set logic_right [expr {[lindex $bridge_at 0] - 1.2}]
-set logic_at [list [expr {$logic_right - $logic_length}] [lindex $bridge_at 1]]
-kit_row {*}$logic_at $logic_length $logic_cells $logic_tap_pitch
-foreach net $logic_nets {
-    wire_paths $logic_at $net
+# matched pairs, wire from the pins to the far end in um
+foreach {first second} {s1_off s3_off s1_on s3_on q1 q2 t1_1 t2_1 t1_2 t2_2 t1_3 t2_3} {
+    puts [format "wire %-6s %6.1f   %-6s %6.1f" $first [dict get $wire_length $first] \
+        $second [dict get $wire_length $second]]
 }
 
-# ground rail to the NMOS ring, supply rail to the PMOS ring
-lassign $bridge_at bx by
-route metal1 0.48 $logic_right $by $bx $by
-via 0 1 $bx $by
-set supply_y [expr {$by + 2.72}]
-# kept clear of the ring's own body tap
-set ring_y [expr {$by + $bridge_row_p_y - 0.6}]
-route metal1 0.48 $logic_right $supply_y [expr {$bx - 0.6}] $supply_y [expr {$bx - 0.6}] $ring_y $bx $ring_y
-via 0 1 $bx $ring_y
+# sections: hold in at the top, delayed3 back from the bottom
+lassign [dict get $logic_span hold] - - hold_y
+route metal2 0.3 $hold_x $section_top $hold_x $hold_y
+lassign [dict get $logic_span delayed3] - - delayed3_y
+set out_y [expr {$section_bottom - 0.8}]
+route metal2 0.3 $hold_x $section_bottom $hold_x $out_y $delayed3_x $out_y $delayed3_x $delayed3_y
+
+# supplies: rails to the section buses on the left and to the bridge's
+# vss and vdd tracks through the columns on the right
+set bus_vss [expr {$section_x + $section_vss}]
+set bus_vdd [expr {$section_x + $section_vdd}]
+foreach bus [list $bus_vss $bus_vdd] {
+    route metal2 0.4 $bus $section_top $bus [expr {$logic_y + ($bus == $bus_vss ? 0.0 : 2.72)}]
+}
+foreach y $logic_rails {
+    set start [expr {$y == $logic_y ? $bus_vss : $logic_left}]
+    route metal1 0.48 $start $y $column_vss $y
+    set start [expr {$y == $logic_y ? $bus_vdd : $logic_left}]
+    route metal1 0.48 $start [expr {$y + 2.72}] $column_vdd [expr {$y + 2.72}]
+    foreach {bus_x rail_y} [list $column_vss $y $column_vdd [expr {$y + 2.72}]] {
+        via 1 2 $bus_x $rail_y
+    }
+}
+via 1 2 $bus_vss $logic_y
+via 1 2 $bus_vdd [expr {$logic_y + 2.72}]
+set bridge_vss_y [expr {[lindex $bridge_at 1] + [dict get $tracks n_drain vss]}]
+set bridge_vdd_y [expr {[lindex $bridge_at 1] + [dict get $tracks p_drain vdd]}]
+set top_rail [expr {[lindex $logic_rails end] + 2.72}]
+route metal2 0.4 $column_vss $logic_y $column_vss [expr {max($bridge_vss_y, $top_rail - 2.72)}]
+route metal2 0.4 $column_vdd [expr {$logic_y + 2.72}] $column_vdd [expr {max($bridge_vdd_y, $top_rail)}]
+via 2 3 $column_vss $bridge_vss_y
+via 2 3 $column_vdd $bridge_vdd_y
+route metal3 0.4 $column_vss $bridge_vss_y [lindex $bridge_at 0] $bridge_vss_y
+route metal3 0.4 $column_vdd $bridge_vdd_y [lindex $bridge_at 0] $bridge_vdd_y
 
 # ----------------------------------------------------------------------------
 # Supply
@@ -1059,6 +1452,12 @@ foreach {name layer} {
     p        metal4
     n        metal4
     top      metal2
+    pulse    metal3
+    arm      metal3
+    rst      metal3
+    state1   metal3
+    state0   metal3
+    ready    metal3
 } {
     lassign $core_pin($name) x y
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
