@@ -23,10 +23,10 @@ set source_cascode_l 1
 # kind, w and l of each device; a quad's devices are halves of w/2
 array set device_size {
     reference    {pfet_01v8      8    0.5}
-    tail         {pfet_01v8      8    0.5}
+    tail         {pfet_01v8      7.5  0.5}
     latch_bias   {pfet_01v8      4    0.5}
-    preamp_pair  {pfet_01v8_lvt  1.5  0.35}
-    preamp_load  {nfet_01v8_lvt  8    2}
+    preamp_pair  {pfet_01v8_lvt  3    0.6}
+    preamp_load  {nfet_01v8_lvt  8    3}
     diode        {nfet_01v8_lvt  0.42 4}
     switch_n     {nfet_01v8_lvt  0.42 0.15}
     switch_p     {pfet_01v8_lvt  0.42 0.35}
@@ -48,10 +48,11 @@ array set device_size {
     section_p    {pfet_01v8      2    0.15}
 }
 
-# comparator resistor snakes (w, l, folds) and coupling capacitor
-set comparator_load_res     {0.35 15 20}
+# comparator resistor snakes (w, l, folds), coupling and damping capacitors
+set comparator_load_res     {0.35 25 28}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 6
+set comparator_common_cap   25
 
 # ready delay sections: resistor {w l folds} and capacitor side. The
 # extraction reads the snake 0.99 um longer than its folds, so they are
@@ -417,11 +418,12 @@ finish
 # Comparator
 # ----------------------------------------------------------------------------
 # Three rows: resistors and coupling capacitors at the bottom, NMOS, then
-# PMOS. Each row's gates and its sources and drains drop on met2 to met3
-# tracks in their own channel beside the row, and a net used in several
-# channels, or a port, also has a met2 spine at the right edge that joins
-# its tracks. The preamp and latch pairs are cross-coupled quads, each
-# device drawn as two halves of w/2 on a diagonal.
+# PMOS, with the damping capacitor of the common node left of the NMOS row.
+# Each row's gates and its sources and drains drop on met2 to met3 tracks
+# in their own channel beside the row, and a net used in several channels,
+# or a port, also has a met2 spine at the right edge that joins its tracks.
+# The preamp and latch pairs are cross-coupled quads, each device drawn as
+# two halves of w/2 on a diagonal, and the tail is eight parallel devices.
 
 # Device rows: name, size, source, gate, drain. A "|" starts a new guard
 # ring group, with its body net. "quad" takes the next four devices as
@@ -434,6 +436,9 @@ set comparator_p_row {
     xmtail3    tail        vdd     pbias   tail
     xmtail4    tail        vdd     pbias   tail
     xmtail5    tail        vdd     pbias   tail
+    xmtail6    tail        vdd     pbias   tail
+    xmtail7    tail        vdd     pbias   tail
+    xmtail8    tail        vdd     pbias   tail
     xmbias     latch_bias  vdd     pbias   vbias
     xmazp      az_p        vdd     az      azb
     xmprp      precharge   vdd     fire    decp
@@ -837,12 +842,24 @@ cellname delete row_probe
 
 lassign [row_channels $comparator_n_row $comparator_p_row] tracks row_p_y block_top edge
 
+# Damping capacitor left of the NMOS row, next to the sinks, with its capm
+# 1.5 um clear of the channels' met3 (capm.11). The passive channel is
+# lowered below it where the NMOS gate channel is not deep enough.
+set common_half [expr {$comparator_common_cap / 2.0}]
+set common_x [expr {$common_half + 0.5}]
+set common_y [expr {[half_height $comparator_n_row] + 0.3 - 1.5 - $common_half}]
+set edge [expr {min($edge, $common_y - $common_half - 1.2)}]
+device xcommon cap_mim_m3_1 0 $common_x $common_y w $comparator_common_cap l $comparator_common_cap
+set terminals_c [list \
+    [list common [expr {$common_x - 0.73}] $common_y drain top] \
+    [list vss [expr {$common_x + $common_half + 0.67}] $common_y drain top]]
+
 # resistor and capacitor row, its channel above it
 set passive_nets {vss pbias outp common outn latchp latchn}
 dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
-set terminals_n [mos_row n_ $comparator_n_row 0.0 -1]
+set terminals_n [mos_row n_ $comparator_n_row 0.0 -1 [expr {2 * $common_half + 2.0}]]
 
 # passives, ends of each snake on top
 set terminals_r {}
@@ -888,7 +905,8 @@ select top cell
 set block_right [expr {[lindex [box values] 2] / 200.0}]
 set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1 [expr {max(0.0, $block_right - $p_row_length)}]]
 
-set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate $terminals_r passive passive]
+set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate \
+    [concat $terminals_c $terminals_r] passive passive]
 # p and n stay at their tracks, where the plates come in from the side, and
 # p takes the innermost spine, so that P crosses the other spines in met4
 # rather than running beside them in the channel
