@@ -74,16 +74,50 @@ bench ramped N instead of P. With data from tap 6 the data reached the
 falling edge at ff. The data now comes from tap 4, midway between the edges
 of the 6 ns pulse, and the swing bench ramps P at every corner.
 
-2.6 One pulse counted twice in a mismatch sample (open)
--------------------------------------------------------
+2.6 One pulse counted twice in a mismatch sample
+------------------------------------------------
 In the offset search at 1.62 V and 85 C, mismatch sample 1 counted its first
 pulse twice, so the first interval charged N and the residue stayed at
 +38 mV whatever the second interval. The counter's master and slave latches
-share one clock pair from two minimum inverters, and both are open for a
+shared one clock pair from two minimum inverters, and both were open for a
 while at the end of a pulse. Four-times-minimum clock inverters cured that
 sample but made the nominal ff_1v98_85 swing bench count twice, and a master
-clock one gate behind the slave's did not cure ff either. The fault stays
-open, and the counter needs flops whose latches cannot both be open.
+clock one gate behind the slave's did not cure ff either. The counter is now
+three sky130_fd_sc_hd__dfrtp_1 flops clocked by pulse, each taking its data
+straight from the flop before, and the count bench shows one state change a
+pulse in 40 mismatch samples at 1.62 V.
+
+2.7 A kit flop took a falling clock edge in the simulator
+---------------------------------------------------------
+With the kit flops, one offset search (sample 5 at 1.62 V, 85 C) again read
+the first interval's residue for every second interval. The third flop rose
+0.15 ns after the falling edge of the second pulse, with a clean pulse and
+settled data. The same search at reltol=1e-4 counted correctly and found
+its flip point, so the capture was an integration error at the default
+reltol of 1e-3, not a race. Every bench of signoff/ticora.toml now runs at
+reltol=1e-4.
+
+2.8 Kit cells inside a listed block stayed plain
+------------------------------------------------
+signoff uses a kit cell's extracted netlist only where a deck instantiates
+the cell itself, so the bridge's flops were simulated from the kit's SPICE,
+which has no junction areas. Extracted, dfrtp_1's clock-to-output into 5 fF
+at tt is 0.38 ns against 0.24 ns plain. make kit now extracts every kit cell
+that the cells, benches and the sequencer netlist name, and [spice] include
+puts that library ahead of the plain copies, which ngspice then ignores.
+
+2.9 Counting state changes with ddt()
+-------------------------------------
+ddt() of a state line in a behavioural source read one change as 0.5 to 1.8,
+because the edge falls within one time step. The count bench squares each
+state line, smooths it over 0.25 ns with an RC and counts the charge, which
+reads 0.98 to 0.998 a change.
+
+2.10 Skew moved with the time step
+----------------------------------
+At the default reltol the measured interval skew moved by about 0.1 ns from
+one netlist edit to the next. At reltol=1e-4 it agrees within 20 ps with
+runs at 25 ps steps.
 
 3. Comparator
 =============
@@ -128,6 +162,32 @@ the auto-zero, and every test pair at ss read the opposite of the pair
 before it. The switches are now LVT, and the latch inputs end the auto-zero
 within 3 mV of each other.
 
+3.7 Gain capped near 6
+----------------------
+At L=0.35 um the input pair's own output conductance (4.1 uS) exceeded the
+load's (3.4 uS), and gm/Id was 9.6. The pair is now w=6 l=0.6 on a tail of
+1.5 times the current, the sinks are l=3 and the loads 0.69 Mohm a side, for
+a gain of 15.1 to 16.6 over corners.
+
+3.8 Gain lost at ff with square sinks
+-------------------------------------
+Sinks of w=4 l=4 raised the output common mode to 0.73 V, and the pair
+neared triode at ff with a gain of 9 to 10. Sinks of w=8 l=3 hold the output
+common mode near 0.58 V.
+
+3.9 Bandwidth in auto-zero
+--------------------------
+During auto-zero the 72 fF coupling capacitors load the outputs to a virtual
+ground, which cuts the gain-bandwidth to about 80 MHz. The extra gain came
+from more gm as well as more load resistance for that reason.
+
+3.10 Common-mode loop after az falls
+------------------------------------
+With the latch side held in auto-zero the common-mode loop had 54 to 57
+degrees, but with it released, as between az falling and fire, only 34 to
+41 degrees. A 25 x 25 um MIM from the load midpoint to vss gives 56 degrees
+or more in both states, and the preamp_loop bench prints both.
+
 4. Sequencer
 ============
 
@@ -163,3 +223,40 @@ trial with 0.1 ns steps resolved in 1 ns. Gear integration with 1 ns steps
 damps a growing mode whose time constant is far shorter than the step, and
 a quiet latch gives the step control no reason to shrink. The fire source of
 each trial now carries breakpoints every 0.1 ns for 4 ns after its edge.
+
+6. Layout
+=========
+
+6.1 Met4 over the MIM counted as plate capacitance
+--------------------------------------------------
+With the generator's full contact coverage, Magic extracted about 46 fF a
+unit between the met4 over each top plate and the met3 bottom plate, 182 fF
+for the array, so C read 4.7% high and the ramp fell below 0.34 V. The top
+contact of each unit is now a strip of 5% of its width on the inner edge,
+and the extracted P-N capacitance is within 0.7% of the schematic's.
+
+6.2 Old cells read back by Magic
+--------------------------------
+On a second run, Magic read the previous run's cells from build/layout
+before drawing, refused to place exact copies and kept a probe instance, so
+the core held a second comparator and DRC failed with hundreds of errors.
+The script now deletes its old .mag, .ext and .gds files first.
+
+6.3 Quad wiring on P
+--------------------
+The first 2 x 2 quads sent each half's wiring to its own side, which raised
+Cp from 14 to 24 fF and broke met2 spacing. Every gate now goes to the gate
+channel on lines beside the transistors.
+
+6.4 Faults that only LVS found
+------------------------------
+A channel track in met3 overlapped a gate-level run and shorted s4_on to
+s2_on, and the two inputs of the ready gate were swapped. DRC passed both,
+and LVS found them. The script now checks every pair of met3 runs for
+contact before it writes the cell.
+
+6.5 Bridge supply open after a track reorder
+--------------------------------------------
+After the bridge tracks were reordered, the vdd column no longer reached the
+upper logic row's VPWR, and LVS failed. The supply columns now span every
+rail.
