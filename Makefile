@@ -17,7 +17,7 @@ USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl kit layout sim mc test corner-check core
+.PHONY: all rtl kit layout sim mc crossings test corner-check core
 
 all: rtl kit
 
@@ -97,6 +97,16 @@ mc: rtl kit
 	    exit 2; \
 	fi
 	signoff sim $(CONFIG) pair offset --corner tt_1v80_27 $(MC_DRAW)
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := benches/crossings/crossings.toml
+
+crossings: rtl kit layout
+	signoff sim $(CROSSINGS) startup bias_loop swing count preamp_loop latency pair \
+	    --out build/signoff/crossings
 
 # ----------------------------------------------------------------------------
 # Drawn core: layout, DRC, LVS, extraction and its row

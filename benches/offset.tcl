@@ -79,20 +79,31 @@ proc trial {channel log second} {
 
 set folder $::env(SIGNOFF_DIR)
 set deck [file join $folder offset.cir]
+
+# preamp outputs, by their names in the extracted core or the schematic
+set channel [open $::env(SIGNOFF_NETLIST)]
+set netlist [read $channel]
+close $channel
+if {[string match *xcomparator_outp* $netlist]} {
+    set outputs {xdut.xcore.xcomparator_outp xdut.xcore.xcomparator_outn}
+} else {
+    set outputs {xdut.xcore.xcomparator.outp xdut.xcore.xcomparator.outn}
+}
+
 deck::write $deck \
     "offset search at 200 ns, controls from bench sources" \
     $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root {supplies.inc} \
     [deck::spad_pwl [list $start [expr {$start + $first}] [expr {$start + 2 * $first}]]] \
-    {
+    [string map [list OUTP [lindex $outputs 0] OUTN [lindex $outputs 1]] {
 vrst     rst     0 pwl(0 {vdd} 150n {vdd} 151n 0)
 vaz      az      0 pwl(0 {vdd} 170n {vdd} 171n 0)
 varm     arm     0 pwl(0 0 170n 0 171n {vdd})
 vfire    fire    0 0
 bresidue residue 0 v=v(xdut.n)-v(xdut.p)
-bpreamp  preamp  0 v=v(xdut.xcore.xcomparator.outp)-v(xdut.xcore.xcomparator.outn)
+bpreamp  preamp  0 v=v(OUTP)-v(OUTN)
 .options method=gear
 .save v(decision) v(decided) v(residue) v(preamp)
-}
+}]
 
 set log [open [file join $folder ngspice.log] w]
 set channel [ngspice::open]
