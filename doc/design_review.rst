@@ -95,7 +95,99 @@ the README's table of results.
      - CI wall time in the README
      - met
 
-2. Cases of the second review
+2. Findings of the review of the first cut
+==========================================
+
+The first cut was read again with its netlists, decks and CI figures, and
+the revised plan was reviewed by reading and hand calculation. Each finding
+is listed below as before. Status is as of the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR10
+     - The bridge counter counted one pulse twice in 3 of 80 mismatch
+       searches at 1.62 V, which gives a wrong bit rather than an offset.
+     - high
+     - Three sky130_fd_sc_hd__dfrtp_1 flops clocked by pulse, each taking
+       its data from the flop before. Kit delay cells replace the own delay
+       chains, and the start and end of each interval pass through the same
+       cell types with the same loads.
+     - count rows (20 samples at 1.62 V, -40 C and 85 C), bridge_skew at
+       every corner, offset row
+     - see the README's table
+   * - DR11
+     - The offset after auto-zero had a sigma of 6.7 ns at 85 C, so a draw
+       of 20 samples failed about one time in three.
+     - high
+     - Preamp gain 15 to 17 over corners from a longer, wider LVT pair,
+       1.5 times the tail current, longer sinks and 0.69 Mohm loads.
+     - offset row; preamp_gain row; a second draw outside CI
+     - see the README's table and section 3 below
+   * - DR12
+     - The sequencer's outputs reached the analog top with ideal edges.
+     - medium
+     - Every d_cosim output passes through a sky130_fd_sc_hd__buf_2 in the
+       decks, simulated from its extracted layout.
+     - latency, pair rows
+     - done
+   * - DR13
+     - The preamp's common-mode loop had no row and was near 30 degrees by
+       hand.
+     - medium
+     - A loop-break bench at the sink gates. With the latch side released
+       the loop had 34 to 41 degrees, so a 25 x 25 um MIM now damps the
+       load midpoint.
+     - preamp_stability and preamp_stability_released rows at every corner
+     - see the README's table
+   * - DR14
+     - Leaf-by-leaf layout leaves the wiring of P, N and top as estimates.
+     - medium
+     - The core is drawn as one cell by layout/core.tcl, with its four
+       blocks as subcells, and every row of the main configuration runs on
+       its extraction.
+     - signoff/core.toml (DRC, LVS, extraction); every row of
+       signoff/ticora.toml
+     - see the README's table
+   * - DR15
+     - The kit's SPICE cells carry no junction areas.
+     - medium
+     - make kit extracts every kit cell that the cells, benches and the
+       sequencer netlist name, and the library comes ahead of the plain
+       copies in every deck.
+     - latency, power and count rows
+     - done
+   * - DR16
+     - A comparator-alone offset search on a schematic without wire loads
+       would miss the core's wiring imbalance.
+     - high
+     - p, n and top are ports of the core, labelled in its layout, so the
+       model's offset search can run on the extracted core.
+     - model_agreement
+     - ports done; the model is pending
+   * - DR17
+     - The CI budget left out the new rows and configurations.
+     - medium
+     - A short count bench in place of a mismatch pair row at both
+       temperature ends. .ci/run prints its wall time.
+     - CI wall time in the README
+     - see the README
+
+3. Offset draws
+===============
+
+The offset row draws 20 mismatch samples at each temperature end from
+signoff's fixed seeds. A second draw (``make mc SEED=2``) was run outside CI
+on the same design. Both are listed in the README's section on results.
+
+4. Cases of the second review
 =============================
 
 Two further cases were raised against the plan.
@@ -123,11 +215,11 @@ Two further cases were raised against the plan.
        model exists.
      - startup bench; model_agreement (pending)
 
-3. Faults found in design
+5. Faults found in design
 =========================
 
 The faults below were met while the blocks were brought up. Each has a
-short note in doc/notes.
+short note in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +245,10 @@ short note in doc/notes.
        because the counter's master and slave latches are both open for a
        while at the end of a pulse.
      - high
-     - Open. Stronger clock inverters and a delayed master clock were
-       tried and broke the nominal ff corner. See signoff/pending.
-     - offset bench, 40 searches
+     - Kit flops, each taking its data from the flop before (DR10).
+       Stronger clock inverters and a delayed master clock had been tried
+       first and broke the nominal ff corner.
+     - count rows; offset bench, 40 searches
    * - In the offset search, trials close to the flip point left the
        StrongARM balanced through fire, because 1 ns Gear steps damped its
        regeneration.
@@ -167,6 +260,23 @@ short note in doc/notes.
      - medium
      - fire is taken from ready alone.
      - latency row
+   * - A kit flop of the counter took the falling clock edge of one pulse
+       in one offset search at 1.62 V, 85 C.
+     - medium
+     - An integration error at reltol=1e-3. Every bench of the main
+       configuration runs at reltol=1e-4, where the search counts and
+       finds its flip.
+     - offset bench, 40 searches
+   * - The common-mode loop of the preamp had 34 to 41 degrees with the
+       latch side released.
+     - medium
+     - A 25 x 25 um MIM on the load midpoint.
+     - preamp_stability_released row
+   * - Magic counted the met4 over each MIM top plate as 46 fF of plate
+       capacitance, so C read 4.7% high and the ramp fell below 0.34 V.
+     - medium
+     - A 5% contact strip on each unit; extracted C within 0.7%.
+     - ramp row on the extracted core; core_ramp
    * - d_cosim does not restart Icarus for a second transient, so a
        search that reruns the sequencer in one ngspice process sees no reset.
      - medium
