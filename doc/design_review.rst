@@ -184,8 +184,55 @@ is listed below as before. Status is as of the runs named in the README.
 ===============
 
 The offset row draws 20 mismatch samples at each temperature end from
-signoff's fixed seeds. A second draw (``make mc SEED=2``) was run outside CI
-on the same design. Both are listed in the README's section on results.
+signoff's fixed seeds. A second draw of the same design (signoff's
+``--seed 2``, as ``make mc SEED=2`` runs it) was run outside CI. The table
+below gives both, from ``signoff sim signoff/ticora.toml offset --corner
+tt_1v80_27`` with and without ``--seed 2``, at commit d1d8f74 on the
+schematic core with the present sizes. Every search of both draws found its
+flip point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 16 16
+
+   * - Draw
+     - Temp.
+     - Mean, ns
+     - Sigma, ns
+     - Worst, ns
+     - Preamp gain
+     - Sigma before auto-zero, ns
+   * - CI's (1)
+     - -40 C
+     - -0.43
+     - 1.33
+     - -2.81
+     - 15.3 to 16.6
+     - 23.1
+   * - CI's (1)
+     - 85 C
+     - -0.75
+     - 1.59
+     - -3.94
+     - 15.1 to 15.8
+     - 24.4
+   * - second (2)
+     - -40 C
+     - -0.88
+     - 1.70
+     - -3.56
+     - 15.3 to 16.5
+     - 31.6
+   * - second (2)
+     - 85 C
+     - -1.20
+     - 2.14
+     - -4.69
+     - 15.0 to 15.7
+     - 33.6
+
+The preamp gain at each corner, from the preamp_loop bench, is 16.6 at
+tt_1v80_27, 16.3 at ss_1v62_m40 and 15.1 at ff_1v98_85.
 
 4. Cases of the second review
 =============================
