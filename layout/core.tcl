@@ -417,13 +417,14 @@ finish
 # ----------------------------------------------------------------------------
 # Comparator
 # ----------------------------------------------------------------------------
-# Three rows: resistors and coupling capacitors at the bottom, NMOS, then
-# PMOS, with the damping capacitor of the common node left of the NMOS row.
-# Each row's gates and its sources and drains drop on met2 to met3 tracks
-# in their own channel beside the row, and a net used in several channels,
-# or a port, also has a met2 spine at the right edge that joins its tracks.
-# The preamp and latch pairs are cross-coupled quads, each device drawn as
-# two halves of w/2 on a diagonal, and the tail is eight parallel devices.
+# The preamp takes three rows: resistors at the bottom, NMOS, then PMOS,
+# with the damping capacitor of the common node left of the NMOS row. Each
+# row's gates and its sources and drains drop on met2 to met3 tracks in
+# their own channel beside the row, and a net used in several channels, or
+# a port, also has a met2 spine at the right edge that joins its tracks.
+# The input pair is a cross-coupled quad, each device drawn as two halves
+# of w/2 on a diagonal, and the tail is eight parallel devices. The latch
+# side is a cell of its own, placed under the resistor row.
 
 # Device rows: name, size, source, gate, drain. A "|" starts a new guard
 # ring group, with its body net. "quad" takes the next four devices as
@@ -439,31 +440,6 @@ set comparator_p_row {
     xmtail6    tail        vdd     pbias   tail
     xmtail7    tail        vdd     pbias   tail
     xmtail8    tail        vdd     pbias   tail
-    xmbias     latch_bias  vdd     pbias   vbias
-    xmazp      az_p        vdd     az      azb
-    xmprp      precharge   vdd     fire    decp
-    xmprmp     precharge   vdd     fire    midp
-    xmcrpp     cross_p     vdd     decn    decp
-    xmcrpn     cross_p     vdd     decp    decn
-    xmprmn     precharge   vdd     fire    midn
-    xmprn      precharge   vdd     fire    decn
-    xsetp      inv_p       vdd     decp    setp
-    xsetn      inv_p       vdd     decn    setn
-    xnorq_a    nor_p       vdd     setn    norq
-    xnorq_b    nor_p       norq    qb      q
-    xnorqb_a   nor_p       vdd     setp    norqb
-    xnorqb_b   nor_p       norqb   q       qb
-    xbufdec    inv_p       vdd     qb      decision
-    xnoridle_a nor_p       vdd     setp    noridle
-    xnoridle_b nor_p       noridle setn    idle
-    xdone1     inv_p       vdd     idle    done1
-    xdone2     inv_p       vdd     done1   done2
-    xdone3     inv_p       vdd     done2   done3
-    xdone4     inv_p       vdd     done3   done4
-    xdone5     inv_p       vdd     done4   decided
-    | vdd
-    xmswpp     switch_p    vbias   azb     latchp
-    xmswnp     switch_p    vbias   azb     latchn
     | tail
     quad
     xminp_a    preamp_pair tail    p       outp
@@ -473,35 +449,8 @@ set comparator_p_row {
 }
 set comparator_n_row {
     | vss
-    xmdiode    diode       vss     vbias   vbias
     xmloadp    preamp_load vss     common  outp
     xmloadn    preamp_load vss     common  outn
-    xmswpn     switch_n    vbias   az      latchp
-    xmswnn     switch_n    vbias   az      latchn
-    quad
-    xmlatp_a   latch_pair  foot    latchp  midp
-    xmlatn_a   latch_pair  foot    latchn  midn
-    xmlatn_b   latch_pair  foot    latchn  midn
-    xmlatp_b   latch_pair  foot    latchp  midp
-    | vss
-    xmazn      az_n        vss     az      azb
-    xmfoot     foot        vss     fire    foot
-    xmcrnp     cross_n     midp    decn    decp
-    xmcrnn     cross_n     midn    decp    decn
-    xsetp      inv_n       vss     decp    setp
-    xsetn      inv_n       vss     decn    setn
-    xnorq_a    nor_n       vss     setn    q
-    xnorq_b    nor_n       vss     qb      q
-    xnorqb_a   nor_n       vss     setp    qb
-    xnorqb_b   nor_n       vss     q       qb
-    xbufdec    inv_n       vss     qb      decision
-    xnoridle_a nor_n       vss     setp    idle
-    xnoridle_b nor_n       vss     setn    idle
-    xdone1     inv_n       vss     idle    done1
-    xdone2     inv_n       vss     done1   done2
-    xdone3     inv_n       vss     done2   done3
-    xdone4     inv_n       vss     done3   done4
-    xdone5     inv_n       vss     done4   decided
 }
 
 # Row entries as a list of items: {group body}, {single entry} or
@@ -771,10 +720,11 @@ proc row_channels {n_row p_row {edge_nets {}}} {
 # Drops each terminal to its track and draws the tracks. A net used in
 # several channels, or a port, gets a met2 spine right of the block that
 # joins its tracks, and a port's spine rises to top_y, except for the held
-# ports, whose pin stays at their highest track. The spines follow the
-# order given, then the order of use. Returns {pins ends}: the pin of each
-# port and the left end of every other net's track.
-proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
+# ports, whose pin stays at their highest track, and the low ones, whose
+# pin is at their lowest. The spines follow the order given, then the order
+# of use. Returns {pins ends}: the pin of each port and the left end of
+# every other net's track.
+proc wire_channels {sets tracks ports top_y {order {}} {held {}} {low {}}} {
     set spans [dict create]
     foreach {terminals key_drain key_gate} $sets {
         foreach terminal $terminals {
@@ -818,6 +768,8 @@ proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
             set pin_y [expr {$top_y - 0.3}]
             if {$net in $held} {
                 set pin_y [tcl::mathfunc::max {*}$ys]
+            } elseif {$net in $low} {
+                set pin_y [tcl::mathfunc::min {*}$ys]
             } elseif {$net in $ports} {
                 lappend ys $top_y
             }
@@ -830,6 +782,444 @@ proc wire_channels {sets tracks ports top_y {order {}} {held {}}} {
     }
     return [list $pins $ends]
 }
+
+# ----------------------------------------------------------------------------
+# Comparator latch
+# ----------------------------------------------------------------------------
+# The latch side is a cell of its own, drawn in four rows from the bottom:
+# NMOS of the StrongARM, its channel, its PMOS, the PMOS of the SR latch and
+# flag, their channel, their NMOS. The two PMOS rows share the vdd rail.
+# The p half lies left of x = 0 and the n half is its mirror image, with the
+# gate lines of the right half on the right of each device, so that every
+# p/n pair of nets sees the same wiring. Supply strips tie to their guard
+# ring in li, strips of one net that face each other are joined in met1, and
+# every other terminal drops on met2 to a met3 track of its channel. A
+# track runs only from its first to its last drop, and nets whose spans
+# keep apart share a track.
+
+# Row entries: {name size left gate right} or {gap width}. The symmetric
+# core of each row runs from the first to the last name given to latch_axis.
+set latch_n1 {
+    {xmdiode  diode      vss    vbias  vbias}
+    {xmswpn   switch_n   vbias  az     latchp}
+    {xmcrnp   cross_n    decp   decn   midp}
+    {xmlatp_a latch_pair midp   latchp foot}
+    {xmlatn_a latch_pair foot   latchn midn}
+    {xmfoot   foot       foot   fire   vss}
+    {xmlatp_b latch_pair midp   latchp foot}
+    {xmlatn_b latch_pair foot   latchn midn}
+    {xmcrnn   cross_n    midn   decp   decn}
+    {xmswnn   switch_n   latchn az     vbias}
+    {xmazn    az_n       azb    az     vss}
+}
+set latch_p1 {
+    {xmbias   latch_bias vdd    pbias  vbias}
+    {gap 1.4}
+    {xmswpp   switch_p   vbias  azb    latchp}
+    {xmprp    precharge  vdd    fire   decp}
+    {xmcrpp   cross_p    decp   decn   vdd}
+    {xmprmp   precharge  vdd    fire   midp}
+    {xmazp    az_p       vdd    az     azb}
+    {xmprmn   precharge  midn   fire   vdd}
+    {xmcrpn   cross_p    vdd    decp   decn}
+    {xmprn    precharge  decn   fire   vdd}
+    {xmswnp   switch_p   latchn azb    vbias}
+    {gap 1.4}
+}
+set latch_p2 {
+    {xbufdec    inv_p vdd    qb    decision}
+    {gap 1.4}
+    {xnorqb_b   nor_p qb     q     norqb}
+    {xnorqb_a   nor_p norqb  setp  vdd}
+    {xsetp      inv_p vdd    decp  setp}
+    {xnoridle_a nor_p vdd    setp  noridle}
+    {xnoridle_b nor_p noridle setn idle}
+    {xsetn      inv_p setn   decn  vdd}
+    {xnorq_a    nor_p vdd    setn  norq}
+    {xnorq_b    nor_p norq   qb    q}
+    {gap 1.4}
+    {xdone1     inv_p vdd    idle  done1}
+    {xdone2     inv_p vdd    done1 done2}
+    {xdone3     inv_p vdd    done2 done3}
+    {xdone4     inv_p vdd    done3 done4}
+    {xdone5     inv_p vdd    done4 decided}
+}
+set latch_n2 {
+    {xbufdec    inv_n vss    qb    decision}
+    {gap 1.4}
+    {xnorqb_b   nor_n vss    q     qb}
+    {xnorqb_a   nor_n qb     setp  vss}
+    {xsetp      inv_n vss    decp  setp}
+    {xnoridle_a nor_n vss    setp  idle}
+    {xnoridle_b nor_n idle   setn  vss}
+    {xsetn      inv_n setn   decn  vss}
+    {xnorq_a    nor_n vss    setn  q}
+    {xnorq_b    nor_n q      qb    vss}
+    {gap 1.4}
+    {xdone1     inv_n vss    idle  done1}
+    {xdone2     inv_n vss    done1 done2}
+    {xdone3     inv_n vss    done2 done3}
+    {xdone4     inv_n vss    done3 done4}
+    {xdone5     inv_n vss    done4 decided}
+}
+array set latch_axis {
+    n1 {xmswpn xmswnn}
+    p1 {xmswpp xmswnp}
+    p2 {xnorqb_b xnorq_b}
+    n2 {xnorqb_b xnorq_b}
+}
+# nets joined only by their met1 jumpers
+set latch_local {norqb norq noridle}
+
+# Device centres along x, with rings 0.47 apart and the core centred on 0.
+# Returns the entries with x appended, and each gap as {gap width x}.
+proc latch_columns {entries axis {spread 0.0}} {
+    global device_size
+    set placed {}
+    set x 0.0
+    set previous ""
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "gap"} {
+            set width [lindex $entry 1]
+            set x [expr {$x + ($previous eq "" ? 0 : $previous) + $width / 2.0}]
+            lappend placed [list gap $width $x]
+            set x [expr {$x + $width / 2.0}]
+            set previous 0.0
+            continue
+        }
+        lassign [ring_size [lindex $entry 1]] ring_x ring_y
+        if {$previous ne ""} { set x [expr {$x + $previous + 0.47 + $spread + $ring_x}] }
+        lappend placed [concat $entry $x]
+        set previous $ring_x
+    }
+    foreach entry $placed {
+        if {[lindex $entry 0] eq [lindex $axis 0]} { set first [lindex $entry end] }
+        if {[lindex $entry 0] eq [lindex $axis 1]} { set last [lindex $entry end] }
+    }
+    set shift [expr {-($first + $last) / 2.0}]
+    return [lmap entry $placed {lreplace $entry end end [expr {[lindex $entry end] + $shift}]}]
+}
+
+proc latch_widen {spans_name net a b} {
+    upvar $spans_name spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] c d
+        set a [expr {min($a, $c)}]
+        set b [expr {max($b, $d)}]
+    }
+    dict set spans $net [list $a $b]
+}
+
+# Nets of a row with the rough x span of each, for the track choice
+proc latch_spans {placed spans_name} {
+    upvar $spans_name spans
+    foreach entry $placed {
+        if {[lindex $entry 0] eq "gap"} continue
+        lassign $entry name size left gate right x
+        set reach [lindex [ring_size $size] 0]
+        foreach net [list $left $gate $right] {
+            if {$net in {vdd vss}} continue
+            latch_widen spans $net [expr {$x - $reach}] [expr {$x + $reach}]
+        }
+    }
+}
+
+# Tracks for the nets in the order given, each on the lowest track whose
+# nets keep 1.5 um clear of its span. Returns {net track ...} and the count.
+proc latch_tracks {order spans} {
+    set used {}
+    set tracks [dict create]
+    foreach net $order {
+        if {![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] a b
+        set k 0
+        while 1 {
+            set clear 1
+            foreach {other span} [expr {$k < [llength $used] ? [lindex $used $k] : {}}] {
+                lassign $span c d
+                if {!($b + 1.5 < $c || $d + 1.5 < $a)} { set clear 0 }
+            }
+            if {$clear} break
+            incr k
+        }
+        while {[llength $used] <= $k} { lappend used {} }
+        lset used $k [concat [lindex $used $k] [list $net [list $a $b]]]
+        dict set tracks $net $k
+    }
+    return [list $tracks [llength $used]]
+}
+
+# Draws a row with its outer ring edge at y_edge and its channel toward dir
+# (+1 up). Returns the drops as {net x y}, the gaps' centres and the row's
+# x extent.
+proc latch_row {prefix placed y_edge dir} {
+    global device_size latch_local
+    set drops {}
+    set gaps {}
+    set pending ""
+    set x_low 1e9
+    set x_high -1e9
+    set height 0.0
+    foreach entry $placed {
+        if {[lindex $entry 0] eq "gap"} {
+            lappend gaps [lindex $entry 2]
+            if {$pending ne ""} { lappend drops [concat [lrange $pending 0 2] strip] }
+            set pending ""
+            continue
+        }
+        lassign $entry name size left gate right x
+        lassign $device_size($size) kind w l
+        lassign [ring_size $size] ring_x ring_y
+        set body [expr {[string match pfet* $kind] ? "vdd" : "vss"}]
+        set y [expr {$y_edge + $dir * $ring_y}]
+        set dev [device ${prefix}$name $kind 0 $x $y w $w l $l nf 1]
+        set x_low  [expr {min($x_low, $x - $ring_x)}]
+        set x_high [expr {max($x_high, $x + $ring_x)}]
+        set height [expr {max($height, 2 * $ring_y)}]
+
+        # gate bars padded, the channel one jogged to a line beside the strips
+        set half [expr {max([dict get $dev half_bar], 0.18)}]
+        foreach bar {top bottom} {
+            lassign [dict get $dev $bar] bx by
+            rect metal1 [expr {$bx - $half}] [expr {$by - 0.13}] [expr {$bx + $half}] [expr {$by + 0.13}]
+        }
+        lassign [dict get $dev [expr {$dir > 0 ? "top" : "bottom"}]] gx gy
+        set side [expr {abs($x) < 0.01 ? $dir : ($x > 0 ? 1 : -1)}]
+        set line_x [expr {$gx + $side * ($l / 2.0 + 0.645)}]
+        rect metal1 [expr {min($gx, $line_x) - 0.18}] [expr {$gy - 0.13}] \
+            [expr {max($gx, $line_x) + 0.18}] [expr {$gy + 0.13}]
+        lappend drops [list $gate $line_x $gy gate]
+
+        # strips: supply to the ring, facing strips of one net by a jumper
+        set strip_y [expr {$y + $dir * ($w / 2.0 - 0.18)}]
+        foreach net [list $left $right] end {-1 1} {
+            set strip_x [expr {$x + $end * ($l / 2.0 + 0.145)}]
+            if {$end < 0 && $pending ne ""} {
+                lassign $pending other other_x other_y other_mid other_w
+                if {$other eq $net} {
+                    set jumper_y [expr {$w < $other_w ? $y : $other_mid}]
+                    rect metal1 $other_x [expr {$jumper_y - 0.13}] $strip_x [expr {$jumper_y + 0.13}]
+                    if {$net ni $latch_local} {
+                        if {abs($other_x) < abs($strip_x)} {
+                            lappend drops [list $net $other_x $other_y strip]
+                        } else {
+                            lappend drops [list $net $strip_x $strip_y strip]
+                        }
+                    }
+                    set pending ""
+                    continue
+                }
+                lappend drops [concat [lrange $pending 0 2] strip]
+                set pending ""
+            }
+            if {$net eq $body} {
+                rect locali $strip_x [expr {$y - 0.085}] [expr {$x + $end * ($ring_x - 0.085)}] [expr {$y + 0.085}]
+            } elseif {$end > 0} {
+                set pending [list $net $strip_x $strip_y $y $w]
+            } else {
+                lappend drops [list $net $strip_x $strip_y strip]
+            }
+        }
+
+        # ring to the rail
+        via 0 1 $x [expr {$y_edge + $dir * 0.085}]
+    }
+    if {$pending ne ""} { lappend drops [concat [lrange $pending 0 2] strip] }
+    set rail_y [expr {$y_edge + $dir * 0.085}]
+    rect metal1 $x_low [expr {$rail_y - 0.13}] $x_high [expr {$rail_y + 0.13}]
+    if {[string match p* $prefix]} {
+        rect nwell [expr {$x_low - 0.445}] [expr {$y_edge - $dir * 0.445}] \
+            [expr {$x_high + 0.445}] [expr {$y_edge + $dir * ($height + 0.445)}]
+    }
+    return [list $drops $gaps [list $x_low $x_high] $height]
+}
+
+proc latch_height {placed} {
+    set height 0.0
+    foreach entry $placed {
+        if {[lindex $entry 0] eq "gap"} continue
+        set height [expr {max($height, 2 * [lindex [ring_size [lindex $entry 1]] 1])}]
+    }
+    return $height
+}
+
+# Drops a channel's terminals and draws its tracks. Every met2 drop is kept
+# in a list, and two of different nets that would touch stop the script.
+proc latch_channel {drops tracks base extra} {
+    global latch_met2 track_pitch
+    set xs [dict create]
+    foreach drop $drops {
+        lassign $drop net x y kind
+        if {$net in {vdd vss}} { error "supply strip $net at $x left undropped" }
+        set track_y [expr {$base + [dict get $tracks $net] * $track_pitch}]
+        drop $x $y $track_y 1 [expr {$kind eq "strip"}]
+        lappend latch_met2 [list $net $x [expr {min($y, $track_y)}] [expr {max($y, $track_y)}]]
+        dict lappend xs $net $x
+    }
+    foreach {net x} $extra { dict lappend xs $net $x }
+    set ends [dict create]
+    dict for {net list} $xs {
+        set track_y [expr {$base + [dict get $tracks $net] * $track_pitch}]
+        set x1 [tcl::mathfunc::min {*}$list]
+        set x2 [tcl::mathfunc::max {*}$list]
+        if {$x2 - $x1 < 0.8} { set x1 [expr {$x2 - 0.8}] }
+        route metal3 0.4 $x1 $track_y $x2 $track_y
+        dict set ends $net [list $x1 $x2 $track_y]
+    }
+    return $ends
+}
+
+begin latch
+set latch_met2 {}
+# Terminal lines of a row: {net x} for every gate line and strip
+proc latch_lines {placed} {
+    global device_size
+    set lines {}
+    foreach entry $placed {
+        if {[lindex $entry 0] eq "gap"} continue
+        lassign $entry name size left gate right x
+        set l [lindex $device_size($size) 2]
+        set side [expr {$x > 0.01 ? 1 : -1}]
+        lappend lines $gate [expr {$x + $side * ($l / 2.0 + 0.645)}] \
+            $left [expr {$x - $l / 2.0 - 0.145}] $right [expr {$x + $l / 2.0 + 0.145}]
+    }
+    return $lines
+}
+
+# The PMOS rows are spread until no terminal line of theirs lies on one of
+# a different net in the NMOS row of their channel, so that drops from the
+# two sides never meet.
+proc latch_spread {lower upper axis_lower axis_upper} {
+    set placed_lower [latch_columns $lower $axis_lower]
+    for {set k 0} {$k < 80} {incr k} {
+        set spread [expr {$k * 0.025}]
+        set placed_upper [latch_columns $upper $axis_upper $spread]
+        set clash 0
+        foreach {net x} [latch_lines $placed_lower] {
+            foreach {other u} [latch_lines $placed_upper] {
+                if {$net ne $other && $net ni {vdd vss} && $other ni {vdd vss} && abs($x - $u) < 0.45} { incr clash }
+            }
+        }
+        if {$clash == 0} { return [list $placed_lower $placed_upper] }
+        if {![info exists best] || $clash < [lindex $best 0]} { set best [list $clash $spread $placed_upper] }
+    }
+    puts "latch spread [lindex $best 1] leaves [lindex $best 0] lines shared"
+    return [list $placed_lower [lindex $best 2]]
+}
+lassign [latch_spread $latch_n1 $latch_p1 $latch_axis(n1) $latch_axis(p1)] placed_n1 placed_p1
+lassign [latch_spread $latch_n2 $latch_p2 $latch_axis(n2) $latch_axis(p2)] placed_n2 placed_p2
+
+# tracks, the nets of the lower rows first
+set spans [dict create]
+latch_spans $placed_n1 spans
+latch_spans $placed_p1 spans
+set gaps [lmap e $placed_p1 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [continue]}}]
+latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
+latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
+# decp and decn take the top tracks, since they rise from there through the PMOS row
+lassign [latch_tracks {latchp latchn foot midp midn vbias az fire azb pbias} $spans] tracks1 count1
+dict set tracks1 decp $count1
+dict set tracks1 decn [incr count1]
+incr count1
+set spans [dict create]
+latch_spans $placed_p2 spans
+latch_spans $placed_n2 spans
+set gaps [lmap e $placed_p2 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [continue]}}]
+latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
+latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
+lassign [latch_tracks {decp decn setp setn q qb idle done1 done2 done3 done4 decided decision} $spans] tracks2 count2
+
+# rows and channels from the bottom
+set n1_edge 0.0
+set base1   [expr {[latch_height $placed_n1] + 0.9}]
+set p1_edge [expr {$base1 + ($count1 - 1) * $track_pitch + 0.9 + [latch_height $placed_p1]}]
+set p2_edge [expr {$p1_edge + 0.47}]
+set base2   [expr {$p2_edge + [latch_height $placed_p2] + 0.9}]
+set n2_edge [expr {$base2 + ($count2 - 1) * $track_pitch + 0.9 + [latch_height $placed_n2]}]
+
+lassign [latch_row n1_ $placed_n1 $n1_edge 1]  drops_n1 - extent_n1
+lassign [latch_row p1_ $placed_p1 $p1_edge -1] drops_p1 gaps_p1 extent_p1
+lassign [latch_row p2_ $placed_p2 $p2_edge 1]  drops_p2 gaps_p2 extent_p2
+lassign [latch_row n2_ $placed_n2 $n2_edge -1] drops_n2 - extent_n2
+
+# decp and decn rise from the first channel to the second through the gaps
+# of the PMOS rows, and cross along the shared vdd rail
+set rail_gap [expr {$p1_edge + 0.235}]
+set extra1 {}
+set extra2 {}
+foreach net {decp decn} g1 $gaps_p1 g2 $gaps_p2 {
+    set y1 [expr {$base1 + [dict get $tracks1 $net] * $track_pitch}]
+    set y2 [expr {$base2 + [dict get $tracks2 $net] * $track_pitch}]
+    via 2 3 $g1 $y1
+    via 2 3 $g2 $y2
+    route metal2 0.2 $g1 $y1 $g1 $rail_gap $g2 $rail_gap $g2 $y2
+    lappend latch_met2 [list $net $g1 $y1 $rail_gap] [list $net $g2 $rail_gap $y2]
+    lappend extra1 $net $g1
+    lappend extra2 $net $g2
+}
+
+# coupling capacitors under the first row, top plates inward, reached in met4
+set cap_half [expr {$comparator_coupling_cap / 2.0}]
+set cap_y [expr {-$cap_half - 2.2}]
+set cap_x [expr {$cap_half + 1.6}]
+set latch_pins [dict create]
+foreach name {xccp xccn} top {latchp latchn} bottom {outp outn} side {-1 1} {
+    set x [expr {$side * $cap_x}]
+    device $name cap_mim_m3_1 [expr {$side < 0 ? "h" : "0"}] $x $cap_y \
+        w $comparator_coupling_cap l $comparator_coupling_cap
+    set top_x [expr {$x - $side * 0.73}]
+    set track_y [expr {$base1 + [dict get $tracks1 $top] * $track_pitch}]
+    route metal4 0.4 $top_x $cap_y $top_x $track_y
+    box [at [expr {$top_x - 0.16}]] [at [expr {$track_y - 0.16}]] [at [expr {$top_x + 0.16}]] [at [expr {$track_y + 0.16}]]
+    sky130::via3_draw
+    lappend extra1 $top $top_x
+    dict set latch_pins $bottom [list [expr {$x + $side * ($cap_half + 0.67)}] [expr {$cap_y - $cap_half + 0.5}]]
+}
+
+set ends1 [latch_channel [concat $drops_n1 $drops_p1] $tracks1 $base1 $extra1]
+set ends2 [latch_channel [concat $drops_p2 $drops_n2] $tracks2 $base2 $extra2]
+
+foreach a $latch_met2 {
+    lassign $a net x y1 y2
+    foreach b $latch_met2 {
+        lassign $b other u v1 v2
+        if {$net ne $other && abs($x - $u) < 0.4 && !($y2 + 0.3 < $v1 || $v2 + 0.3 < $y1)} {
+            error "met2 of $net and $other meet near x = $x: $a / $b"
+        }
+    }
+}
+
+# supplies: the PMOS rails joined into one and reached at the right edge,
+# the NMOS rails by a column there
+set x_low  [tcl::mathfunc::min {*}[lmap e [list $extent_n1 $extent_p1 $extent_p2 $extent_n2] {lindex $e 0}]]
+set x_high [tcl::mathfunc::max {*}[lmap e [list $extent_n1 $extent_p1 $extent_p2 $extent_n2] {lindex $e 1}]]
+set vss_x [expr {$x_high + 0.8}]
+set vdd_x [expr {$x_high + 1.6}]
+rect metal1 [expr {min([lindex $extent_p1 0], [lindex $extent_p2 0])}] [expr {$p1_edge - 0.215}] \
+    [expr {$vdd_x + 0.2}] [expr {$p2_edge + 0.215}]
+via 1 2 $vdd_x $rail_gap
+dict set latch_pins vdd [list $vdd_x $rail_gap]
+foreach y [list [expr {$n1_edge + 0.085}] [expr {$n2_edge - 0.085}]] extent [list $extent_n1 $extent_n2] {
+    rect metal1 [lindex $extent 1] [expr {$y - 0.13}] [expr {$vss_x + 0.2}] [expr {$y + 0.13}]
+    via 1 2 $vss_x $y
+}
+route metal2 0.4 $vss_x [expr {$n1_edge + 0.085}] $vss_x [expr {$n2_edge - 0.085}]
+dict set latch_pins vss [list $vss_x [expr {$n1_edge + 0.085}]]
+
+# inputs at the left end of their tracks, outputs at the right end
+foreach {net ends} [list pbias $ends1 az $ends1 fire $ends1 decision $ends2 decided $ends2] {
+    lassign [dict get $ends $net] x1 x2 y
+    dict set latch_pins $net [list [expr {$net in {decision decided} ? $x2 : $x1}] $y]
+}
+set index 0
+foreach net {vdd vss outp outn pbias az fire decision decided} {
+    set layer [dict get {vdd metal2 vss metal2 outp metal4 outn metal4 pbias metal3 az metal3 fire metal3 decision metal3 decided metal3} $net]
+    pin $net $layer {*}[dict get $latch_pins $net] [incr index]
+}
+puts "latch tracks: $count1 and $count2, height [format %.1f $n2_edge]"
+select top cell
+lassign [lmap v [box values] {expr {$v / 200.0}}] latch_x1 latch_y1 latch_x2 latch_y2
+finish
 
 # PMOS row length, from a trial placement in a cell of its own
 begin row_probe
@@ -855,7 +1245,7 @@ set terminals_c [list \
     [list vss [expr {$common_x + $common_half + 0.67}] $common_y drain top]]
 
 # resistor and capacitor row, its channel above it
-set passive_nets {vss pbias outp common outn latchp latchn}
+set passive_nets {vss pbias outp common outn}
 dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
@@ -888,17 +1278,8 @@ foreach {name size a b} [list \
     via 0 1 [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}]
     lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] drain via]
     set x [expr {$x + $half_x + 0.8}]
+    set resistor_bottom [expr {$y - $half_y}]
 }
-set cap_half [expr {$comparator_coupling_cap / 2.0}]
-foreach {name top bottom} {xccp latchp outp xccn latchn outn} {
-    set x [expr {$x + $cap_half + 1.5}]
-    set y [expr {$edge - $cap_half - 1.8}]
-    device $name cap_mim_m3_1 0 $x $y w $comparator_coupling_cap l $comparator_coupling_cap
-    lappend terminals_r [list $top    [expr {$x - 0.73}] $y drain top]
-    lappend terminals_r [list $bottom [expr {$x + $cap_half + 0.67}] [expr {$y + $cap_half}] drain top]
-    set x [expr {$x + $cap_half + 0.67 + 1.5}]
-}
-
 # The PMOS row ends flush with the rest of the block, so that the preamp
 # quad at its end sits next to the spines, where P and N come in.
 select top cell
@@ -910,11 +1291,74 @@ set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate \
 # p and n stay at their tracks, where the plates come in from the side, and
 # p takes the innermost spine, so that P crosses the other spines in met4
 # rather than running beside them in the channel
-set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n az fire decision decided} $block_top {p} {p n}] 0]
+set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n outp outn pbias} $block_top \
+    {p outp outn vss vdd pbias} {p n} {outp outn pbias}] 0]
+
+# ----------------------------------------------------------------------------
+# Latch under the resistor row
+# ----------------------------------------------------------------------------
+# The latch is flipped so that its coupling capacitors face the resistors,
+# and it ends left of the spines. outp, outn and pbias leave their spines'
+# lower ends in met4 on three runs between the resistors and the latch,
+# pbias furthest from the capacitors. vss and vdd spines continue down to
+# the latch's supply pins at its right edge.
+
+set run_pbias [expr {$resistor_bottom - 1.0}]
+set run_outp  [expr {$run_pbias - 1.0}]
+set run_outn  [expr {$run_outp - 1.0}]
+set latch_top [expr {$run_outn - 1.4}]
+set spine_left [lindex [dict get $comparator_pins p] 0]
+set latch_at [list [expr {$spine_left - 1.2 - $latch_x2}] [expr {$latch_top + $latch_y1}]]
+box 0 0 0 0
+getcell latch v child 0 0 parent {*}[lmap v $latch_at {at $v}]
+identify xlatch
+proc latch_pin {name} {
+    global latch_pins latch_at
+    lassign [dict get $latch_pins $name] x y
+    return [list [expr {[lindex $latch_at 0] + $x}] [expr {[lindex $latch_at 1] - $y}]]
+}
+
+# Coupling capacitors. outn stops at the top of its strip and outp passes
+# over it, so outn runs on past its own strip to match outp's length.
+lassign [dict get $comparator_pins outp] spine_outp pin_outp
+lassign [dict get $comparator_pins outn] spine_outn pin_outn
+lassign [latch_pin outp] strip_outp strip_y
+lassign [latch_pin outn] strip_outn -
+set stub [expr {($pin_outp - $pin_outn) + ($spine_outp - $strip_outp) - ($spine_outn - $strip_outn)}]
+set outn_end [expr {max($strip_outn - $stub, $strip_outp + 0.8)}]
+foreach net {outp outn} spine [list $spine_outp $spine_outn] pin_y [list $pin_outp $pin_outn] \
+        run [list $run_outp $run_outn] strip [list $strip_outp $strip_outn] {
+    via 2 4 $spine $pin_y
+    route metal4 0.4 $spine $pin_y $spine $run $strip $run $strip $strip_y
+}
+route metal4 0.4 $strip_outn $run_outn $outn_end $run_outn
+puts [format "outp and outn to the capacitors: %.1f and %.1f um" \
+    [expr {$pin_outp - $strip_y + $spine_outp - $strip_outp}] \
+    [expr {$pin_outn - $strip_y + $spine_outn - $outn_end}]]
+
+# pbias in met3 to the left end of the latch's own track
+lassign [dict get $comparator_pins pbias] spine pin_y
+lassign [latch_pin pbias] x y
+route metal2 0.3 $spine $pin_y $spine $run_pbias
+via 2 3 $spine $run_pbias
+route metal3 0.4 $spine $run_pbias $x $run_pbias $x $y
+
+# supplies
+foreach net {vss vdd} {
+    lassign [dict get $comparator_pins $net] spine top
+    lassign [latch_pin $net] x y
+    route metal2 0.3 $spine $top $spine $y
+    via 2 3 $spine $y
+    via 2 3 $x $y
+    route metal3 0.4 $spine $y $x $y
+}
+foreach net {az fire decision decided} {
+    dict set comparator_pins $net [latch_pin $net]
+}
 
 set index 0
-foreach net {vdd vss p n az fire decision decided} {
-    pin $net metal2 {*}[dict get $comparator_pins $net] [incr index]
+foreach {net layer} {vdd metal2 vss metal2 p metal2 n metal2 az metal3 fire metal3 decision metal3 decided metal3} {
+    pin $net $layer {*}[dict get $comparator_pins $net] [incr index]
 }
 select top cell
 lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
@@ -1460,13 +1904,13 @@ set core_pin(vref) $bridge_pin(vref)
 foreach {name layer} {
     vdd      metal2
     vss      metal2
-    az       metal2
-    fire     metal2
+    az       metal3
+    fire     metal3
     pbias    metal1
     pcas     metal1
     vref     metal2
-    decision metal2
-    decided  metal2
+    decision metal3
+    decided  metal3
     p        metal4
     n        metal4
     top      metal2
