@@ -450,7 +450,7 @@ set comparator_p_row {
 set comparator_n_row {
     | vss
     xmloadp    preamp_load vss     common  outp
-    xmloadn    preamp_load vss     common  outn
+    xmloadn    preamp_load outn    common  vss
 }
 
 # Row entries as a list of items: {group body}, {single entry} or
@@ -691,7 +691,7 @@ proc channel {nets edge direction} {
 # NMOS gates below, both rows' strips between them, the PMOS gates above.
 # The edge nets take the strip tracks next to each row, the first nearest.
 # Returns {tracks row_p_y top bottom}.
-proc row_channels {n_row p_row {edge_nets {}}} {
+proc row_channels {n_row p_row {edge_nets {}} {gap 0.4}} {
     global track_pitch
     lassign [row_nets $n_row -1] n_drains n_gates
     lassign [row_nets $p_row 1] p_drains p_gates
@@ -704,7 +704,7 @@ proc row_channels {n_row p_row {edge_nets {}}} {
 
     set edge [expr {$half_n + 0.3}]
     dict set tracks n_drain [channel $n_drains $edge 1]
-    set edge [expr {$edge + [llength $n_drains] * $track_pitch + 0.4}]
+    set edge [expr {$edge + [llength $n_drains] * $track_pitch + $gap}]
     dict set tracks p_drain [channel $p_drains $edge 1]
     set edge [expr {$edge + [llength $p_drains] * $track_pitch + 0.3}]
     set row_p_y [expr {$edge + $half_p}]
@@ -1230,7 +1230,10 @@ set p_row_length [expr {[lindex [box values] 2] / 200.0}]
 begin comparator
 cellname delete row_probe
 
-lassign [row_channels $comparator_n_row $comparator_p_row] tracks row_p_y block_top edge
+# The sinks face their drains, and vss lies between outp and outn in the
+# drain channel. The wider gap to the PMOS channel keeps outn's track as
+# far from pbias as outp's is from the NMOS row.
+lassign [row_channels $comparator_n_row $comparator_p_row {outp vss outn} 1.5] tracks row_p_y block_top edge
 
 # Damping capacitor left of the NMOS row, next to the sinks, with its capm
 # 1.5 um clear of the channels' met3 (capm.11). The passive channel is
@@ -1244,8 +1247,10 @@ set terminals_c [list \
     [list common [expr {$common_x - 0.73}] $common_y drain top] \
     [list vss [expr {$common_x + $common_half + 0.67}] $common_y drain top]]
 
-# resistor and capacitor row, its channel above it
-set passive_nets {vss pbias outp common outn}
+# Resistor row, its channel above it. outp and outn have common between
+# them and a supply on their other side, and the load snakes have their
+# outputs at their facing ends, so that both tracks have one length.
+set passive_nets {vss outn common outp pbias}
 dict set tracks passive [channel $passive_nets $edge -1]
 set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
 
@@ -1256,7 +1261,7 @@ set terminals_r {}
 set x 0.0
 foreach {name size a b} [list \
         xrref   $comparator_ref_res  pbias vss \
-        xrloadp $comparator_load_res outp  common \
+        xrloadp $comparator_load_res common outp \
         xrloadn $comparator_load_res outn  common] {
     lassign $size w l folds
     # placed once at the origin to read its size
@@ -1292,7 +1297,7 @@ set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate \
 # p takes the innermost spine, so that P crosses the other spines in met4
 # rather than running beside them in the channel
 set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n outp outn pbias} $block_top \
-    {p outp outn vss vdd pbias} {p n} {outp outn pbias}] 0]
+    {p vss outp outn vdd pbias} {p n} {outp outn pbias}] 0]
 
 # ----------------------------------------------------------------------------
 # Latch under the resistor row
@@ -1304,9 +1309,9 @@ set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n outp outn 
 # the latch's supply pins at its right edge.
 
 set run_pbias [expr {$resistor_bottom - 1.0}]
-set run_outp  [expr {$run_pbias - 1.0}]
+set run_outp  [expr {$run_pbias - 2.0}]
 set run_outn  [expr {$run_outp - 1.0}]
-set latch_top [expr {$run_outn - 1.4}]
+set latch_top [expr {$run_outn - 2.0}]
 set spine_left [lindex [dict get $comparator_pins p] 0]
 set latch_at [list [expr {$spine_left - 1.2 - $latch_x2}] [expr {$latch_top + $latch_y1}]]
 box 0 0 0 0
