@@ -33,6 +33,7 @@ array set device_size {
     az_n         {nfet_01v8      0.42 0.15}
     az_p         {pfet_01v8      0.84 0.15}
     foot         {nfet_01v8      2    0.15}
+    foot_half    {nfet_01v8      1    0.15}
     latch_pair   {nfet_01v8_lvt  1.5  0.6}
     cross_n      {nfet_01v8      1    0.15}
     cross_p      {pfet_01v8      1    0.15}
@@ -805,7 +806,8 @@ set latch_n1 {
     {xmcrnp   cross_n    decp   decn   midp}
     {xmlatp_a latch_pair midp   latchp foot}
     {xmlatn_a latch_pair foot   latchn midn}
-    {xmfoot   foot       foot   fire   vss}
+    {xmfoot_a foot_half  vss    fire   foot}
+    {xmfoot_b foot_half  foot   fire   vss}
     {xmlatp_b latch_pair midp   latchp foot}
     {xmlatn_b latch_pair foot   latchn midn}
     {xmcrnn   cross_n    midn   decp   decn}
@@ -998,6 +1000,11 @@ proc latch_row {prefix placed y_edge dir} {
                 lassign $pending other other_x other_y other_mid other_w
                 if {$other eq $net} {
                     set jumper_y [expr {$w < $other_w ? $y : $other_mid}]
+                    # level with the drop's pad where a mid-height jumper would leave a notch under it
+                    set pad_low [expr {$w / 2.0 - 0.36}]
+                    if {$w == $other_w && $pad_low > 0.13 && $pad_low < 0.27} {
+                        set jumper_y $strip_y
+                    }
                     rect metal1 $other_x [expr {$jumper_y - 0.13}] $strip_x [expr {$jumper_y + 0.13}]
                     if {$net ni $latch_local} {
                         if {abs($other_x) < abs($strip_x)} {
@@ -1088,7 +1095,8 @@ proc latch_lines {placed} {
 
 # The PMOS rows are spread until no terminal line of theirs lies on one of
 # a different net in the NMOS row of their channel, so that drops from the
-# two sides never meet.
+# two sides never meet. decp and decn take the tracks next to the PMOS
+# rows, so their PMOS drops are short and pass no other track.
 proc latch_spread {lower upper axis_lower axis_upper} {
     set placed_lower [latch_columns $lower $axis_lower]
     for {set k 0} {$k < 80} {incr k} {
@@ -1097,7 +1105,9 @@ proc latch_spread {lower upper axis_lower axis_upper} {
         set clash 0
         foreach {net x} [latch_lines $placed_lower] {
             foreach {other u} [latch_lines $placed_upper] {
-                if {$net ne $other && $net ni {vdd vss} && $other ni {vdd vss} && abs($x - $u) < 0.45} { incr clash }
+                if {$net eq $other || $net in {vdd vss} || $other in {vdd vss} || abs($x - $u) >= 0.45} continue
+                if {$other in {decp decn} && $net ni {decp decn}} continue
+                incr clash
             }
         }
         if {$clash == 0} { return [list $placed_lower $placed_upper] }
@@ -1116,11 +1126,15 @@ latch_spans $placed_p1 spans
 set gaps [lmap e $placed_p1 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [continue]}}]
 latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
 latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
-# decp and decn take the top tracks, since they rise from there through the PMOS row
-lassign [latch_tracks {latchp latchn foot midp midn vbias az fire azb pbias} $spans] tracks1 count1
-dict set tracks1 decp $count1
+# Each p/n pair lies between the nets of the next pair out, so that both
+# halves have like neighbours. decp and decn take the top tracks, since
+# they rise from there through the PMOS row, with one track left empty
+# under them to match decn's clear side against the row.
+lassign [latch_tracks {foot midp latchp latchn midn fire vbias az azb pbias} $spans] tracks1 count1
+dict set tracks1 decp [incr count1]
 dict set tracks1 decn [incr count1]
 incr count1
+puts "TRACKS1 $tracks1"
 set spans [dict create]
 latch_spans $placed_p2 spans
 latch_spans $placed_n2 spans
@@ -1128,6 +1142,7 @@ set gaps [lmap e $placed_p2 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [con
 latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
 latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
 lassign [latch_tracks {decp decn setp setn q qb idle done1 done2 done3 done4 decided decision} $spans] tracks2 count2
+puts "TRACKS2 $tracks2"
 
 # rows and channels from the bottom
 set n1_edge 0.0
