@@ -1128,13 +1128,13 @@ latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
 latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
 # Each p/n pair lies between the nets of the next pair out, so that both
 # halves have like neighbours. decp and decn take the top tracks, since
-# they rise from there through the PMOS row, with one track left empty
-# under them to match decn's clear side against the row.
+# they rise from there through the PMOS row. Two tracks are left empty
+# under them, because decp's coupling to a track below outweighs decn's
+# to the row above.
 lassign [latch_tracks {foot midp latchp latchn midn fire vbias az azb pbias} $spans] tracks1 count1
-dict set tracks1 decp [incr count1]
+dict set tracks1 decp [incr count1 2]
 dict set tracks1 decn [incr count1]
 incr count1
-puts "TRACKS1 $tracks1"
 set spans [dict create]
 latch_spans $placed_p2 spans
 latch_spans $placed_n2 spans
@@ -1142,7 +1142,6 @@ set gaps [lmap e $placed_p2 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [con
 latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
 latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
 lassign [latch_tracks {decp decn setp setn q qb idle done1 done2 done3 done4 decided decision} $spans] tracks2 count2
-puts "TRACKS2 $tracks2"
 
 # rows and channels from the bottom
 set n1_edge 0.0
