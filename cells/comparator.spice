@@ -20,8 +20,9 @@ xlatch   vdd vss outp outn pbias az fire decision decided comparator_latch
 xmref    pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
 xrref    pbias  vss    vss         sky130_fd_pr__res_high_po   w=0.35 l=340
 
-* tail, 7.5 times the reference for gm, wide for headroom at ss
-xmtail   tail   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=60   l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 nf=1 mult=1
+* tail, 15 times the reference, so the preamp settles from a saturated
+* decision within the auto-zero at ss
+xmtail   tail   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=120  l=0.5  ad=34.8  as=34.8  pd=240.58 ps=240.58 nf=1 mult=1
 
 * input pair, long enough for its output resistance at ff
 * It adds 6.9 fF to p over a full ramp (2.0 fF at L=0.35), as the tail
@@ -31,12 +32,12 @@ xminn    outn   n      tail   tail sky130_fd_pr__pfet_01v8_lvt w=6    l=0.6  ad=
 
 * loads
 * The sinks carry the DC current and the resistors carry only the signal, so
-* the resistor midpoint sets the output common mode near 0.58 V. Long sinks
-* and 0.69 Mohm a side give a gain of 15 or more at every corner.
-xmloadp  outp   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=3    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
-xmloadn  outn   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=3    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
-xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
-xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=700
+* the resistor midpoint sets the output common mode. Long sinks and
+* 0.35 Mohm a side give a gain of 13 or more at every corner.
+xmloadp  outp   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=3    ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1 mult=1
+xmloadn  outn   gate   vss    vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=3    ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1 mult=1
+xrloadp  outp   common vss         sky130_fd_pr__res_high_po   w=0.35 l=350
+xrloadn  outn   common vss         sky130_fd_pr__res_high_po   w=0.35 l=350
 
 * common-mode loop damping, 56 degrees or more in both latch states
 xcommon  common vss                 sky130_fd_pr__cap_mim_m3_1  w=25   l=25
@@ -56,8 +57,9 @@ xmbias   vbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=
 xmdiode  vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 mult=1
 
 * coupling capacitors, top plate on the floating latch side
-xccp     latchp outp                sky130_fd_pr__cap_mim_m3_1  w=6    l=6
-xccn     latchn outn                sky130_fd_pr__cap_mim_m3_1  w=6    l=6
+* small, since they load the preamp during the auto-zero
+xccp     latchp outp                sky130_fd_pr__cap_mim_m3_1  w=4    l=4
+xccn     latchn outn                sky130_fd_pr__cap_mim_m3_1  w=4    l=4
 
 * az inverter
 xmazp    azb    az     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1 mult=1
