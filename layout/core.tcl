@@ -26,7 +26,7 @@ array set device_size {
     tail         {pfet_01v8      7.5  0.5}
     latch_bias   {pfet_01v8      4    0.5}
     preamp_pair  {pfet_01v8_lvt  3    0.6}
-    preamp_load  {nfet_01v8_lvt  8    3}
+    preamp_load  {nfet_01v8_lvt  16   3}
     diode        {nfet_01v8_lvt  0.42 4}
     switch_n     {nfet_01v8_lvt  0.42 0.15}
     switch_p     {pfet_01v8_lvt  0.42 0.35}
@@ -50,9 +50,9 @@ array set device_size {
 }
 
 # comparator resistor snakes (w, l, folds), coupling and damping capacitors
-set comparator_load_res     {0.35 25 28}
+set comparator_load_res     {0.35 25 14}
 set comparator_ref_res      {0.35 17 20}
-set comparator_coupling_cap 6
+set comparator_coupling_cap 4
 set comparator_common_cap   25
 
 # ready delay sections: resistor {w l folds} and capacitor side. The
@@ -424,7 +424,7 @@ finish
 # their own channel beside the row, and a net used in several channels, or
 # a port, also has a met2 spine at the right edge that joins its tracks.
 # The input pair is a cross-coupled quad, each device drawn as two halves
-# of w/2 on a diagonal, and the tail is eight parallel devices. The latch
+# of w/2 on a diagonal, and the tail is sixteen parallel devices. The latch
 # side is a cell of its own, placed under the resistor row.
 
 # Device rows: name, size, source, gate, drain. A "|" starts a new guard
@@ -441,6 +441,14 @@ set comparator_p_row {
     xmtail6    tail        vdd     pbias   tail
     xmtail7    tail        vdd     pbias   tail
     xmtail8    tail        vdd     pbias   tail
+    xmtail9    tail        vdd     pbias   tail
+    xmtail10   tail        vdd     pbias   tail
+    xmtail11   tail        vdd     pbias   tail
+    xmtail12   tail        vdd     pbias   tail
+    xmtail13   tail        vdd     pbias   tail
+    xmtail14   tail        vdd     pbias   tail
+    xmtail15   tail        vdd     pbias   tail
+    xmtail16   tail        vdd     pbias   tail
     | tail
     quad
     xminp_a    preamp_pair tail    p       outp
