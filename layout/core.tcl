@@ -50,7 +50,7 @@ array set device_size {
 }
 
 # comparator resistor snakes (w, l, folds), coupling and damping capacitors
-set comparator_load_res     {0.35 25 14}
+set comparator_load_res     {0.35 35 10}
 set comparator_ref_res      {0.35 17 20}
 set comparator_coupling_cap 4
 set comparator_common_cap   25
@@ -1253,89 +1253,114 @@ begin comparator
 cellname delete row_probe
 
 # The sinks face their drains, and vss lies between outp and outn in the
-# drain channel. The wider gap to the PMOS channel keeps outn's track as
-# far from pbias as outp's is from the NMOS row.
+# drain channel
 lassign [row_channels $comparator_n_row $comparator_p_row {outp vss outn} 1.5] tracks row_p_y block_top edge
 
-# Damping capacitor left of the NMOS row, next to the sinks, with its capm
-# 1.5 um clear of the channels' met3 (capm.11). The passive channel is
-# lowered below it where the NMOS gate channel is not deep enough.
-set common_half [expr {$comparator_common_cap / 2.0}]
-set common_x [expr {$common_half + 0.5}]
-set common_y [expr {[half_height $comparator_n_row] + 0.3 - 1.5 - $common_half}]
-set edge [expr {min($edge, $common_y - $common_half - 1.2)}]
-device xcommon cap_mim_m3_1 0 $common_x $common_y w $comparator_common_cap l $comparator_common_cap
-set terminals_c [list \
-    [list common [expr {$common_x - 0.73}] $common_y drain top] \
-    [list vss [expr {$common_x + $common_half + 0.67}] $common_y drain top]]
+# The output nodes meet on one axis under the quad: the sink drains face
+# each other on it, the load snakes bring their outputs to it from the
+# left, and the latch below is centred on it, so that its coupling
+# capacitors lie just under the sinks. The axis is as far right as the
+# latch can reach without meeting the core capacitor.
+set axis [expr {$p_row_length - 10.0}]
+lassign [ring_size preamp_load] sink_ring_x sink_ring_y
+set sink_start [expr {$axis - 2 * $sink_ring_x - 0.235}]
 
-# Resistor row, its channel above it. outp and outn have common between
-# them and a supply on their other side, and the load snakes have their
-# outputs at their facing ends, so that both tracks have one length.
-set passive_nets {vss outn common outp pbias}
-dict set tracks passive [channel $passive_nets $edge -1]
-set edge [expr {$edge - [llength $passive_nets] * $track_pitch - 1.6}]
+set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1 0.0]
+set terminals_n [mos_row n_ $comparator_n_row 0.0 -1 $sink_start]
+set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate]
+lassign [wire_channels $sets $tracks {vdd vss p n pbias} $block_top \
+    {p vss outp outn vdd pbias} {p n} {vss pbias}] comparator_pins channel_ends
 
-set terminals_n [mos_row n_ $comparator_n_row 0.0 -1 [expr {2 * $common_half + 2.0}]]
-
-# passives, ends of each snake on top
-set terminals_r {}
-set x 0.0
-foreach {name size a b} [list \
-        xrref   $comparator_ref_res  pbias vss \
-        xrloadp $comparator_load_res common outp \
-        xrloadn $comparator_load_res outn  common] {
-    lassign $size w l folds
-    # placed once at the origin to read its size
-    set probe [device $name res_high_po_0p35 v 0 0 w $w l $l nx $folds snake 1]
-    lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
-    set half_x [expr {$bx2 / 200.0}]
-    set half_y [expr {$by2 / 200.0}]
-    select cell $name
-    delete
-    set x [expr {$x + $half_x}]
-    set y [expr {$edge - $half_y - 0.3}]
-    device $name res_high_po_0p35 v $x $y w $w l $l nx $folds snake 1
-    set end_y [expr {$y + $half_y - 1.645}]
-    foreach net [list $a $b] side {-1 1} {
-        set end_x [expr {$x + $side * ($half_x - 0.74)}]
-        via 0 1 $end_x $end_y
-        lappend terminals_r [list $net $end_x $end_y drain via]
-    }
-    via 0 1 [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}]
-    lappend terminals_r [list vss [expr {$x - $half_x}] [expr {$y + $half_y - 0.5}] drain via]
-    set x [expr {$x + $half_x + 0.8}]
-    set resistor_bottom [expr {$y - $half_y}]
-}
-# The PMOS row ends flush with the rest of the block, so that the preamp
-# quad at its end sits next to the spines, where P and N come in.
+# The core places the comparator by the edge of its spines, since the
+# latch reaches past them below the preamp.
 select top cell
-set block_right [expr {[lindex [box values] 2] / 200.0}]
-set terminals_p [mos_row p_ $comparator_p_row $row_p_y 1 [expr {max(0.0, $block_right - $p_row_length)}]]
-
-set sets [list $terminals_n n_drain n_gate $terminals_p p_drain p_gate \
-    [concat $terminals_c $terminals_r] passive passive]
-# p and n stay at their tracks, where the plates come in from the side, and
-# p takes the innermost spine, so that P crosses the other spines in met4
-# rather than running beside them in the channel
-set comparator_pins [lindex [wire_channels $sets $tracks {vdd vss p n outp outn pbias} $block_top \
-    {p vss outp outn vdd pbias} {p n} {outp outn pbias}] 0]
+lassign [lmap v [box values] {expr {$v / 200.0}}] - - comparator_x2 comparator_y2
 
 # ----------------------------------------------------------------------------
-# Latch under the resistor row
+# Load snakes
 # ----------------------------------------------------------------------------
-# The latch is flipped so that its coupling capacitors face the resistors,
-# and it ends left of the spines. outp, outn and pbias leave their spines'
-# lower ends in met4 on three runs between the resistors and the latch,
-# pbias furthest from the capacitors. vss and vdd spines continue down to
-# the latch's supply pins at its right edge.
+# Two snakes turned on their side, left of the sinks, one above the other.
+# Their outputs face each other at mid-height, and their common ends lie at
+# the outer corners, joined by a met4 line down to the sink gate track.
 
-set run_pbias [expr {$resistor_bottom - 1.0}]
-set run_outp  [expr {$run_pbias - 2.0}]
-set run_outn  [expr {$run_outp - 1.0}]
-set latch_top [expr {$run_outn - 2.0}]
-set spine_left [lindex [dict get $comparator_pins p] 0]
-set latch_at [list [expr {$spine_left - 1.2 - $latch_x2}] [expr {$latch_top + $latch_y1}]]
+lassign $comparator_load_res res_w res_l res_folds
+set probe [device xrloadp res_high_po_0p35 0 0 0 w $res_w l $res_l nx $res_folds snake 1]
+lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
+set res_hx [expr {$bx2 / 200.0}]
+set res_hy [expr {$by2 / 200.0}]
+select cell xrloadp
+delete
+
+set res_right [expr {$sink_start - 1.0}]
+set res_x [expr {$res_right - $res_hy}]
+set end_x [expr {$res_right - 1.645}]
+set tap_x [expr {$res_right - 0.5}]
+set load_ends [dict create]
+foreach name {xrloadn xrloadp} side {1 -1} low {outn common} high {common outp} {
+    set y [expr {$side * ($res_hx + 0.3)}]
+    device $name res_high_po_0p35 270 $res_x $y w $res_w l $res_l nx $res_folds snake 1
+    foreach net [list $low $high] end {-1 1} {
+        set ey [expr {$y + $end * ($res_hx - 0.74)}]
+        via 0 1 $end_x $ey
+        dict lappend load_ends $net [list $end_x $ey]
+    }
+    via 0 1 $tap_x [expr {$y - $res_hx}]
+    dict lappend load_ends vss [list $tap_x [expr {$y - $res_hx}]]
+}
+set pair_left [expr {$res_right - 2 * $res_hy}]
+
+# guard taps to the source strip of xmloadp
+lassign [lindex [dict get $load_ends vss] 0] tx ty_high
+lassign [lindex [dict get $load_ends vss] 1] tx ty_low
+set vss_strip [expr {$sink_start + $sink_ring_x - [lindex $device_size(preamp_load) 2] / 2.0 - 0.145}]
+rect metal1 [expr {$tx - 0.13}] $ty_low [expr {$tx + 0.13}] $ty_high
+rect metal1 [expr {$tx - 0.13}] [expr {$ty_high - 0.13}] [expr {$vss_strip + 0.115}] [expr {$ty_high + 0.13}]
+
+# sink drains: top end in the channel, bottom end down to the capacitors
+foreach terminal $terminals_n {
+    lassign $terminal net x y
+    if {$net in {outp outn}} { dict set sink_drain $net [list $x [expr {-$y}]] }
+}
+
+# load outputs to the drain strips at mid-height. outn crosses outp's
+# strip, so outp's run goes on past its own end by as much.
+set run_offset [expr {[lindex [dict get $sink_drain outn] 0] - [lindex [dict get $sink_drain outp] 0]}]
+foreach net {outp outn} {
+    lassign [lindex [dict get $load_ends $net] 0] x y
+    lassign [dict get $sink_drain $net] sx -
+    via 1 3 $x $y
+    via 1 3 $sx $y
+    set start [expr {$net eq "outp" ? $x - $run_offset : $x}]
+    route metal3 0.4 $start $y $sx $y
+}
+
+# common ends down to the gate track, which runs on left past the snakes
+set gate_track [dict get $tracks n_gate common]
+set common_x [expr {$end_x}]
+set common_top [lindex [lindex [dict get $load_ends common] 0] 1]
+# stacked vias carry a met3 pad for the area rule
+foreach end [dict get $load_ends common] {
+    lassign $end x y
+    via 1 4 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+route metal4 0.4 $common_x $common_top $common_x $gate_track
+via 3 4 $common_x $gate_track
+set common_left [expr {$pair_left - 1.5}]
+route metal3 0.4 $common_left $gate_track [lindex [dict get $channel_ends common] 0] $gate_track
+
+# ----------------------------------------------------------------------------
+# Latch under the sinks
+# ----------------------------------------------------------------------------
+# The latch is flipped so that its coupling capacitors face the sinks.
+# Between them run the supply and bias lines to the latch, 1.5 um clear of
+# the capacitors (capm.11).
+
+set line_vss   [expr {$gate_track - 0.75}]
+set line_vdd   [expr {$line_vss - 0.75}]
+set line_pbias [expr {$line_vdd - 0.75}]
+set latch_top  [expr {$line_pbias - 1.9}]
+set latch_at [list [expr {$axis - ($latch_x1 + $latch_x2) / 2.0}] [expr {$latch_top + $latch_y1}]]
 box 0 0 0 0
 getcell latch v child 0 0 parent {*}[lmap v $latch_at {at $v}]
 identify xlatch
@@ -1345,40 +1370,94 @@ proc latch_pin {name} {
     return [list [expr {[lindex $latch_at 0] + $x}] [expr {[lindex $latch_at 1] - $y}]]
 }
 
-# Coupling capacitors. outn stops at the top of its strip and outp passes
-# over it, so outn runs on past its own strip to match outp's length.
-lassign [dict get $comparator_pins outp] spine_outp pin_outp
-lassign [dict get $comparator_pins outn] spine_outn pin_outn
-lassign [latch_pin outp] strip_outp strip_y
-lassign [latch_pin outn] strip_outn -
-set stub [expr {($pin_outp - $pin_outn) + ($spine_outp - $strip_outp) - ($spine_outn - $strip_outn)}]
-set outn_end [expr {max($strip_outn - $stub, $strip_outp + 0.8)}]
-foreach net {outp outn} spine [list $spine_outp $spine_outn] pin_y [list $pin_outp $pin_outn] \
-        run [list $run_outp $run_outn] strip [list $strip_outp $strip_outn] {
-    via 2 4 $spine $pin_y
-    route metal4 0.4 $spine $pin_y $spine $run $strip $run $strip $strip_y
+# Coupling capacitors: each sink drain straight down, then out to its
+# capacitor's plate strip, the two halves mirrored about the axis.
+set split_y [expr {$latch_top + 0.7}]
+foreach net {outp outn} {
+    lassign [dict get $sink_drain $net] x y
+    lassign [latch_pin $net] strip strip_y
+    drop $x $y $y 1 1
+    via 3 4 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    route metal4 0.4 $x $y $x $split_y $strip $split_y $strip $strip_y
 }
-route metal4 0.4 $strip_outn $run_outn $outn_end $run_outn
-puts [format "outp and outn to the capacitors: %.1f and %.1f um" \
-    [expr {$pin_outp - $strip_y + $spine_outp - $strip_outp}] \
-    [expr {$pin_outn - $strip_y + $spine_outn - $outn_end}]]
+puts [format "outp and outn from the sinks to the capacitors: %.1f and %.1f um" \
+    {*}[lmap net {outp outn} {
+        lassign [dict get $sink_drain $net] x y
+        lassign [latch_pin $net] strip strip_y
+        expr {$y - $strip_y + abs($x - $strip)}
+    }]]
 
-# pbias in met3 to the left end of the latch's own track
-lassign [dict get $comparator_pins pbias] spine pin_y
-lassign [latch_pin pbias] x y
-route metal2 0.3 $spine $pin_y $spine $run_pbias
-via 2 3 $spine $run_pbias
-route metal3 0.4 $spine $run_pbias $x $run_pbias $x $y
-
-# supplies
-foreach net {vss vdd} {
-    lassign [dict get $comparator_pins $net] spine top
+# supplies from their spines to the right edge of the latch
+foreach net {vss vdd} line [list $line_vss $line_vdd] {
+    lassign [dict get $comparator_pins $net] spine pin_y
     lassign [latch_pin $net] x y
-    route metal2 0.3 $spine $top $spine $y
-    via 2 3 $spine $y
-    via 2 3 $x $y
-    route metal3 0.4 $spine $y $x $y
+    route metal2 0.3 $spine $pin_y $spine $line
+    via 2 3 $spine $line
+    via 2 3 $x $line
+    route metal3 0.4 $spine $line $x $line
+    route metal2 0.3 $x $line $x $y
 }
+
+# pbias to the left end of the latch's own track, and on to the reference
+lassign [dict get $comparator_pins pbias] spine pin_y
+lassign [latch_pin pbias] pbias_x pbias_y
+route metal2 0.3 $spine $pin_y $spine $line_pbias
+via 2 3 $spine $line_pbias
+route metal3 0.4 $spine $line_pbias $pbias_x $line_pbias $pbias_x $pbias_y
+
+# ----------------------------------------------------------------------------
+# Reference resistor and damping capacitor
+# ----------------------------------------------------------------------------
+# The reference snake stands left of the latch with its ends on top, under
+# the pbias and vss lines. The damping capacitor is under the latch, its
+# plate reached in met4 down the left edge and its strip from the latch's
+# vss column.
+
+lassign $comparator_ref_res w l folds
+set probe [device xrref res_high_po_0p35 0 0 0 w $w l $l nx $folds snake 1]
+lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
+set ref_hx [expr {$bx2 / 200.0}]
+set ref_hy [expr {$by2 / 200.0}]
+select cell xrref
+delete
+set ref_x [expr {$pair_left + $ref_hx}]
+set ref_y [expr {$latch_top - $ref_hy}]
+device xrref res_high_po_0p35 v $ref_x $ref_y w $w l $l nx $folds snake 1
+set ref_end_y [expr {$ref_y + $ref_hy - 1.645}]
+set ref_pbias [expr {$ref_x - ($ref_hx - 0.74)}]
+set ref_vss   [expr {$ref_x + ($ref_hx - 0.74)}]
+set ref_tap   [list [expr {$ref_x - $ref_hx}] [expr {$ref_y + $ref_hy - 0.5}]]
+if {$ref_x + $ref_hx > $pbias_x - 1.0} {
+    error "the reference snake reaches the latch"
+}
+via 0 1 $ref_pbias $ref_end_y
+drop $ref_pbias $ref_end_y $line_pbias
+via 0 1 $ref_vss $ref_end_y
+drop $ref_vss $ref_end_y $line_vss
+via 0 1 {*}$ref_tap
+drop {*}$ref_tap $line_vss
+route metal3 0.4 $ref_pbias $line_pbias $pbias_x $line_pbias
+route metal3 0.4 [lindex $ref_tap 0] $line_vss $ref_vss $line_vss
+# vss line from the reference end rightwards to the vss spine
+lassign [dict get $comparator_pins vss] vss_spine -
+route metal3 0.4 $ref_vss $line_vss $vss_spine $line_vss
+
+set common_half [expr {$comparator_common_cap / 2.0}]
+set latch_bottom [expr {$latch_top - ($latch_y2 - $latch_y1)}]
+set line_bottom [expr {min($latch_bottom, $ref_y - $ref_hy) - 0.8}]
+set cap_center_x [expr {$pair_left + $common_half + 0.73}]
+set cap_center_y [expr {$line_bottom - 1.6 - $common_half}]
+device xcommon cap_mim_m3_1 0 $cap_center_x $cap_center_y w $comparator_common_cap l $comparator_common_cap
+route metal4 0.4 $common_left $gate_track $common_left $cap_center_y [expr {$cap_center_x - 0.73}] $cap_center_y
+via 3 4 $common_left $gate_track
+set cap_strip [expr {$cap_center_x + $common_half + 0.67}]
+drop $cap_strip $cap_center_y $line_bottom 4
+lassign [latch_pin vss] vss_column -
+route metal2 0.4 $vss_column [expr {$latch_bottom + 0.3}] $vss_column $line_bottom
+via 2 3 $vss_column $line_bottom
+route metal3 0.4 $cap_strip $line_bottom $vss_column $line_bottom
+
 foreach net {az fire decision decided} {
     dict set comparator_pins $net [latch_pin $net]
 }
@@ -1388,7 +1467,7 @@ foreach {net layer} {vdd metal2 vss metal2 p metal2 n metal2 az metal3 fire meta
     pin $net $layer {*}[dict get $comparator_pins $net] [incr index]
 }
 select top cell
-lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 comparator_x2 comparator_y2
+lassign [lmap v [box values] {expr {$v / 200.0}}] comparator_x1 comparator_y1 - -
 finish
 
 # ----------------------------------------------------------------------------
