@@ -418,14 +418,15 @@ finish
 # ----------------------------------------------------------------------------
 # Comparator
 # ----------------------------------------------------------------------------
-# The preamp takes three rows: resistors at the bottom, NMOS, then PMOS,
-# with the damping capacitor of the common node left of the NMOS row. Each
-# row's gates and its sources and drains drop on met2 to met3 tracks in
-# their own channel beside the row, and a net used in several channels, or
-# a port, also has a met2 spine at the right edge that joins its tracks.
-# The input pair is a cross-coupled quad, each device drawn as two halves
-# of w/2 on a diagonal, and the tail is sixteen parallel devices. The latch
-# side is a cell of its own, placed under the resistor row.
+# The preamp takes two rows, PMOS above NMOS, with the load snakes beside
+# the sinks. Each row's gates and its sources and drains drop on met2 to
+# met3 tracks in their own channel beside the row, and a net used in
+# several channels, or a port, also has a met2 spine at the right edge
+# that joins its tracks. The input pair is a cross-coupled quad, each
+# device drawn as two halves of w/2 on a diagonal, and the tail is sixteen
+# parallel devices. The latch side is a cell of its own, placed under the
+# sinks, with the reference snake and the damping capacitor left of it and
+# under it.
 
 # Device rows: name, size, source, gate, drain. A "|" starts a new guard
 # ring group, with its body net. "quad" takes the next four devices as
