@@ -47,11 +47,12 @@ vspad spad_source 0 pwl(
 * Switch gate drives
 * ----------------------------------------------------------------------------
 * A switch is taken to open midway between its NMOS gate falling and its
-* PMOS gate rising through vdd/2.
+* PMOS gate rising through vdd/2. The gate drives are probed by their names
+* in the extracted core, where the bridge's nets carry an xbridge_ prefix.
 
-bs1   s1   0 v=(v(xdut.xcore.xbridge.s1_on)   - v(xdut.xcore.xbridge.s1_off))/2
-bs3   s3   0 v=(v(xdut.xcore.xbridge.s3_on)   - v(xdut.xcore.xbridge.s3_off))/2
-bdump dump 0 v=(v(xdut.xcore.xbridge.dump_on) - v(xdut.xcore.xbridge.dump_off))/2
+bs1   s1   0 v=(v(xdut.xcore.xbridge_s1_on)   - v(xdut.xcore.xbridge_s1_off))/2
+bs3   s3   0 v=(v(xdut.xcore.xbridge_s3_on)   - v(xdut.xcore.xbridge_s3_off))/2
+bdump dump 0 v=(v(xdut.xcore.xbridge_dump_on) - v(xdut.xcore.xbridge_dump_off))/2
 
 * pulse times for the measures, since .meas param lines see no .param
 vtime time 0 pwl(0 0 1u 1u)
