@@ -188,6 +188,20 @@ degrees, but with it released, as between az falling and fire, only 34 to
 41 degrees. A 25 x 25 um MIM from the load midpoint to vss gives 56 degrees
 or more in both states, and the preamp_loop bench prints both.
 
+3.11 A saturated decision remembered through the auto-zero
+----------------------------------------------------------
+On the extracted core at ss_1v62_m40, the 1500/1450 ns pair read 1 after a
+1500/20 ns pair. The earlier decision leaves the preamp saturated at about
+1.2 V, and its outputs then recovered with a time constant near 40 ns on
+the schematic and 55 ns extracted, where each output carried 42 fF of
+routing. The 140 ns of auto-zero left 60 to 110 mV still to settle, which
+reached the latch inputs after az fell, about 7 mV at the plates. The tail
+current is now doubled with half the load resistance, for a gain of 13.4
+to 14.9, the coupling capacitors are 4 x 4 um, and the preamp outputs carry
+20 fF each. On the schematic with 40 fF added to each output, the latch
+inputs then keep 8.5 mV in place of 102 mV, and the extracted pair is
+decided correctly at every corner.
+
 4. Sequencer
 ============
 
@@ -260,3 +274,13 @@ contact before it writes the cell.
 After the bridge tracks were reordered, the vdd column no longer reached the
 upper logic row's VPWR, and LVS failed. The supply columns now span every
 rail.
+
+6.6 Latch nodes on long tracks
+------------------------------
+With every latch device in the preamp's 100 um rows, each latch node ran on
+met3 tracks to a spine at the edge and carried 50 to 70 fF. On the
+extracted core, decided came 13 to 21 ns after fire, later than the capture
+edge, and every pair whose bit is 1 lost its data_valid. The latch side is
+now one compact cell of mirrored halves beside the preamp. Its nodes carry
+2 to 17 fF, pairs of them match within 0.6 fF, and decided comes 2.7 ns
+after fire at typical.

@@ -127,8 +127,9 @@ is listed below as before. Status is as of the runs named in the README.
      - The offset after auto-zero had a sigma of 6.7 ns at 85 C, so a draw
        of 20 samples failed about one time in three.
      - high
-     - Preamp gain 15 to 17 over corners from a longer, wider LVT pair,
-       1.5 times the tail current, longer sinks and 0.69 Mohm loads.
+     - Preamp gain 13 to 15 over corners from a longer, wider LVT pair,
+       three times the tail current of the first cut, longer sinks and
+       0.35 Mohm loads.
      - offset row; preamp_gain row; a second draw outside CI
      - see the README's table and section 3 below
    * - DR12
@@ -324,6 +325,19 @@ short note in the design notes.
      - medium
      - A 5% contact strip on each unit; extracted C within 0.7%.
      - ramp row on the extracted core; core_ramp
+   * - On the extracted core, every latch node carried 50 to 70 fF of
+       routing, and decided came after the capture edge when the bit was 1.
+     - high
+     - The latch side is one compact cell of mirrored halves; decided comes
+       2.7 ns after fire.
+     - pair rows on the extracted core
+   * - On the extracted core at ss, a saturated decision was still settling
+       in the preamp when az fell, and the 1500/1450 ns pair read 1 after a
+       1500/20 ns pair.
+     - high
+     - Doubled tail current with half the load resistance, 4 x 4 um
+       coupling capacitors and 20 fF preamp outputs.
+     - function_corners at ss_1v62_m40 on the extracted core
    * - d_cosim does not restart Icarus for a second transient, so a
        search that reruns the sequencer in one ngspice process sees no reset.
      - medium
