@@ -14,16 +14,16 @@ Ticora is the entropy front end of a microcontroller's true random number genera
                                       vref --------+---------+-> comparator
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The sequencer is synthesisable SystemVerilog in `rtl/`.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The core is drawn as one cell by `layout/core.tcl`, and every row of the specification runs on its extracted netlist. The receiver and the bias stay schematics. The sequencer is synthesisable SystemVerilog in `rtl/`.
 
 | Block | Ports | Content |
 |---|---|---|
 | receiver | vdd vss spad vthr pulse | LVT PMOS pair against vthr, gain stage, inverters, self-biased |
 | bias | vdd vss pbias pcas | Vgs over a res_high_po, start-up, cascode bias |
 | source | vdd pbias pcas top | wide-swing cascoded PMOS mirror, 0.937 uA at typical |
-| bridge | vdd vss pulse arm rst vref top p n state1 state0 ready | three-flop phase counter with Gray outputs, matched switch drivers, LVT switches S1 to S4, reset and dump, ready replica |
+| bridge | vdd vss pulse arm rst vref top p n state1 state0 ready | three sky130_fd_sc_hd__dfrtp_1 flops clocked by pulse, kit delay and decoding cells with matched start and end paths, LVT switches S1 to S4, reset and dump, ready replica |
 | capacitor | p n | four 1 pF cap_mim_m3_1 units, P on the top plate |
-| comparator | vdd vss p n az fire decision decided | LVT PMOS preamp on res_high_po loads, output offset storage on MIM, StrongARM, SR latch |
+| comparator | vdd vss p n az fire decision decided | LVT PMOS preamp on res_high_po loads with a damped common-mode loop, gain 13 to 15, output offset storage on MIM, StrongARM, SR latch |
 | sequencer | clk rst_n enable state ready decision decided arm rst az fire data data_valid | hold-off, reset and auto-zero, interval discard, fire and capture, idle refresh |
 
 ## 2 Results
@@ -55,15 +55,27 @@ A pair is correct when the whole circuit gives exactly one data_valid with the r
 
 ```
 make sim CORNER=ss_1v62_m40 SEED=3
+make mc SEED=2
+make core
 make test
 ```
 
-`make test` is the CI check: it builds the sequencer for the decks, runs the tcltest suite of the measurement code, and runs `signoff run signoff/ticora.toml` whole. `make mc` runs the mismatch set (function_mismatch and offset) on signoff's fixed seeds.
+The targets are listed below.
+
+| Target | Action |
+|---|---|
+| `make sim` | whole circuit on seeded arrivals at one corner |
+| `make mc` | the mismatch set (function_mismatch and offset); `SEED=1` is signoff's own draw, which CI runs, and `SEED=N` asks signoff for draw N into `build/signoff/mc_seedN` |
+| `make layout` | draws the core with Magic into `build/layout` |
+| `make core` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own ramp row and the layout fault) |
+| `make kit` | extracts every kit standard cell that the cells, benches and sequencer netlist use, so that decks simulate them with junction areas and inner wiring |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout, the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/ticora.toml` |
 
 ## 4 Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The model, its rows and agreement, the sequencer's logic bench and OpenROAD flow, the drawn core and the planted faults come next. Design notes and the review table are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model and its rows, the sequencer's logic bench and OpenROAD flow, the model and logic faults, and the datasheet come next. Design notes, the review table and the range crossings are in `doc/`.
