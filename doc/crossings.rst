@@ -52,12 +52,10 @@ same vref of 0.7 V and vthr of 0.3 V.
 2. Results
 ==========
 
-Each block's shortest bench was run at every crossing with no mismatch. The
-startup, bias_loop, swing, latency (closing pulse at phase 8 ns) and pair
-(20 ns and 1450 ns, both orders) benches ran on the schematic core with the
-present sizes, before the core was listed with its layout. The count and
-preamp_loop benches ran again after that, on the extracted core. Every
-block worked, and every row held at every crossing, as listed below.
+Each block's shortest bench was run once at every crossing with no
+mismatch, by ``make crossings`` at commit d6c7e53, with the core from its
+extracted layout and the receiver and bias as schematics. Every block
+worked, and every row held at every crossing, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +81,16 @@ block worked, and every row held at every crossing, as listed below.
      - 76.0
    * - ramp at 1.5 us, V (none here)
      - source
-     - 0.314
-     - 0.396
-     - 0.494
-     - 0.244
+     - 0.310
+     - 0.391
+     - 0.488
+     - 0.242
    * - current lost at full swing, % (1)
      - source
-     - 0.062
-     - 0.071
-     - 0.028
-     - -0.016
+     - -0.096
+     - -0.014
+     - -0.253
+     - -0.099
    * - state changes a pulse (exactly 1)
      - bridge
      - 1
@@ -102,27 +100,27 @@ block worked, and every row held at every crossing, as listed below.
    * - interval skew, ns (0.5)
      - bridge
      - 0.005
-     - 0.027
-     - 0.002
-     - 0.026
+     - 0.029
+     - 0.003
+     - 0.025
    * - preamp gain (12)
      - comparator
-     - 18.9
+     - 17.0
+     - 12.7
+     - 14.2
      - 14.3
-     - 15.9
-     - 15.9
    * - common-mode margin in auto-zero, deg (45)
      - comparator
-     - 54.2
-     - 58.4
-     - 61.4
-     - 55.2
+     - 55.7
+     - 57.8
+     - 59.2
+     - 57.3
    * - common-mode margin released, deg (45)
      - comparator
-     - 55.3
-     - 60.3
-     - 58.8
-     - 58.2
+     - 55.0
+     - 57.8
+     - 57.2
+     - 57.9
    * - data_valid after the closing pulse, ns (50)
      - whole circuit
      - 23.2
@@ -136,6 +134,9 @@ block worked, and every row held at every crossing, as listed below.
      - 1
      - 1
 
-The ramp is held to 0.34 to 0.36 V at the typical corner alone. At
-ss_1v62_m40_lowrc the 1.56 us interval reaches about 0.51 V, the largest
-swing met, and the source still loses under 0.03% of its current there.
+The pair bench ran the 20 ns and 1450 ns pairs in both orders, and the
+latency bench put the closing pulse at phase 8 ns. The ramp is held to 0.34
+to 0.36 V at the typical corner alone. At ss_1v62_m40_lowrc the 1.56 us
+interval reaches about 0.51 V, the largest swing met, and the source still
+loses under 0.3% of its current there. The preamp gain is lowest fast and
+hot at the low supply (12.7 against 12).

@@ -202,6 +202,18 @@ to 14.9, the coupling capacitors are 4 x 4 um, and the preamp outputs carry
 inputs then keep 8.5 mV in place of 102 mV, and the extracted pair is
 decided correctly at every corner.
 
+3.12 Offset moved by the extraction (open)
+------------------------------------------
+On the extracted core the offset row's mean moved from near 0 to -6.2 ns at
+-40 C and -8.0 ns at 85 C, and one of 40 samples read -16.3 ns. In the
+nominal search at 85 C the plates carry +0.88 mV at equal intervals against
++0.34 mV on the schematic, and the comparator flips at -0.40 mV against
++0.27 mV. Adding 0.3 fF to midp moved the flip point by +0.75 ns, 0.6 fF on
+decp by +0.75 ns and 0.6 fF on decn by -1.1 ns, while 2.6 fF on q, 0.5 fF on
+setp and the plates' coupling to the preamp outputs moved nothing. The
+StrongARM's inner nodes are the sensitive ones, and they are to be balanced
+more finely. The row stays pending.
+
 4. Sequencer
 ============
 

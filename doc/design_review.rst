@@ -131,7 +131,7 @@ is listed below as before. Status is as of the runs named in the README.
        three times the tail current of the first cut, longer sinks and
        0.35 Mohm loads.
      - offset row; preamp_gain row; a second draw outside CI
-     - see the README's table and section 3 below
+     - met on the schematic; open on the extracted core (section 3)
    * - DR12
      - The sequencer's outputs reached the analog top with ideal edges.
      - medium
@@ -187,14 +187,14 @@ is listed below as before. Status is as of the runs named in the README.
 The offset row draws 20 mismatch samples at each temperature end from
 signoff's fixed seeds. A second draw of the same design (signoff's
 ``--seed 2``, as ``make mc SEED=2`` runs it) was run outside CI. The table
-below gives both, from ``signoff sim signoff/ticora.toml offset --corner
-tt_1v80_27`` with and without ``--seed 2``, at commit d1d8f74 on the
-schematic core with the present sizes. Every search of both draws found its
-flip point.
+below gives both on the extracted core, the first from CI's run of b60a4a1
+and the second from ``signoff sim signoff/ticora.toml offset --corner
+tt_1v80_27 --seed 2`` at commit d6c7e53, whose cells and layout are the
+same. Every search of both draws found its flip point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 12 12 12 16 16
+   :widths: 16 10 12 12 12 16
 
    * - Draw
      - Temp.
@@ -202,38 +202,38 @@ flip point.
      - Sigma, ns
      - Worst, ns
      - Preamp gain
-     - Sigma before auto-zero, ns
    * - CI's (1)
      - -40 C
-     - -0.43
-     - 1.33
-     - -2.81
-     - 15.3 to 16.6
-     - 23.1
+     - -6.19
+     - 2.55
+     - -12.19
+     - 14.9 to 15.8
    * - CI's (1)
      - 85 C
-     - -0.75
-     - 1.59
-     - -3.94
-     - 15.1 to 15.8
-     - 24.4
+     - -8.01
+     - 3.20
+     - -16.31
+     - 13.8 to 14.6
    * - second (2)
      - -40 C
-     - -0.88
-     - 1.70
-     - -3.56
-     - 15.3 to 16.5
-     - 31.6
+     - -5.23
+     - 2.54
+     - -9.94
+     - 14.9 to 15.7
    * - second (2)
      - 85 C
-     - -1.20
-     - 2.14
-     - -4.69
-     - 15.0 to 15.7
-     - 33.6
+     - -6.79
+     - 3.61
+     - -13.31
+     - 13.8 to 14.5
 
-The preamp gain at each corner, from the preamp_loop bench, is 16.6 at
-tt_1v80_27, 16.3 at ss_1v62_m40 and 15.1 at ff_1v98_85.
+The same draw 1 on the schematic core (``--schematic``, at commit 2e497a8,
+whose cells are the same) gave a mean of -0.04 and -0.39 ns and a sigma of 1.53 and 1.95 ns at
+-40 C and 85 C, with a worst case of -4.69 ns. The sigma meets the aim of
+3.5 ns in both draws on the extracted core except the second draw at 85 C
+(3.61 ns), and the mean moved by 6 to 8 ns (see the design notes). The
+preamp gain at each corner, from the preamp_loop bench, is 14.8 at
+tt_1v80_27, 14.9 at ss_1v62_m40 and 13.4 at ff_1v98_85.
 
 4. Cases of the second review
 =============================

@@ -28,26 +28,38 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification. The figures come from the CI run of `.ci/run` on a clean clone of commit bb6a29a, `signoff run signoff/ticora.toml`, on the schematic netlists of `cells/` with estimated wire loads. No layout exists yet, so nothing here is extracted.
+The table below lists every row of the specification and the project's own rows. The figures come from the CI run of `.ci/run` on a clean clone of commit RUNCOMMIT, `signoff run signoff/ticora.toml`. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists.
 
 | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|
 | function_typical | correct = 1 | 1 in 8 of 8 pairs | | met |
 | function_corners | correct = 1 | 1 in 24 of 24 pairs | | met |
 | function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met |
-| latency | at most 50 ns | 19.0 to 33.0 ns | ss_1v62_m40, phase 8 ns | met |
-| offset | -16 to 16 ns | -11.4 to +8.1 ns in 39 of 40 searches | sample 1 at 85 C, no flip | pending |
-| offset_raw (stretch) | none | -93.7 to +76.5 ns in 39 of 40 searches | | printed |
-| ramp | 0.34 to 0.36 V | 0.3486 V | tt_1v80_27 | met |
-| saturation | at most 1% | -0.120 to +0.015% | ff_1v98_85 at 1.62 V | met |
+| latency | at most 50 ns | 19.1 to 33.3 ns | ss_1v62_m40, phase 8 ns | met |
+| offset | -16 to 16 ns | -16.3 to -1.7 ns; mean -6.2 and -8.0 ns, sigma 2.6 and 3.2 ns at -40 and 85 C | sample 19 at 85 C | pending |
+| offset_raw (stretch) | none | -95.6 to +76.2 ns | | printed |
+| ramp | 0.34 to 0.36 V | 0.3440 V | tt_1v80_27 | met |
+| saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met |
 | startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met |
 | bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met |
-| power | at most 200 uW | 81.7 uW (clock source 0.5 uW) | tt_1v80_27 | met |
+| power | at most 200 uW | 155.1 uW (clock source 0.9 uW) | tt_1v80_27 | met |
+| count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met |
+| count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met |
+| bridge_skew (project) | at most 0.5 ns | 0.014 to 0.020 ns | tt_1v80_27 | met |
+| preamp_stability (project) | at least 45 deg | 56.7 to 59.1 deg | tt_1v80_27 | met |
+| preamp_stability_released (project) | at least 45 deg | 56.3 to 57.5 deg | tt_1v80_27 | met |
+| preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
 | model_bias, model_agreement and the stretch rows | | no model yet | | pending |
 | logic_failures, logic_checks, logic_reset | | no logic bench yet | | pending |
 | flow_route, flow_antenna, flow_derate, setup and hold slack | | no flow yet | | pending |
 
-A pair is correct when the whole circuit gives exactly one data_valid with the right data, both after a 1500/20 ns pair and after a 20/1500 ns pair. The pair residues at typical run from 9.9 mV (1500/1450 ns) to 13.1 mV (1450/1500 ns), so the systematic offset and gain error both favour ones, as planned. `make sim` at commit dbec941 (tt_1v80_27, seed 1, 40 arrivals in 20 us) decided 12 pairs, all matching t2 > t1, in 320 s of ngspice time. That CI run took 1432 s on 8 cores, within the 30 minute aim, and ended SIGNOFF OPEN.
+The drawn core is checked by `signoff run signoff/core.toml` in the same CI run, which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
+
+![Drawn core](doc/core.png)
+
+The offset row misses on the extracted core. On the schematic the same draws give a mean near 0 and a sigma of 1.5 to 2.0 ns (section 3 of `doc/design_review.rst`). The extraction moves the nominal flip point at 85 C from -0.2 to -6.2 ns. At equal intervals the plates now carry +0.88 mV in place of +0.34 mV (the gain error of the drawn Cp and Ctop, and swap charge), and the comparator flips at -0.40 mV in place of +0.27 mV. A trial on the extracted netlist showed that a fraction of a femtofarad on the StrongARM's inner nodes moves the flip point by 1.5 to 2.5 ns per fF, so the drawn latch must be balanced more finely than now. `signoff/pending` gives the figures.
+
+CI ran the whole check in CIWALL s on 8 cores, against the plan's aim of 1800 s.
 
 ## 3 Use
 
