@@ -52,7 +52,7 @@ xdelay1a  q1                 vss vss vdd vdd t1_1      sky130_fd_sc_hd__dlygate4
 xdelay2a  q2                 vss vss vdd vdd t2_1      sky130_fd_sc_hd__dlygate4sd1_1
 xdelay3a  q3                 vss vss vdd vdd t3_1      sky130_fd_sc_hd__dlygate4sd1_1
 
-* 0.4 to 1 ns over corners, the parking gap and the lead of dump over S1 and S3
+* 0.4 to 1 ns over corners, the parking gap and dump opening ahead of S1 and S3
 xdelay1b  t1_1               vss vss vdd vdd t1_2      sky130_fd_sc_hd__dlygate4sd3_1
 xdelay1c  t1_2               vss vss vdd vdd t1_3      sky130_fd_sc_hd__dlygate4sd3_1
 xdelay2b  t2_1               vss vss vdd vdd t2_2      sky130_fd_sc_hd__dlygate4sd3_1
