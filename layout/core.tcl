@@ -247,6 +247,15 @@ proc device {name kind orient x y args} {
     return $terminals
 }
 
+# half width and height of a res_high_po snake, from a probe placed and removed
+proc snake_half {name w l folds} {
+    set probe [device $name res_high_po_0p35 0 0 0 w $w l $l nx $folds snake 1]
+    lassign [cellname list property [dict get $probe cell] FIXED_BBOX] x1 y1 x2 y2
+    select cell $name
+    delete
+    list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+}
+
 proc pin {name layer x y index} {
     box [at [expr {$x - 0.1}]] [at [expr {$y - 0.1}]] \
         [at [expr {$x + 0.1}]] [at [expr {$y + 0.1}]]
@@ -1285,12 +1294,7 @@ lassign [lmap v [box values] {expr {$v / 200.0}}] - - comparator_x2 comparator_y
 # the outer corners, joined by a met4 line down to the sink gate track.
 
 lassign $comparator_load_res res_w res_l res_folds
-set probe [device xrloadp res_high_po_0p35 0 0 0 w $res_w l $res_l nx $res_folds snake 1]
-lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
-set res_hx [expr {$bx2 / 200.0}]
-set res_hy [expr {$by2 / 200.0}]
-select cell xrloadp
-delete
+lassign [snake_half xrloadp $res_w $res_l $res_folds] res_hx res_hy
 
 set res_right [expr {$sink_start - 1.0}]
 set res_x [expr {$res_right - $res_hy}]
@@ -1416,12 +1420,7 @@ route metal3 0.4 $spine $line_pbias $pbias_x $line_pbias $pbias_x $pbias_y
 # vss column.
 
 lassign $comparator_ref_res w l folds
-set probe [device xrref res_high_po_0p35 0 0 0 w $w l $l nx $folds snake 1]
-lassign [cellname list property [dict get $probe cell] FIXED_BBOX] bx1 by1 bx2 by2
-set ref_hx [expr {$bx2 / 200.0}]
-set ref_hy [expr {$by2 / 200.0}]
-select cell xrref
-delete
+lassign [snake_half xrref $w $l $folds] ref_hx ref_hy
 set ref_x [expr {$pair_left + $ref_hx}]
 set ref_y [expr {$latch_top - $ref_hy}]
 device xrref res_high_po_0p35 v $ref_x $ref_y w $w l $l nx $folds snake 1
