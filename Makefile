@@ -75,7 +75,7 @@ corner-check:
 	    exit 2; \
 	fi
 
-sim: corner-check rtl kit
+sim: corner-check rtl kit layout
 	@start=$$(date +%s); \
 	SIM_SEED=$(SEED) signoff sim $(CONFIG) arrivals --corner $(CORNER) --samples 0; \
 	status=$$?; \
@@ -91,7 +91,7 @@ sim: corner-check rtl kit
 
 MC_DRAW := $(if $(filter 1,$(SEED)),,--seed $(SEED) --out build/signoff/mc_seed$(SEED))
 
-mc: rtl kit
+mc: rtl kit layout
 	@if ! echo "$(SEED)" | grep -qE '^[1-9][0-9]*$$'; then \
 	    echo "SEED=$(SEED): a draw of samples is a whole number from 1" >&2; \
 	    exit 2; \
