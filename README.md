@@ -28,7 +28,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification and the project's own rows. The figures come from the CI run of `.ci/run` on a clean clone of commit ead9185, `signoff run signoff/ticora.toml`. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists.
+The table below lists every row of the specification and the project's own rows. The figures come from the CI run of `.ci/run` on a clean clone of commit 0e25e3b, `signoff run signoff/ticora.toml`. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists.
 
 | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The drawn core is checked by `signoff run signoff/core.toml` in the same CI run,
 
 The offset row misses on the extracted core. On the schematic the same draws give a mean near 0 and a sigma of 1.5 to 2.0 ns (section 3 of `doc/design_review.rst`). The extraction moves the nominal flip point at 85 C from -0.2 to -6.2 ns. At equal intervals the plates now carry +0.88 mV in place of +0.34 mV (the gain error of the drawn Cp and Ctop, and swap charge), and the comparator flips at -0.40 mV in place of +0.27 mV. A trial on the extracted netlist showed that a fraction of a femtofarad on the StrongARM's inner nodes moves the flip point by 1.5 to 2.5 ns per fF, so the drawn latch must be balanced more finely than now. `signoff/pending` gives the figures.
 
-CI ran the whole check in 1845 s on 8 cores, 45 s over the plan's aim of 1800 s (see `signoff/pending`).
+CI ran the whole check in 1823 s on 8 cores, 23 s over the plan's aim of 1800 s (see `signoff/pending`).
 
 ## 3 Use
 
