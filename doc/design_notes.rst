@@ -202,17 +202,25 @@ to 14.9, the coupling capacitors are 4 x 4 um, and the preamp outputs carry
 inputs then keep 8.5 mV in place of 102 mV, and the extracted pair is
 decided correctly at every corner.
 
-3.12 Offset moved by the extraction (open)
-------------------------------------------
+3.12 Offset moved by the extraction
+-----------------------------------
 On the extracted core the offset row's mean moved from near 0 to -6.2 ns at
 -40 C and -8.0 ns at 85 C, and one of 40 samples read -16.3 ns. In the
-nominal search at 85 C the plates carry +0.88 mV at equal intervals against
-+0.34 mV on the schematic, and the comparator flips at -0.40 mV against
-+0.27 mV. Adding 0.3 fF to midp moved the flip point by +0.75 ns, 0.6 fF on
-decp by +0.75 ns and 0.6 fF on decn by -1.1 ns, while 2.6 fF on q, 0.5 fF on
-setp and the plates' coupling to the preamp outputs moved nothing. The
-StrongARM's inner nodes are the sensitive ones, and they are to be balanced
-more finely. The row stays pending.
+nominal search at 85 C the plates carried +0.88 mV at equal intervals
+against +0.34 mV on the schematic, and the comparator flipped at -0.40 mV
+against +0.27 mV. Adding 0.3 fF to midp moved the flip point by +0.75 ns,
+so the StrongARM's inner nodes were the sensitive ones.
+
+In trial runs of the offset bench on a copy of the extracted netlist,
+capacitors that balanced every coupling of the latch brought the nominal
+search at 85 C from -6.2 to -1.7 ns, and balancing those of midp
+and midn alone to -0.9 ns. The latch channel had foot on the track beside
+midp and fire on the track beside midn, so the rising fire coupled 1.92 fF
+into midn against 0.86 fF into midp, and the falling foot 1.13 fF into midp
+against 0.43 fF. Moving vbias beside midp made it worse (-8.1 ns), because
+a weakly held neighbour loads a node less than a driven one. midp and midn
+now lie between az and azb, with fire and foot further out, and the nominal
+search reads +2.1 ns at 85 C and +0.9 ns at -40 C.
 
 4. Sequencer
 ============

@@ -1144,12 +1144,16 @@ latch_spans $placed_p1 spans
 set gaps [lmap e $placed_p1 {expr {[lindex $e 0] eq "gap" ? [lindex $e 2] : [continue]}}]
 latch_widen spans decp [lindex $gaps 0] [lindex $gaps 0]
 latch_widen spans decn [lindex $gaps 1] [lindex $gaps 1]
-# Each p/n pair lies between the nets of the next pair out, so that both
-# halves have like neighbours. decp and decn take the top tracks, since
+# midp and midn lie between az and azb, both driven and still when fire
+# rises, with the latch inputs between them. With foot beside midp and fire
+# beside midn, the two edges of fire coupled 1.1 fF more into midn than into
+# midp and moved the offset by -5 ns. A weakly held neighbour such as vbias
+# counts as less load than a driven one, so vbias is kept off the mid
+# tracks as well. decp and decn take the top tracks, since
 # they rise from there through the PMOS row. Two tracks are left empty
 # under them, because decp's coupling to a track below outweighs decn's
 # to the row above.
-lassign [latch_tracks {foot midp latchp latchn midn fire vbias az azb pbias} $spans] tracks1 count1
+lassign [latch_tracks {foot vbias az midp latchp latchn midn azb fire pbias} $spans] tracks1 count1
 dict set tracks1 decp [incr count1 2]
 dict set tracks1 decn [incr count1]
 incr count1
