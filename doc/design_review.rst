@@ -131,7 +131,7 @@ is listed below as before. Status is as of the runs named in the README.
        three times the tail current of the first cut, longer sinks and
        0.35 Mohm loads.
      - offset row; preamp_gain row; a second draw outside CI
-     - met on the schematic; open on the extracted core (section 3)
+     - met on the extracted core in CI's draw (section 3)
    * - DR12
      - The sequencer's outputs reached the analog top with ideal edges.
      - medium
@@ -186,11 +186,11 @@ is listed below as before. Status is as of the runs named in the README.
 
 The offset row draws 20 mismatch samples at each temperature end from
 signoff's fixed seeds. A second draw of the same design (signoff's
-``--seed 2``, as ``make mc SEED=2`` runs it) was run outside CI. The table
-below gives both on the extracted core, the first from CI's run of b60a4a1
-and the second from ``signoff sim signoff/ticora.toml offset --corner
-tt_1v80_27 --seed 2`` at commit d6c7e53, whose cells and layout are the
-same. Every search of both draws found its flip point.
+``--seed 2``) was run outside CI. The table below gives both on the
+extracted core at commit a30ffaf, from ``signoff sim signoff/ticora.toml
+offset --corner tt_1v80_27``, the first with signoff's own seeds (CI's
+draw) and the second with ``--seed 2``. Every search of both draws found
+its flip point.
 
 .. list-table::
    :header-rows: 1
@@ -204,36 +204,38 @@ same. Every search of both draws found its flip point.
      - Preamp gain
    * - CI's (1)
      - -40 C
-     - -6.19
-     - 2.55
-     - -12.19
+     - -0.13
+     - 2.43
+     - -5.44
      - 14.9 to 15.8
    * - CI's (1)
      - 85 C
-     - -8.01
-     - 3.20
-     - -16.31
+     - +0.69
+     - 3.00
+     - -6.56
      - 13.8 to 14.6
    * - second (2)
      - -40 C
-     - -5.23
-     - 2.54
-     - -9.94
+     - +0.77
+     - 2.87
+     - +5.06
      - 14.9 to 15.7
    * - second (2)
      - 85 C
-     - -6.79
-     - 3.61
-     - -13.31
+     - +1.78
+     - 3.82
+     - +8.81
      - 13.8 to 14.5
 
-The same draw 1 on the schematic core (``--schematic``, at commit 2e497a8,
-whose cells are the same) gave a mean of -0.04 and -0.39 ns and a sigma of 1.53 and 1.95 ns at
--40 C and 85 C, with a worst case of -4.69 ns. The sigma meets the aim of
-3.5 ns in both draws on the extracted core except the second draw at 85 C
-(3.61 ns), and the mean moved by 6 to 8 ns (see the design notes). The
-preamp gain at each corner, from the preamp_loop bench, is 14.8 at
-tt_1v80_27, 14.9 at ss_1v62_m40 and 13.4 at ff_1v98_85.
+The sigma meets the aim of 3.5 ns in CI's draw at both ends, and the second
+draw exceeds it at 85 C (3.82 ns), still with every sample within 9 ns of
+zero. Before the latch channel was reordered (design notes, section 3.12),
+the same two draws on the extracted core had means of -6.2 to -8.0 ns and
+a worst case of -16.31 ns (CI's run of b60a4a1 and a run at d6c7e53), and
+draw 1 on the schematic core (2e497a8) a mean of -0.04 and -0.39 ns with a
+sigma of 1.53 and 1.95 ns. The preamp gain at each corner, from the
+preamp_loop bench, is 14.8 at tt_1v80_27, 14.9 at ss_1v62_m40 and 13.4 at
+ff_1v98_85.
 
 4. Cases of the second review
 =============================
