@@ -17,7 +17,7 @@ USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl kit layout sim mc crossings test corner-check core
+.PHONY: all rtl kit layout sim mc crossings test corner-check core plots
 
 all: rtl kit
 
@@ -123,6 +123,23 @@ core: layout
 
 doc/core.png: layout/render.py build/layout/core.gds
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds $@
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# From the values of the last `signoff run` of the main configuration.
+# matplotlib is installed into a virtual environment of the build.
+
+VALUES ?= build/signoff/ticora/spec/values.csv
+RUN    ?= $(shell git rev-parse --short HEAD)
+VENV   := build/venv
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+
+plots: $(VENV)/bin/python doc/plots.py doc/core.png
+	$(VENV)/bin/python doc/plots.py $(VALUES) doc "signoff run of $(RUN)"
 
 # ----------------------------------------------------------------------------
 # CI check
