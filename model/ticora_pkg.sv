@@ -47,10 +47,11 @@ package ticora_pkg;
     // ------------------------------------------------------------------------
     // Residue in hold
     // ------------------------------------------------------------------------
-    // The charge of top crosses with the swap, and P's parasitic is lost to
-    // vref, so only (C - Ctop) V1 is left to discharge. Cn loads N in the
-    // second interval alone. The skew lengthens the first interval against
-    // the second.
+    // P's parasitic is lost to vref at the swap. top is parked on vref in
+    // the swap's gap, so its charge does not cross and C V1 is left to
+    // discharge (a bridge without the parking would leave (C - Ctop) V1).
+    // Cn loads N in the second interval alone. The skew lengthens the first
+    // interval against the second.
 
     function automatic real residue(
         input real current,
@@ -70,8 +71,7 @@ package ticora_pkg;
         first       = first_voltage(current, t1 + skew, capacitance, plate_p, top);
         droop       = droop_charge(current, t1 + skew, t2, first, conductance,
                                    charging, discharging);
-        return ((capacitance - top) * first - current * t2 - swap_charge - droop)
-               / discharging;
+        return (capacitance * first - current * t2 - swap_charge - droop) / discharging;
     endfunction
 
     // ------------------------------------------------------------------------

@@ -31,9 +31,13 @@ proc ::ngspice::batch_init {folder} {
     set ::env(SPICE_USERINIT_DIR) $folder
 }
 
-# The first line of output that voids a run, or nothing
+# The first line of output that voids a run, or nothing. A pause at a
+# breakpoint that the bench set with "stop" is no error.
 proc ::ngspice::errors {output} {
     foreach line [split $output \n] {
+        if {[regexp {^\s*doAnalyses: pause requested\s*$} $line]} {
+            continue
+        }
         if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small} $line]} {
             return $line
         }

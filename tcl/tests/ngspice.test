@@ -56,6 +56,14 @@ test errors-timestep {a time step failure voids the run} -body {
     ngspice::errors "tran 1n 10u\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
 } -result {doAnalyses: TRAN:  Timestep too small; time = 1e-06}
 
+test errors-pause {a pause at a breakpoint is no error} -body {
+    ngspice::errors "1 : condition met: stop  when time > 1e-08\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+} -result {}
+
+test errors-pause-then-error {an error after a pause still voids the run} -body {
+    ngspice::errors "doAnalyses: pause requested\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-06}
+
 test errors-measure {a failed measure line is an error line} -body {
     ngspice::errors [slurp measure_failed.log]
 } -match glob -result {Error: measure*}

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# plates.tcl   plate capacitances read from the extracted core
+# ----------------------------------------------------------------------------
+
+namespace eval ::plates {
+    namespace export read model
+    variable scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+}
+
+# A SPICE number with an optional scale suffix, in SI units
+proc ::plates::Number {text} {
+    variable scale
+    set text [string tolower $text]
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])[a-z]*$} $text -> value suffix]
+            && [string is double -strict $value]} {
+        return [expr {$value * [dict get $scale $suffix]}]
+    }
+    error "plates: '$text' is not a capacitance"
+}
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+# Returns the MIM units between p and n, by instance name, and the sums of
+# the extracted wiring capacitors: pn between the plates, p_top and n_top
+# from a plate to top, and p, n and top from each of them to every other
+# net. Continuation lines are joined first.
+
+proc ::plates::read {text {cell core}} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set units {}
+    set sums [dict create pn 0.0 p_top 0.0 n_top 0.0 p 0.0 n 0.0 top 0.0]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            break
+        }
+        if {[string match x* $first] && [lsearch -exact $words sky130_fd_pr__cap_mim_m3_1] == 3} {
+            set ends [lsort [lrange $words 1 2]]
+            if {$ends eq {n p}} {
+                lappend units [lindex $words 0]
+            }
+            continue
+        }
+        if {![string match c* $first]} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            error "plates: capacitor line '$line' is cut short"
+        }
+        set value [Number [lindex $words 3]]
+        set ends  [lsort [lrange $words 1 2]]
+        set plate [lsearch -all -inline -regexp $ends {^(p|n|top)$}]
+        switch -- [join $plate " "] {
+            "n p"   { dict set sums pn    [expr {[dict get $sums pn] + $value}] }
+            "p top" { dict set sums p_top [expr {[dict get $sums p_top] + $value}] }
+            "n top" { dict set sums n_top [expr {[dict get $sums n_top] + $value}] }
+            "p" - "n" - "top" {
+                dict set sums $plate [expr {[dict get $sums $plate] + $value}]
+            }
+        }
+    }
+    if {!$found} {
+        error "plates: no subcircuit '$cell' in the netlist"
+    }
+    if {[llength $units] == 0} {
+        error "plates: '$cell' holds no MIM unit between p and n, so it is not the extracted core"
+    }
+    return [dict merge $sums [dict create units $units]]
+}
+
+# ----------------------------------------------------------------------------
+# Model capacitances
+# ----------------------------------------------------------------------------
+# P and top charge together while N sits on vref, and N and top discharge
+# together while P sits on vref, so the coupling of top to the plate held
+# on vref belongs to the other plate. mim is the sum of the units' values.
+
+proc ::plates::model {sums mim} {
+    dict create \
+        capacitance [expr {$mim + [dict get $sums pn]}] \
+        plate_p     [expr {[dict get $sums p] + [dict get $sums n_top]}] \
+        plate_n     [expr {[dict get $sums n] + [dict get $sums p_top]}] \
+        top         [dict get $sums top]
+}
