@@ -60,23 +60,27 @@ proc ::bits::Check {bits shortest} {
     }
 }
 
+proc ::bits::Ones {bits} {
+    expr {[string length $bits] - [string length [string map {1 {}} $bits]]}
+}
+
 proc ::bits::ones_fraction {bits} {
     Check $bits 1
-    set ones [regexp -all 1 $bits]
-    return [expr {double($ones) / [string length $bits]}]
+    return [expr {double([Ones $bits]) / [string length $bits]}]
 }
 
 # Sum over neighbours of (x(i) - m)(x(i+1) - m), over the sum of
 # (x(i) - m)^2, with m the ones fraction. A constant sequence has no
-# variance, so its correlation is an error.
+# variance, so its correlation is an error. Each run of ones holds one
+# neighbouring pair of ones fewer than its length.
 proc ::bits::lag1 {bits} {
     Check $bits 2
     set count [string length $bits]
-    set ones  [regexp -all 1 $bits]
+    set ones  [Ones $bits]
     if {$ones == 0 || $ones == $count} {
         error "bits: a constant sequence has no lag-1 correlation"
     }
-    set pairs  [regexp -all {1(?=1)} $bits]
+    set pairs  [expr {$ones - [regexp -all {1+} $bits]}]
     set first  [string index $bits 0]
     set last   [string index $bits end]
     set mean   [expr {double($ones) / $count}]

@@ -32,13 +32,31 @@ proc ::ngspice::batch_init {folder} {
 }
 
 # The first line of output that voids a run, or nothing. A pause at a
-# breakpoint that the bench set with "stop" is no error.
+# breakpoint that the bench set with "stop" is no error, though ngspice
+# reports some pauses with the code of a step it had just cut ("Too many
+# iterations without convergence"), between the breakpoint's line and
+# "simulation interrupted". alter reports a refused change on a line of
+# its own and carries on.
 proc ::ngspice::errors {output} {
-    foreach line [split $output \n] {
-        if {[regexp {^\s*doAnalyses: pause requested\s*$} $line]} {
-            continue
+    set lines [split $output \n]
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp {condition met: stop} $line]} {
+            set report [regsub {^.*?condition met: stop[^\n]*?(doAnalyses: .*)?$} $line {\1}]
+            set next $index
+            if {$report eq {}} {
+                set report [lindex $lines [incr next]]
+            }
+            while {[incr next] < $count && [string trim [lindex $lines $next]] eq {}} {}
+            if {[regexp {^doAnalyses: } $report]
+                    && [regexp {^\s*(tran )?simulation interrupted\s*$} [lindex $lines $next]]} {
+                set index $next
+                continue
+            }
         }
-        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small} $line]} {
+        regsub -all {doAnalyses: pause requested} $line {} line
+        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small|^\s*alter: } $line]} {
             return $line
         }
     }

@@ -60,9 +60,29 @@ test errors-pause {a pause at a breakpoint is no error} -body {
     ngspice::errors "1 : condition met: stop  when time > 1e-08\ndoAnalyses: pause requested\ntran simulation interrupted\n"
 } -result {}
 
+test errors-pause-shared {a pause notice on the breakpoint's own line} -body {
+    ngspice::errors "19: condition met: stop  when time > 1.07e-06doAnalyses: pause requested\n\nsimulation interrupted\n"
+} -result {}
+
+test errors-pause-misreported {a pause reported with a cut step's code} -body {
+    ngspice::errors "12: condition met: stop  when time > 4.7e-07\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+} -result {}
+
+test errors-iterations {the same code with no breakpoint voids the run} -body {
+    ngspice::errors "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+} -result {doAnalyses: Too many iterations without convergence}
+
+test errors-iterations-aborted {a breakpoint, then a run that was aborted} -body {
+    ngspice::errors "3: condition met: stop  when time > 4.7e-07\ndoAnalyses: Too many iterations without convergence\ntran simulation(s) aborted\n"
+} -result {doAnalyses: Too many iterations without convergence}
+
 test errors-pause-then-error {an error after a pause still voids the run} -body {
     ngspice::errors "doAnalyses: pause requested\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
 } -result {doAnalyses: TRAN:  Timestep too small; time = 1e-06}
+
+test errors-alter {a refused alter voids the run} -body {
+    ngspice::errors "ngspice 5236 -> alter @vfire\[pwl\] = \[ 0 0 1n 0 \]\nalter: too many args.\n"
+} -result {alter: too many args.}
 
 test errors-measure {a failed measure line is an error line} -body {
     ngspice::errors [slurp measure_failed.log]

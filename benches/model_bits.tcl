@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# model_bits.tcl   model parameters from the core, then 10^6 model bits
+# ----------------------------------------------------------------------------
+# Run by signoff as a command bench, once for each corner and sample. One
+# ngspice process measures every parameter on the extracted core at this
+# corner and sample, and Icarus then runs the model's event loop.
+
+set root [pwd]
+foreach name {ngspice flip deck plates blocks bits model} {
+    source [file join $root tcl $name.tcl]
+}
+
+set folder $::env(SIGNOFF_DIR)
+set vdd    $::env(SIGNOFF_VDD)
+set count  [expr {[info exists ::env(MODEL_BITS)] ? $::env(MODEL_BITS) : 1000000}]
+set seed   1
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+set channel [open $::env(SIGNOFF_NETLIST)]
+set netlist [read $channel]
+close $channel
+
+set deck [file join $folder model_bits.cir]
+blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root \
+    {xdut.xcore.xcomparator_outp xdut.xcore.xcomparator_outn} $vdd
+
+set log [open [file join $folder ngspice.log] w]
+set channel [ngspice::open]
+try {
+    ngspice::send $channel [ngspice::settings] $log
+    ngspice::send $channel "source $deck" $log
+    set parameters [blocks::measure $channel $log $vdd $::env(SIGNOFF_VREF) $netlist xdut.xcore]
+} finally {
+    ngspice::close $channel
+    close $log
+}
+
+# ----------------------------------------------------------------------------
+# Model bits
+# ----------------------------------------------------------------------------
+
+set output [model::bits $root $folder $parameters $count $seed]
+set bits   [bits::parse $output]
+set lag1   [bits::lag1 $bits]
+
+puts [format "ones_fraction = %.6f" [bits::ones_fraction $bits]]
+puts [format "lag1 = %.6f" [expr {abs($lag1)}]]
+puts [format "lag1_signed = %.6f" $lag1]
+model::report $parameters
