@@ -15,8 +15,8 @@ namespace eval ::blocks {
     # offset trials, ns within a trial
     variable trial      100.0
     variable fire       85.0     ;# about four preamp time constants
-    variable width      8.0
-    variable read       7.0      ;# fire rising to the decision reading
+    variable width      16.0
+    variable read       14.0     ;# fire rising to the decision reading
     variable trials     12       ;# fire slots in the deck
     variable fine       10       ;# breakpoints after a fire edge
     variable spacing    0.4      ;# ns between them
@@ -24,7 +24,7 @@ namespace eval ::blocks {
     # offset search, V
     variable step       1.0e-3   ;# from 0 until the decision changes
     variable widest     8.0e-3
-    variable resolution 0.1e-3
+    variable resolution 0.125e-3
     variable drive      1k       ;# N drive resistor
 
     # longest kept interval, for the swing of top
@@ -40,9 +40,8 @@ namespace eval ::blocks {
 # at 1e15 ohm otherwise. The controls of the swap pair and every fire slot
 # are written into the deck, since alter takes only a few hundred values.
 #
-# reltol is 1e-3 here, not the 1e-4 of the transistor rows. At tt it moved
-# the swap pair's residue by 17 uV (0.07 ns) and left the offset search in
-# the same 0.05 mV bin, for half the run time.
+# The deck keeps the reltol of 1e-4 of every transistor row, because at
+# 1e-3 a bridge flop took pulse 1 twice at ff_1v98_85.
 
 proc ::blocks::deck {path header netlist root outputs vdd} {
     variable first
@@ -70,7 +69,7 @@ bpreamp  preamp      0 v=v(OUTP)-v(OUTN)
 bs1      s1          0 v=(v(xdut.xcore.xbridge_s1_on)   - v(xdut.xcore.xbridge_s1_off))/2
 bs3      s3          0 v=(v(xdut.xcore.xbridge_s3_on)   - v(xdut.xcore.xbridge_s3_off))/2
 bdump    dump        0 v=(v(xdut.xcore.xbridge_dump_on) - v(xdut.xcore.xbridge_dump_off))/2
-.options method=gear reltol=1e-3
+.options method=gear
 .save v(decision) v(decided) v(residue) v(preamp) v(s1) v(s3) v(dump)
 + v(xdut.p) v(state1) v(state0) i(vtop)
 }]
@@ -162,8 +161,8 @@ proc ::blocks::Until {channel log time} {
 # swing of top, vref + V1 at the end of the longest first interval and
 # about vref - V1 at the start of the second. The droop over that swing is
 # about 1e-4 of the current, so these operating points are solved to a
-# reltol of 1e-6 (at the deck's 1e-3 the slope came out four times too
-# large). The capacitor units are valued by the simulator, with the
+# reltol of 1e-6, and the transients then go back to 1e-4. The capacitor
+# units are valued by the simulator, with the
 # corner and the sample's mismatch.
 
 proc ::blocks::Source {channel log voltage} {
@@ -184,7 +183,7 @@ proc ::blocks::Current {channel log reference charging} {
     set high  [Source $channel $log [expr {$reference + $swing}]]
     ngspice::send $channel [join [list \
         "alter vtop dc = $reference" "alter vhold dc = $reference" "alter vvref dc = $reference" \
-        "alter rtop = 1e15" "alter rhold = 1e15" "option reltol=1e-3"] \n] $log
+        "alter rtop = 1e15" "alter rhold = 1e15" "option reltol=1e-4"] \n] $log
     list $current [expr {($low - $high) / (2.0 * $swing)}] $swing
 }
 
@@ -229,10 +228,13 @@ proc ::blocks::Swap {channel log vdd} {
     ngspice::send $channel \
         "stop when time > [format %.3fn $hold]\ntran 0.2n [format %.3fn $finish] 0 5n" $log
 
-    set state1 [Find $channel $log state1_hold v(state1) [expr {$hold - 1}]]
-    set state0 [Find $channel $log state0_hold v(state0) [expr {$hold - 1}]]
-    if {!($state1 > $vdd / 2.0) || $state0 > $vdd / 2.0} {
-        error "blocks: the bridge is not in hold after three pulses ($state1 V, $state0 V)"
+    # one state change for each pulse
+    foreach {name time expected} [list first $second 01 swap $third 11 hold $hold 10] {
+        set state [expr {[Find $channel $log state1_$name v(state1) [expr {$time - 1}]] > $vdd / 2.0}]
+        append state [expr {[Find $channel $log state0_$name v(state0) [expr {$time - 1}]] > $vdd / 2.0}]
+        if {$state ne $expected} {
+            error "blocks: the bridge reads $state, not $expected, before [format %.0f $time] ns"
+        }
     }
     set residue [Find $channel $log residue_hold v(residue) [expr {$hold - 1}]]
     set plate   [Find $channel $log plate_hold v(xdut.p) [expr {$hold - 1}]]
