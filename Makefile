@@ -4,6 +4,7 @@
 
 CORNER  ?= tt_1v80_27
 SEED    ?= 1
+N       ?= 1000000
 CONFIG  := signoff/ticora.toml
 LIMITS  := signoff/ticora.limits.toml
 CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|ss|ff|sf|fs)_')
@@ -17,7 +18,7 @@ USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl kit layout sim mc crossings test corner-check core
+.PHONY: all rtl kit layout sim mc bits crossings test corner-check core
 
 all: rtl kit
 
@@ -97,6 +98,27 @@ mc: rtl kit layout
 	    exit 2; \
 	fi
 	signoff sim $(CONFIG) pair offset --corner tt_1v80_27 $(MC_DRAW)
+
+# ----------------------------------------------------------------------------
+# Model bits
+# ----------------------------------------------------------------------------
+# The model_bits bench at one corner with no mismatch: block simulations on
+# the extracted core for the parameters, then N bits from the model.
+
+BITS_OUT := build/signoff/bits_$(CORNER)
+
+bits: corner-check kit layout
+	@if ! echo "$(N)" | grep -qE '^[1-9][0-9]*$$' || [ "$(N)" -lt 2 ]; then \
+	    echo "N=$(N): the number of bits is a whole number from 2" >&2; \
+	    exit 2; \
+	fi
+	@start=$$(date +%s); \
+	MODEL_BITS=$(N) signoff sim $(CONFIG) model_bits --corner $(CORNER) --samples 0 \
+	    --out $(BITS_OUT); \
+	status=$$?; \
+	cat $(BITS_OUT)/spec/model_bits/$(CORNER)/report.txt; \
+	echo "wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

@@ -25,8 +25,7 @@ set netlist [read $channel]
 close $channel
 
 set deck [file join $folder model_parameters.cir]
-blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root \
-    {xdut.xcore.xcomparator_outp xdut.xcore.xcomparator_outn} $vdd
+blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $vdd
 
 set log [open [file join $folder ngspice.log] w]
 set channel [ngspice::open]

@@ -24,8 +24,7 @@ set netlist [read $channel]
 close $channel
 
 set deck [file join $folder model_bits.cir]
-blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root \
-    {xdut.xcore.xcomparator_outp xdut.xcore.xcomparator_outn} $vdd
+blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $vdd
 
 set log [open [file join $folder ngspice.log] w]
 set channel [ngspice::open]
@@ -46,7 +45,18 @@ set output [model::bits $root $folder $parameters $count $seed]
 set bits   [bits::parse $output]
 set lag1   [bits::lag1 $bits]
 
-puts [format "ones_fraction = %.6f" [bits::ones_fraction $bits]]
+set ones   [bits::ones_fraction $bits]
+
+puts [format "ones_fraction = %.6f" $ones]
 puts [format "lag1 = %.6f" [expr {abs($lag1)}]]
 puts [format "lag1_signed = %.6f" $lag1]
 model::report $parameters
+
+# table for make bits
+set channel [open [file join $folder report.txt] w]
+puts $channel [format "model bits at %s, %d bits, seed %d" $::env(SIGNOFF_CORNER) $count $seed]
+puts $channel [format "ones fraction           %.6f" $ones]
+puts $channel [format "lag-1 autocorrelation   %+.6f" $lag1]
+puts $channel "parameters from block simulations on the extracted core at this corner:"
+puts $channel [model::table $parameters]
+close $channel

@@ -43,13 +43,12 @@ namespace eval ::blocks {
 # The deck keeps the reltol of 1e-4 of every transistor row, because at
 # 1e-3 a bridge flop took pulse 1 twice at ff_1v98_85.
 
-proc ::blocks::deck {path header netlist root outputs vdd} {
+proc ::blocks::deck {path header netlist root vdd} {
     variable first
     variable interval
     variable settle
     set pulses [list $first [expr {$first + $interval}] [expr {$first + 2 * $interval}]]
     set hold [expr {$first + 2 * $interval + $settle}]
-    lassign $outputs outp outn
     set controls {}
     foreach {name points} [concat [Controls $vdd] [list fire [Fires $vdd $hold]]] {
         lappend controls "v$name $name 0 pwl(\n+ [Wrap $points]\n+ )"
@@ -57,7 +56,10 @@ proc ::blocks::deck {path header netlist root outputs vdd} {
     deck::write $path \
         "model parameters: current, droop, swap charge, skew and offset" \
         $header $netlist $root {supplies.inc} [deck::spad_pwl $pulses] \
-        [join $controls \n]\n[string map [list OUTP $outp OUTN $outn] {
+        [join $controls \n]\n$::blocks::probes
+}
+
+variable ::blocks::probes {
 vtop     top_source  0 {vref}
 rtop     top_source  xdut.top 1e15
 vhold    hold_source 0 {vref}
@@ -65,14 +67,8 @@ rhold    hold_source vref 1e15
 vn       n_source    0 {vref}
 rn       n_source    xdut.n 1e15
 bresidue residue     0 v=v(xdut.p)-v(xdut.n)
-bpreamp  preamp      0 v=v(OUTP)-v(OUTN)
-bs1      s1          0 v=(v(xdut.xcore.xbridge_s1_on)   - v(xdut.xcore.xbridge_s1_off))/2
-bs3      s3          0 v=(v(xdut.xcore.xbridge_s3_on)   - v(xdut.xcore.xbridge_s3_off))/2
-bdump    dump        0 v=(v(xdut.xcore.xbridge_dump_on) - v(xdut.xcore.xbridge_dump_off))/2
 .options method=gear
-.save v(decision) v(decided) v(residue) v(preamp) v(s1) v(s3) v(dump)
-+ v(xdut.p) v(state1) v(state0) i(vtop)
-}]
+.save v(decision) v(decided) v(residue) v(xdut.p) v(state1) v(state0) i(vtop)
 }
 
 # ----------------------------------------------------------------------------
@@ -142,12 +138,6 @@ proc ::blocks::Find {channel log name expression time} {
     return [ngspice::measure $output $name]
 }
 
-proc ::blocks::When {channel log name expression edge after} {
-    set output [ngspice::send $channel \
-        "meas tran $name when $expression=0 $edge=1 td=[format %.3fn $after]" $log]
-    return [expr {[ngspice::measure $output $name] * 1e9}]
-}
-
 proc ::blocks::Until {channel log time} {
     ngspice::send $channel "delete all\nstop when time > [format %.3fn $time]\nresume" $log
 }
@@ -204,11 +194,10 @@ proc ::blocks::Units {channel log units path} {
 # Swap pair and offset search
 # ----------------------------------------------------------------------------
 # One transient. A 200/200 ns pair ends in hold, where the residue gives
-# the swap charge and the switch gates give the skew, as the count bench
-# takes them: an interval starts as dump opens and ends as S1 or S3 opens.
-# The search then drives N through the resistor in hold and fires the latch
-# once a trial. It resumes the same transient, so the auto-zero is the
-# pair's own.
+# the swap charge. The search then drives N through the resistor in hold
+# and fires the latch once a trial. It resumes the same transient, so the
+# auto-zero is the pair's own. Only nets labelled in the core's top cell
+# are probed, since a layout fault keeps no others.
 
 proc ::blocks::Swap {channel log vdd} {
     variable first
@@ -238,11 +227,6 @@ proc ::blocks::Swap {channel log vdd} {
     }
     set residue [Find $channel $log residue_hold v(residue) [expr {$hold - 1}]]
     set plate   [Find $channel $log plate_hold v(xdut.p) [expr {$hold - 1}]]
-    set start1  [When $channel $log start1 v(dump) fall $first]
-    set end1    [When $channel $log end1   v(s1)   fall $second]
-    set start2  [When $channel $log start2 v(dump) fall $second]
-    set end2    [When $channel $log end2   v(s3)   fall $third]
-    set skew [expr {($end1 - $start1) - ($end2 - $start2)}]
 
     # from 0 outwards in steps until the decision changes, then bisection
     set ::blocks::slot 0
@@ -266,7 +250,7 @@ proc ::blocks::Swap {channel log vdd} {
     set high [expr {max($level, $next)}]
     set flip [flip::search $decide $low $high $resolution]
 
-    dict create residue $residue skew $skew flip $flip trials $::blocks::slot
+    dict create residue $residue flip $flip trials $::blocks::slot
 }
 
 # A decision already taken at a drive level is reused.
@@ -304,6 +288,11 @@ proc ::blocks::Trial {channel log vdd hold plate level} {
 # The swap charge is what the residue of the 200/200 ns pair leaves once the
 # model's own terms are taken out. The offset is V(N) - V(P) at the flip.
 #
+# The transition skew is carried in the swap charge, as the charge I times
+# the skew, and the model's skew is zero. At one corner and sample the two
+# are the same term. The count bench measures the skew itself at the switch
+# gates (bridge_skew).
+#
 # The reset memory k is taken as zero. S2 holds N on vref through the reset
 # and after az falls, so N keeps nothing of the previous residue. What P
 # keeps is stored by the auto-zero and carried into the next residue alike,
@@ -325,8 +314,7 @@ proc ::blocks::measure {channel log vdd reference netlist_text path} {
 
     set swap [Swap $channel $log $vdd]
 
-    set skew  [expr {[dict get $swap skew] * 1e-9}]
-    set t1    [expr {$interval * 1e-9 + $skew}]
+    set t1    [expr {$interval * 1e-9}]
     set t2    [expr {$interval * 1e-9}]
     set first [expr {$current * $t1 / $charging}]
     set droop [expr {$conductance * ($current * $t1 * $t1 / (2.0 * $charging)
@@ -339,7 +327,7 @@ proc ::blocks::measure {channel log vdd reference netlist_text path} {
         current     $current \
         conductance $conductance \
         swap_charge $swap_charge \
-        skew        $skew \
+        skew        0.0 \
         offset      [dict get $swap flip] \
         memory      0.0 \
         residue     [dict get $swap residue] \

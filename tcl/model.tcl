@@ -3,20 +3,30 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::model {
-    namespace export plusargs bits flip report
+    namespace export plusargs bits flip report table
 
-    # parameter, plusarg, printed name, scale, unit
+    # parameter, plusarg, printed name, scale, unit, source
     variable figures {
-        current     current     current_ua     1e6   uA
-        capacitance capacitance capacitance_pf 1e12  pF
-        plate_p     plate_p     plate_p_ff     1e15  fF
-        plate_n     plate_n     plate_n_ff     1e15  fF
-        top         top         top_ff         1e15  fF
-        swap_charge swap_charge swap_charge_fc 1e15  fC
-        conductance conductance conductance_ns 1e9   nS
-        skew        skew        skew_ns        1e9   ns
-        offset      offset      offset_mv      1e3   mV
-        memory      memory      memory         1     {}
+        current     current     current_ua     1e6  uA
+            "operating point, top and vref held at vref"
+        capacitance capacitance capacitance_pf 1e12 pF
+            "MIM units valued by the simulator, and the plates' mutual wiring"
+        plate_p     plate_p     plate_p_ff     1e15 fF
+            "extracted wiring of P, and of top to N"
+        plate_n     plate_n     plate_n_ff     1e15 fF
+            "extracted wiring of N, and of top to P"
+        top         top         top_ff         1e15 fF
+            "extracted wiring of top to other nets"
+        swap_charge swap_charge swap_charge_fc 1e15 fC
+            "residue in hold after a 200/200 ns pair"
+        conductance conductance conductance_ns 1e9  nS
+            "operating points of top across the ramp's swing"
+        skew        skew        skew_ns        1e9  ns
+            "zero, as the swap charge carries it"
+        offset      offset      offset_mv      1e3  mV
+            "flip search in hold, N driven through 1 kohm"
+        memory      memory      memory         1    {}
+            "zero, as S2 holds N on vref through the reset"
     }
 }
 
@@ -28,7 +38,7 @@ namespace eval ::model {
 proc ::model::plusargs {parameters} {
     variable figures
     set arguments {}
-    foreach {key plusarg name scale unit} $figures {
+    foreach {key plusarg name scale unit source} $figures {
         if {![dict exists $parameters $key]} {
             error "model: no value for $key"
         }
@@ -82,7 +92,18 @@ proc ::model::flip {root folder parameters t1} {
 # Prints every parameter as a figure
 proc ::model::report {parameters} {
     variable figures
-    foreach {key plusarg name scale unit} $figures {
+    foreach {key plusarg name scale unit source} $figures {
         puts [format "%s = %.6g" $name [expr {[dict get $parameters $key] * $scale}]]
     }
+}
+
+# The parameters as a table with their units and sources
+proc ::model::table {parameters} {
+    variable figures
+    set lines [list [format "%-12s %12s %-4s  %s" parameter value unit source]]
+    foreach {key plusarg name scale unit source} $figures {
+        lappend lines [format "%-12s %12.6g %-4s  %s" $key \
+            [expr {[dict get $parameters $key] * $scale}] $unit $source]
+    }
+    return [join $lines \n]
 }
