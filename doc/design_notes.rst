@@ -296,3 +296,63 @@ edge, and every pair whose bit is 1 lost its data_valid. The latch side is
 now one compact cell of mirrored halves beside the preamp. Its nodes carry
 2 to 17 fF, pairs of them match within 0.6 fF, and decided comes 2.7 ns
 after fire at typical.
+
+7. Model
+========
+
+7.1 Icarus spent its time on calls
+----------------------------------
+The first bit generator drew its intervals with ``$random`` and ``$ln`` and
+called ``residue()`` for every pair, and 10^6 bits took 25 s of CPU. Icarus
+costs about the same for every statement, and a system call or a function
+call costs several. The generator now draws from a 64-bit LCG in plain
+arithmetic and evaluates the residue as a polynomial in the two intervals,
+whose coefficients are checked against ``residue()`` on a grid before the
+first bit. 10^6 bits take about 4.4 s.
+
+7.2 A pause reported as a failed step
+-------------------------------------
+The model bench stops its transient at breakpoints and resumes it. ngspice
+sometimes reports such a pause as "Too many iterations without
+convergence", between the breakpoint's line and "simulation interrupted",
+and the pipe driver took it for an error. The driver now passes that report
+only in that place, and still fails the same line anywhere else.
+
+7.3 alter refused the fire waveform
+-----------------------------------
+The fire pulses of every offset trial, with their breakpoints, came to
+about 600 values, and ``alter`` refused them with "too many args" on a line
+of its own, which no error pattern matched. The trial controls are now
+written into the deck, and the driver fails a refused ``alter``.
+
+7.4 A pulse counted twice at reltol 1e-3
+----------------------------------------
+Run at a reltol of 1e-3 for speed, the swap pair at ff_1v98_85 ended with
+a residue of -53 mV, because a bridge flop took the first pulse twice and
+the first interval had no length. The model deck keeps 1e-4, and the bench
+checks the bridge state after each pulse.
+
+7.5 Droop four times too large
+------------------------------
+The source's current was first read with top and vref held by their
+sources and the bench's own vref source left at 0.7 V. Its 500 ohm then
+left 0.7 uV across dump, which carried 0.1 nA against a droop of 0.1 nA
+over the swing, and g read 0.58 nS. The bench's vref source now moves with
+the others, and the operating points are solved to a reltol of 1e-6. g
+reads 0.15 nS at typical, and a ramp on the extracted core gave 0.19 nS
+over its upper half.
+
+7.6 Inner nets lost under a layout fault
+----------------------------------------
+The skew was first taken from the switch gate nets inside the core. A
+layout fault keeps only the nets labelled in the core's top cell, so the
+bench met a floating probe node and its operating point failed. The skew
+is now carried in the swap charge, and the bench probes only p, n, top and
+the core's ports.
+
+7.7 top is parked in the swap
+-----------------------------
+The residue was first written with (C - Ctop) V1, which holds when top
+carries its charge across the swap. dump parks top on vref in the swap's
+gap, so C V1 is left to discharge and the gain error is (Cp + Ctop) / C.
+The model flips within 0.3 to 0.7 ns of the transistors at 200 ns.

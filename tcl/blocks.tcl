@@ -36,8 +36,8 @@ namespace eval ::blocks {
 # ----------------------------------------------------------------------------
 # The analog top with its bench supplies, as in every deck. top and vref
 # are each reached by a source through 1 mohm for the operating points, and
-# N by a source through the drive resistor for the offset search, each left
-# at 1e15 ohm otherwise. The controls of the swap pair and every fire slot
+# N and P by sources through the drive resistor for the offset search, each
+# left at 1e15 ohm otherwise. The controls of the swap pair and every fire slot
 # are written into the deck, since alter takes only a few hundred values.
 #
 # The deck keeps the reltol of 1e-4 of every transistor row, because at
@@ -66,6 +66,8 @@ vhold    hold_source 0 {vref}
 rhold    hold_source vref 1e15
 vn       n_source    0 {vref}
 rn       n_source    xdut.n 1e15
+vp       p_source    0 {vref}
+rp       p_source    xdut.p 1e15
 bresidue residue     0 v=v(xdut.p)-v(xdut.n)
 .options method=gear
 .save v(decision) v(decided) v(residue) v(xdut.p) v(state1) v(state0) i(vtop)
@@ -196,8 +198,11 @@ proc ::blocks::Units {channel log units path} {
 # One transient. A 200/200 ns pair ends in hold, where the residue gives
 # the swap charge. The search then drives N through the resistor in hold
 # and fires the latch once a trial. It resumes the same transient, so the
-# auto-zero is the pair's own. Only nets labelled in the core's top cell
-# are probed, since a layout fault keeps no others.
+# auto-zero is the pair's own. P is held at its own hold voltage through
+# the same resistor beside S4, because S4 alone lets P follow each step of
+# N for about 100 ns at ss_1v62_m40, and the late settling held the search
+# near its earlier trials. Only nets labelled in the core's top cell are
+# probed, since a layout fault keeps no others.
 
 proc ::blocks::Swap {channel log vdd} {
     variable first
@@ -231,7 +236,8 @@ proc ::blocks::Swap {channel log vdd} {
     # from 0 outwards in steps until the decision changes, then bisection
     set ::blocks::slot 0
     set ::blocks::decisions {}
-    ngspice::send $channel "alter rn = $drive" $log
+    ngspice::send $channel \
+        "alter vp dc = $plate\nalter rp = $drive\nalter rn = $drive" $log
     set decide [list ::blocks::Trial $channel $log $vdd $hold $plate]
     set level 0.0
     set start [{*}$decide $level]
