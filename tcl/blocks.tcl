@@ -24,7 +24,7 @@ namespace eval ::blocks {
     # offset search, V
     variable step       1.0e-3   ;# from 0 until the decision changes
     variable widest     8.0e-3
-    variable resolution 0.125e-3
+    variable resolution 0.25e-3
     variable drive      1k       ;# N drive resistor
 
     # longest kept interval, for the swing of top
