@@ -21,14 +21,14 @@ module ticora_bits;
     int  interval    = 76;         // cycles, longest kept interval
     int  idle        = 200;        // armed cycles before a refresh
     real current     = 0.937e-6;
-    real capacitance = 4.0e-12;
-    real plate_p     = 16.4e-15;
-    real plate_n     = 55.0e-15;
-    real top         = 13.1e-15;
-    real swap_charge = 0.0;
-    real conductance = 5.0e-9;
+    real capacitance = 4.025e-12;
+    real plate_p     = 17.5e-15;
+    real plate_n     = 58.4e-15;
+    real top         = 10.1e-15;
+    real swap_charge = 2.27e-15;
+    real conductance = 0.15e-9;
     real skew        = 0.0;        // ns
-    real offset      = 0.0;        // V
+    real offset      = -0.4e-3;    // V
     real memory      = 0.0;
 
     task automatic take_real(input string name, inout real value);

@@ -11,14 +11,14 @@ module ticora_flip;
     // plate values in SI units, times in ns
     real t1          = 200.0;
     real current     = 0.937e-6;
-    real capacitance = 4.0e-12;
-    real plate_p     = 16.4e-15;
-    real plate_n     = 55.0e-15;
-    real top         = 13.1e-15;
-    real swap_charge = 0.0;
-    real conductance = 5.0e-9;
+    real capacitance = 4.025e-12;
+    real plate_p     = 17.5e-15;
+    real plate_n     = 58.4e-15;
+    real top         = 10.1e-15;
+    real swap_charge = 2.27e-15;
+    real conductance = 0.15e-9;
     real skew        = 0.0;
-    real offset      = 0.0;
+    real offset      = -0.4e-3;
     real memory      = 0.0;
 
     task automatic take(input string name, inout real value);

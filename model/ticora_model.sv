@@ -7,16 +7,16 @@
 module ticora_model
     import ticora_pkg::*;
 #(
-    // plates, SI units
+    // plates, SI units, typical values of the extracted core at tt_1v80_27
     parameter real CURRENT         = 0.937e-6,   // A
-    parameter real CAPACITANCE     = 4.0e-12,    // F
-    parameter real PLATE_P         = 16.4e-15,   // F
-    parameter real PLATE_N         = 55.0e-15,   // F
-    parameter real TOP             = 13.1e-15,   // F
-    parameter real SWAP_CHARGE     = 0.0,        // C
-    parameter real CONDUCTANCE     = 5.0e-9,     // S
+    parameter real CAPACITANCE     = 4.025e-12,  // F
+    parameter real PLATE_P         = 17.5e-15,   // F
+    parameter real PLATE_N         = 58.4e-15,   // F
+    parameter real TOP             = 10.1e-15,   // F
+    parameter real SWAP_CHARGE     = 2.27e-15,   // C
+    parameter real CONDUCTANCE     = 0.15e-9,    // S
     parameter real SKEW            = 0.0,        // s
-    parameter real OFFSET          = 0.0,        // V, V(N) - V(P) at the flip
+    parameter real OFFSET          = -0.4e-3,    // V, V(N) - V(P) at the flip
     parameter real MEMORY          = 0.0,        // of the previous residue
 
     // timing, ns
