@@ -18,6 +18,7 @@ KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all rtl kit layout sim mc crossings test corner-check core
+.PHONY: logic logic-bench logic-reset
 
 all: rtl kit
 
@@ -97,6 +98,28 @@ mc: rtl kit layout
 	    exit 2; \
 	fi
 	signoff sim $(CONFIG) pair offset --corner tt_1v80_27 $(MC_DRAW)
+
+# ----------------------------------------------------------------------------
+# Sequencer bench and reset test, HOLDOFF = 1600 cycles
+# ----------------------------------------------------------------------------
+# Both run the product sequencer around the model in Icarus. signoff judges
+# their rows; each run folder keeps the Icarus log with every failed check.
+
+LOGIC_OUT := build/signoff/logic
+
+logic: logic-bench logic-reset
+
+logic-bench: kit
+	@signoff sim $(CONFIG) logic_bench --corner tt_1v80_27 --out $(LOGIC_OUT)/bench; \
+	status=$$?; \
+	echo "log: $(LOGIC_OUT)/bench/spec/logic_bench/tt_1v80_27/logic_bench.log"; \
+	exit $$status
+
+logic-reset: kit
+	@signoff sim $(CONFIG) logic_reset --corner tt_1v80_27 --out $(LOGIC_OUT)/reset; \
+	status=$$?; \
+	echo "log: $(LOGIC_OUT)/reset/spec/logic_reset/tt_1v80_27/logic_reset.log"; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

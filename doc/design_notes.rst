@@ -224,6 +224,30 @@ added two cycles and gave 51 ns of latency at typical. fire now follows
 ready alone, which was the plan's intent, and latency is 21 to 29 ns at
 typical.
 
+4.2 Reset one cycle long after a fired pair (open)
+--------------------------------------------------
+The logic bench found rst and az high for 6 cycles after every pair that
+fired, against 5 after hold-off, an idle refresh or a discard. The shared
+counter's clock is gated while fire is high, and fire stays high for the
+first cycle of the reset, so that cycle is not counted. Counting while arm
+is low (a count_enable term of !arm) gives 5 cycles in a trial copy. The
+fix belongs with the flop-count rework of the sequencer and is listed as
+pending.
+
+4.3 Second interval kept to 77 cycles (open)
+--------------------------------------------
+A first interval of 77 cycles drops its pair, but a second one of 77 cycles
+was kept. ready reaches the fire flops directly, so the pair is fired and
+captured before the synchronised state shows the closing pulse, and the
+interval check never sees the second interval end. With random phase the
+first interval is kept to about 1.530 us and the second to 1.554 us (ready
+12 ns after the closing pulse) or 1.560 us (5.6 ns), which adds about
+0.0012 to the ones fraction for a mean of 500 ns. In a trial copy the
+capture was held off when the count, plus the one or two rising edges that
+the closing state still needs to pass the synchroniser, passed 76, and the
+counter kept running through fire while the state was 11. The bench then
+read no failure. This is pending with 4.2.
+
 5. Benches
 ==========
 
@@ -249,6 +273,22 @@ trial with 0.1 ns steps resolved in 1 ns. Gear integration with 1 ns steps
 damps a growing mode whose time constant is far shorter than the step, and
 a quiet latch gives the step control no reason to shrink. The fire source of
 each trial now carries breakpoints every 0.1 ns for 4 ns after its edge.
+
+5.4 Bench pairs out of step after a discard
+-------------------------------------------
+A first interval past the bound aborts the pair, and the third pulse can
+then open a new pair after the reset. The logic bench took the next pair
+once arm was high with state 00, which it saw before that pulse's state
+change, so the next pair's pulses were counted one place late and gave
+wrong bits. The bench now waits for two cycles armed with state 00 after a
+reset, so that such a pair is left to end first.
+
+5.5 $isunknown on a concatenation
+---------------------------------
+In Icarus 13, $isunknown of a concatenation of known single bits reads 1,
+so the reset test counted every cycle as unknown. The test takes the
+reduction XOR of the outputs instead, which is x for any x or z bit, and it
+reads unknowns when a capture flop loses its reset.
 
 6. Layout
 =========
