@@ -253,6 +253,15 @@ module logic_bench;
         pair(200.0, cycles_ns(78), PHASE_NS, 0, 0.0, "bound");
         expect_that(reference.too_long - earlier >= 6,
                     "bound: the reference dropped fewer than six pairs");
+
+        // at every phase, with the shortest other interval, so that ready
+        // can fire the latch before the interval's end is synchronised
+        for (int phase = 0; phase < 20; phase++) begin
+            pair(cycles_ns(76), 20.0, phase + 0.5, 1, 0.0, "bound phase");
+            pair(cycles_ns(77), 20.0, phase + 0.5, 0, 0.0, "bound phase");
+            pair(20.0, cycles_ns(76), phase + 0.5, 1, 0.0, "bound phase");
+            pair(20.0, cycles_ns(77), phase + 0.5, 0, 0.0, "bound phase");
+        end
     endtask
 
     task automatic fourth_pulse();

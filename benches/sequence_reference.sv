@@ -10,7 +10,7 @@ module sequence_reference #(
     parameter int  RESET    = 5,        // cycles of rst and az
     parameter int  LONGEST  = 76,       // cycles, longest kept interval
     parameter real IDLE_NS  = 4000.0,   // armed wait before a refresh
-    parameter int  REPORTED = 3000       // failures printed in full
+    parameter int  REPORTED = 200        // failures printed in full
 ) (
     input logic       clk,
     input logic       rst_n,
@@ -64,12 +64,25 @@ module sequence_reference #(
 
     realtime last_edge      = -1.0;
     realtime last_rise      = -1.0;
-    realtime phase_start    = -1.0;   // rising edge of the synchronised change
     realtime state_change   = -2.0;
     realtime ready_change   = -2.0;
     realtime decided_change = -2.0;
 
-    always @(state)   state_change   = $realtime;
+    // bridge state changes of the pair, as they reach the sequencer
+    realtime opened  = 0.0;
+    realtime swapped = 0.0;
+    realtime held    = 0.0;
+
+    always @(state) begin
+        state_change = $realtime;
+        case (state)
+            2'b01:   opened  = $realtime;
+            2'b11:   swapped = $realtime;
+            2'b10:   held    = $realtime;
+            default: ;
+        endcase
+    end
+
     always @(ready)   ready_change   = $realtime;
     always @(decided) decided_change = $realtime;
 
@@ -94,15 +107,15 @@ module sequence_reference #(
     // Sequence steps
     // ------------------------------------------------------------------------
 
-    // The closing state change reaches the synchronised state on the second
-    // rising edge after it. A second interval that passes LONGEST there
-    // drops the pair, even where ready fires the latch earlier.
-    function automatic int second_cycles();
-        realtime first_sample;
-        first_sample = last_rise + CLOCK_NS;
-        while (first_sample - CLOCK_NS > state_change)
-            first_sample = first_sample - CLOCK_NS;
-        return int'((first_sample + CLOCK_NS - phase_start) / CLOCK_NS);
+    // A state change reaches the synchronised state on the second rising
+    // edge after it. An interval that passes LONGEST there drops the pair,
+    // even where ready fires the latch before its end is synchronised.
+    function automatic realtime synchronised_at(input realtime change);
+        return last_rise + ($floor((change - last_rise) / CLOCK_NS) + 2.0) * CLOCK_NS;
+    endfunction
+
+    function automatic int interval_cycles(input realtime start, input realtime finish);
+        return int'((synchronised_at(finish) - synchronised_at(start)) / CLOCK_NS);
     endfunction
 
     task automatic end_pair();
@@ -152,7 +165,8 @@ module sequence_reference #(
         // fire on the first edge after ready, capture on the next
         if (waiting && fired && !captured) begin
             captured = 1'b1;
-            if (synchronised == 2'b11 && state == 2'b10 && second_cycles() > LONGEST)
+            if (state == 2'b10 && (interval_cycles(opened, swapped) > LONGEST ||
+                                   interval_cycles(swapped, held) > LONGEST))
                 too_long++;
             else if (decided) begin
                 valid_edges = 2;
@@ -215,7 +229,6 @@ module sequence_reference #(
         if (first_stage != synchronised) begin
             synchronised = first_stage;
             age          = 0;
-            phase_start  = $realtime;
         end
         first_stage = state;
     endtask

@@ -234,19 +234,21 @@ is low (a count_enable term of !arm) gives 5 cycles in a trial copy. The
 fix belongs with the flop-count rework of the sequencer and is listed as
 pending.
 
-4.3 Second interval kept to 77 cycles (open)
---------------------------------------------
+4.3 Interval of 77 cycles kept when fire comes first (open)
+----------------------------------------------------------
 A first interval of 77 cycles drops its pair, but a second one of 77 cycles
-was kept. ready reaches the fire flops directly, so the pair is fired and
-captured before the synchronised state shows the closing pulse, and the
-interval check never sees the second interval end. With random phase the
-first interval is kept to about 1.530 us and the second to 1.554 us (ready
-12 ns after the closing pulse) or 1.560 us (5.6 ns), which adds about
-0.0012 to the ones fraction for a mean of 500 ns. In a trial copy the
-capture was held off when the count, plus the one or two rising edges that
-the closing state still needs to pass the synchroniser, passed 76, and the
-counter kept running through fire while the state was 11. The bench then
-read no failure. This is pending with 4.2.
+was kept at every phase, and a first one of 77 cycles followed by a 20 ns
+second one was kept at 4 of 20 phases. ready reaches the fire flops
+directly, so the pair is fired and captured before the synchronised state
+shows the interval's end, and the interval check never sees it. With random
+phase the first interval is kept to about 1.530 us and the second to
+1.554 us (ready 12 ns after the closing pulse) or 1.560 us (5.6 ns), which
+adds about 0.0012 to the ones fraction for a mean of 500 ns. In a trial
+copy the capture was held off while an interval was open and its count,
+plus the one or two rising edges that its end still needs to pass the
+synchroniser, passed 76, and the counter kept running through fire while
+an interval was open. The bench then read no failure. This is pending with
+4.2.
 
 5. Benches
 ==========
