@@ -235,7 +235,7 @@ fix belongs with the flop-count rework of the sequencer and is listed as
 pending.
 
 4.3 Interval of 77 cycles kept when fire comes first (open)
-----------------------------------------------------------
+-----------------------------------------------------------
 A first interval of 77 cycles drops its pair, but a second one of 77 cycles
 was kept at every phase, and a first one of 77 cycles followed by a 20 ns
 second one was kept at 4 of 20 phases. ready reaches the fire flops

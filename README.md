@@ -50,8 +50,12 @@ The table below lists every row of the specification and the project's own rows.
 | preamp_stability_released (project) | at least 45 deg | 56.3 to 57.5 deg | tt_1v80_27 | met |
 | preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
 | model_bias, model_agreement and the stretch rows | | no model yet | | pending |
-| logic_failures, logic_checks, logic_reset | | no logic bench yet | | pending |
+| logic_failures | at most 0 | 1630 failed checks | reset of 6 cycles after a fired pair; intervals of 77 cycles kept when fire comes first | pending |
+| logic_checks | at least 1000 | 381717 checks | | met |
+| logic_reset | no unknown output | 0 cycles in 5497 | | met |
 | flow_route, flow_antenna, flow_derate, setup and hold slack | | no flow yet | | pending |
+
+The three logic rows come from `make logic` (signoff sim at tt_1v80_27) and not yet from a CI run. The sequencer bench and its rules are described in `doc/logic_bench.rst`.
 
 The drawn core is checked by `signoff run signoff/core.toml` in the same CI run, which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
 
@@ -81,6 +85,7 @@ The targets are listed below.
 | `make layout` | draws the core with Magic into `build/layout` |
 | `make core` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own ramp row and the layout fault) |
 | `make kit` | extracts every kit standard cell that the cells, benches and sequencer netlist use, so that decks simulate them with junction areas and inner wiring |
+| `make logic` | the sequencer bench around the model and the reset test, in Icarus with HOLDOFF = 1600 (`make logic-bench`, `make logic-reset`) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make test` | the CI check: the sequencer for the decks, the kit cells, the layout, the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/ticora.toml` |
 
@@ -90,4 +95,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_sl
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model and its rows, the sequencer's logic bench and OpenROAD flow, the model and logic faults, and the datasheet come next. Design notes, the review table and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model's rows, the sequencer's OpenROAD flow, the model fault and the datasheet come next. The logic bench finds two behaviours of the sequencer that differ from the plan's sequence (design notes 4.2 and 4.3), so logic_failures and the planted logic fault stay pending until the sequencer is corrected. Design notes, the review table and the range crossings are in `doc/`.
