@@ -182,8 +182,8 @@ module logic_bench;
         return count * CLOCK_NS;
     endfunction
 
-    // A pair kept for sure has both intervals within 75 cycles, and one
-    // dropped for sure has one past 77, whatever the phase.
+    // Whatever the phase, a pair is kept for sure with both intervals within
+    // 75 cycles, and dropped for sure with one of 78 cycles or more.
     function automatic int kept_for_sure(input real first_ns, input real second_ns);
         if (first_ns >= cycles_ns(78) || second_ns >= cycles_ns(78))
             return 0;

@@ -10,7 +10,7 @@ module sequence_reference #(
     parameter int  RESET    = 5,        // cycles of rst and az
     parameter int  LONGEST  = 76,       // cycles, longest kept interval
     parameter real IDLE_NS  = 4000.0,   // armed wait before a refresh
-    parameter int  REPORTED = 200        // failures printed in full
+    parameter int  REPORTED = 200       // failures printed in full
 ) (
     input logic       clk,
     input logic       rst_n,
@@ -29,6 +29,7 @@ module sequence_reference #(
 
     localparam int         IDLE  = int'(IDLE_NS / CLOCK_NS);
     localparam logic [1:0] ARMED = 2'b00;
+    localparam logic [1:0] HOLD  = 2'b10;
 
     typedef enum int {HOLDING_OFF, RESETTING, RELEASING, WAITING} step_t;
 
@@ -51,16 +52,16 @@ module sequence_reference #(
     // Reference state
     // ------------------------------------------------------------------------
 
-    step_t      step        = HOLDING_OFF;
-    int         cycles      = 0;    // in hold-off or reset
-    int         age         = 0;    // cycles since the synchronised state moved
-    logic [1:0] first_stage = ARMED;
+    step_t      step         = HOLDING_OFF;
+    int         cycles       = 0;      // in hold-off or reset
+    int         age          = 0;      // cycles since the synchronised state moved
+    logic [1:0] first_stage  = ARMED;
     logic [1:0] synchronised = ARMED;
-    logic       fired       = 1'b0;
-    logic       captured    = 1'b0;
-    int         valid_edges = 0;    // edges left with data_valid high
-    logic       fire_loose  = 1'b0; // fire not judged while it falls
-    logic       expect_data = 1'b0;
+    logic       fired        = 1'b0;
+    logic       captured     = 1'b0;
+    int         valid_edges  = 0;      // edges left with data_valid high
+    logic       fire_loose   = 1'b0;   // fire not judged while it falls
+    logic       expect_data  = 1'b0;
 
     realtime last_edge      = -1.0;
     realtime last_rise      = -1.0;
@@ -78,7 +79,7 @@ module sequence_reference #(
         case (state)
             2'b01:   opened  = $realtime;
             2'b11:   swapped = $realtime;
-            2'b10:   held    = $realtime;
+            HOLD:    held    = $realtime;
             default: ;
         endcase
     end
@@ -165,8 +166,8 @@ module sequence_reference #(
         // fire on the first edge after ready, capture on the next
         if (waiting && fired && !captured) begin
             captured = 1'b1;
-            if (state == 2'b10 && (interval_cycles(opened, swapped) > LONGEST ||
-                                   interval_cycles(swapped, held) > LONGEST))
+            if (state == HOLD && (interval_cycles(opened, swapped) > LONGEST ||
+                                  interval_cycles(swapped, held) > LONGEST))
                 too_long++;
             else if (decided) begin
                 valid_edges = 2;
@@ -218,7 +219,8 @@ module sequence_reference #(
                     else if (synchronised == ARMED && age >= IDLE) begin
                         refreshes++;
                         end_pair();
-                    end else if (synchronised != ARMED && age > LONGEST) begin
+                    end else if (synchronised != ARMED && synchronised != HOLD &&
+                                 age > LONGEST) begin
                         too_long++;
                         end_pair();
                     end
