@@ -91,8 +91,9 @@ the README's table of results.
        models put CI past 120 minutes.
      - high
      - HOLDOFF = 4 in the decks, said in their titles. The offset search
-       holds one ngspice process for its whole bisection.
-     - CI wall time in the README
+       holds one ngspice process for its whole bisection. The logic bench
+       and the reset test run the product's HOLDOFF = 1600 in Icarus.
+     - CI wall time in the README; logic_bench and logic_reset rows
      - met
 
 2. Findings of the review of the first cut
