@@ -23,6 +23,15 @@ set segments 4
 set warmup   500.0    ;# ns
 set length   [expr {$record / $segments}]
 
+# POWER_JOBS caps the segments that run at once, on a shared machine
+set jobs $segments
+if {[info exists ::env(POWER_JOBS)]} {
+    set jobs $::env(POWER_JOBS)
+    if {!([string is integer -strict $jobs] && $jobs >= 1)} {
+        error "power: POWER_JOBS='$jobs' is not a count"
+    }
+}
+
 set folder  $::env(SIGNOFF_DIR)
 set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set cells   [file join $root build rtl sequencer_cells.spice]
@@ -75,13 +84,27 @@ bclock clock_power 0 v=-v(clk)*i(vclk)
     set log [file join $folder segment$index.log]
     set status [file join $folder segment$index.status]
     file delete $status
-    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $status &
-    lappend runs [dict create index $index log $log status $status]
+    lappend runs [dict create index $index deck $deck log $log status $status]
 }
 
 # each run writes its exit status when it ends
-foreach run $runs {
-    while {![file exists [dict get $run status]]} {
+set waiting $runs
+set running {}
+while {$waiting ne {} || $running ne {}} {
+    set still {}
+    foreach run $running {
+        if {![file exists [dict get $run status]]} {
+            lappend still $run
+        }
+    }
+    set running $still
+    while {[llength $running] < $jobs && $waiting ne {}} {
+        set waiting [lassign $waiting run]
+        exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh \
+            [dict get $run deck] [dict get $run log] [dict get $run status] &
+        lappend running $run
+    }
+    if {$running ne {}} {
         after 2000
     }
 }
