@@ -25,16 +25,35 @@ module sequencer #(
     output logic       data_valid
 );
 
-    localparam int LONGEST = (HOLDOFF > IDLE) ? HOLDOFF : IDLE;
-    localparam int WIDTH   = $clog2(LONGEST + 1);
+    // The hold-off count takes phase as its top two bits, see below.
+    localparam int LONGEST = (IDLE - 1 > INTERVAL) ?
+                             ((IDLE - 1 > RESET - 1) ? IDLE - 1 : RESET - 1) :
+                             ((INTERVAL > RESET - 1) ? INTERVAL : RESET - 1);
+    localparam int WIDTH   = ($clog2(LONGEST + 1) > $clog2(HOLDOFF) - 2) ?
+                             $clog2(LONGEST + 1) : $clog2(HOLDOFF) - 2;
 
     localparam logic [1:0] ARMED = 2'b00;
+
+    logic holdoff, resetting, releasing;
+    logic fired, stop;
+    logic fire_rise, fire_fall, capture_rise, capture_fall;
+    logic go;
+
+    logic [WIDTH-1:0] count;
+    logic             count_clock, count_enable, count_clear, count_wrap;
 
     // ------------------------------------------------------------------------
     // Bridge state synchroniser
     // ------------------------------------------------------------------------
+    // Nothing reads phase until arm rises, which is RESET + 1 cycles after
+    // the hold-off at the earliest. During the hold-off the second stage
+    // therefore holds the top two bits of the count, so that the 1600 cycles
+    // need no more counter flops, and it takes state_meta again from the
+    // first cycle of reset.
 
     logic [1:0] state_meta, phase;
+
+    assign count_wrap = count_enable && (count == '1);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -42,7 +61,12 @@ module sequencer #(
             phase      <= ARMED;
         end else begin
             state_meta <= state;
-            phase      <= state_meta;
+            if (!enable)
+                phase <= ARMED;
+            else if (holdoff)
+                phase <= phase + count_wrap;
+            else
+                phase <= state_meta;
         end
 
     // ------------------------------------------------------------------------
@@ -50,11 +74,6 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // holdoff = no output high, reset = rst and az, release = az alone,
     // armed = arm. A pair ends in reset, so all-low only ever means hold-off.
-
-    logic holdoff, resetting, releasing;
-    logic fired, stop;
-    logic fire_rise, fire_fall, capture_rise, capture_fall;
-    logic go;
 
     assign holdoff   = !rst && !az && !arm;
     assign resetting = rst;
@@ -66,11 +85,8 @@ module sequencer #(
     // The counter restarts at each phase change. Its clock is gated off
     // from fire until the pair ends.
 
-    logic [WIDTH-1:0] count;
-    logic             count_clock, count_enable, count_clear;
-
     assign count_clear  = resetting && (count == WIDTH'(RESET - 1)) ||
-                          holdoff   && (count == WIDTH'(HOLDOFF - 1)) ||
+                          holdoff   && ({phase, count} == (WIDTH + 2)'(HOLDOFF - 1)) ||
                           releasing ||
                           arm && (phase != state_meta) ||
                           stop;
@@ -111,7 +127,7 @@ module sequencer #(
             az  <= 1'b0;
             arm <= 1'b0;
         end else if (holdoff) begin
-            if (count == WIDTH'(HOLDOFF - 1)) begin
+            if ({phase, count} == (WIDTH + 2)'(HOLDOFF - 1)) begin
                 rst <= 1'b1;
                 az  <= 1'b1;
             end
