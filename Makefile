@@ -11,21 +11,32 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|
 RTL     := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM   := build/rtl/sequencer_cosim.vvp
 CELLS   := build/rtl/sequencer_cells.spice
+ROUTED  := build/flow/results/sky130hd/sequencer/holdoff4/6_final.v
 KIT     := build/kit/sky130_fd_sc_hd.spice
 USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(CELLS)
 
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl kit layout sim mc crossings test corner-check core
+.PHONY: all rtl kit layout flow sim mc crossings test corner-check core
 
 all: rtl kit
 
 # ----------------------------------------------------------------------------
+# OpenROAD flow of the sequencer
+# ----------------------------------------------------------------------------
+# flow/flow.tcl runs the stock flow on sky130hd into build/flow and prints
+# the figures of the flow bench. The product build has HOLDOFF = 1600.
+
+flow:
+	tclsh flow/flow.tcl
+
+# ----------------------------------------------------------------------------
 # Sequencer for the decks, HOLDOFF = 4 cycles
 # ----------------------------------------------------------------------------
-# d_cosim runs the RTL in Icarus. The power bench takes the Yosys netlist in
-# sky130_fd_sc_hd cells, written as SPICE by tcl/netlist.tcl.
+# d_cosim runs the RTL in Icarus. The power bench takes the routed netlist
+# of a HOLDOFF = 4 build of the flow, which holds the clock tree, written
+# as SPICE in sky130_fd_sc_hd cells by tcl/netlist.tcl.
 
 rtl: $(COSIM) $(CELLS)
 
@@ -33,19 +44,16 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s sequencer_cosim -P sequencer_cosim.HOLDOFF=4 $(RTL)
 
-build/rtl/sequencer_cells.json: rtl/clock_gate.sv rtl/sequencer.sv
+$(ROUTED): rtl/clock_gate.sv rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
+	tclsh flow/flow.tcl 4
+
+build/rtl/sequencer_cells.json: $(ROUTED)
 	@mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "\
+	TMPDIR=/tmp yosys -q -l build/rtl/read.log -p "\
 	    read_liberty -lib $(LIB_TT); \
-	    read_slang -D SYNTHESIS -G HOLDOFF=4 --top sequencer $^; \
-	    synth -top sequencer -flatten; \
-	    dfflibmap -liberty $(LIB_TT); \
-	    abc -liberty $(LIB_TT) -dont_use sky130_fd_sc_hd__lpflow_*; \
-	    opt_clean; \
-	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	    insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
-	    opt_clean; \
-	    tee -q -o build/rtl/synth_stat.txt stat -liberty $(LIB_TT); \
+	    read_verilog $<; \
+	    hierarchy -check -top sequencer; \
+	    tee -q -o build/rtl/cells_stat.txt stat -liberty $(LIB_TT); \
 	    write_json $@"
 
 $(CELLS): build/rtl/sequencer_cells.json tcl/netlist.tcl
@@ -128,7 +136,7 @@ doc/core.png: layout/render.py build/layout/core.gds
 # CI check
 # ----------------------------------------------------------------------------
 
-test: rtl kit layout
+test: rtl kit layout flow
 	tclsh tcl/tests/all.tcl
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)

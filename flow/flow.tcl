@@ -50,7 +50,24 @@ proc tail {path lines} {
 # ============================================================================
 # Stock flow
 # ============================================================================
-# Two cores, as the flow shares the machine with the simulations.
+# ORFS does not see a change to its configuration, so a build older than
+# any of these sources is removed and run again from synthesis.
+
+set sources [list flow/config.mk flow/sequencer.sdc rtl/clock_gate.sv rtl/sequencer.sv]
+set final   [file join $results 6_final.odb]
+if {[file exists $final]} {
+    foreach path $sources {
+        if {[file mtime [file join $root $path]] > [file mtime $final]} {
+            puts "flow: $path is newer than the $variant build, which starts again"
+            foreach folder {results logs reports objects} {
+                file delete -force [file join $work $folder $design]
+            }
+            break
+        }
+    }
+}
+
+# two cores, as the flow shares the machine with the simulations
 
 set log   [file join $work $variant.log]
 set start [clock seconds]
