@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
-# power.tcl   supply power with the synthesised sequencer
+# power.tcl   supply power with the routed sequencer
 # ----------------------------------------------------------------------------
-# Run by signoff as a command bench. The sequencer is its Yosys netlist in
-# sky130_fd_sc_hd cells before clock tree synthesis, so the clock source
-# drives every clock pin itself, and its power is counted with vdd's.
+# Run by signoff as a command bench. The sequencer is the routed netlist of
+# the flow's HOLDOFF = 4 build (tclsh flow/flow.tcl 4), taken after clock
+# tree synthesis and written in sky130_fd_sc_hd cells by make rtl. Its clock
+# tree draws from vdd, so supply_uw is vdd's power alone. The clk source
+# drives only the root buffer, and its own power is printed beside it.
 #
 # The 10 us record of arrivals at one pulse per microsecond (seed 1) is cut
 # into four segments of 2.5 us that run in parallel, each after its own
@@ -44,6 +46,35 @@ foreach path [list $library $cells] {
 ngspice::batch_init $folder
 
 # ----------------------------------------------------------------------------
+# Sequencer ports
+# ----------------------------------------------------------------------------
+# The flow leaves data as a wire from decision, which two ports of a SPICE
+# subcircuit cannot share, so the deck joins them outside when no cell of
+# the netlist drives data.
+
+set channel [open $cells]
+set text [read $channel]
+close $channel
+if {![regexp -line {^\.subckt\s+sequencer\s+(.*)$} $text -> ports]} {
+    error "power: $cells holds no subcircuit sequencer"
+}
+set expected {arm az clk data data_valid decided decision enable fire ready rst rst_n
+              state_0 state_1 vdd vss}
+if {[lsort $ports] ne [lsort $expected]} {
+    error "power: the sequencer's ports are '$ports'"
+}
+set data_node data
+if {![regexp -line {^x\S*\s.*\mdata\M} $text]} {
+    set data_node decision
+}
+set nodes [list state_0 state0 state_1 state1 vss 0 data $data_node]
+set instance "xsequencer"
+foreach port $ports {
+    append instance " " [expr {[dict exists $nodes $port] ? [dict get $nodes $port] : $port}]
+}
+append instance " sequencer"
+
+# ----------------------------------------------------------------------------
 # Segments
 # ----------------------------------------------------------------------------
 
@@ -60,7 +91,7 @@ for {set index 0} {$index < $segments} {incr index} {
     set stop [expr {$warmup + $length}]
     set deck [file join $folder segment$index.cir]
     deck::write $deck \
-        "power segment $index, sequencer in kit cells, HOLDOFF = 4 cycles" \
+        "power segment $index, routed sequencer in kit cells, HOLDOFF = 4 cycles" \
         $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root {supplies.inc} \
         [deck::spad_pwl $shifted] \
         ".include $library
@@ -69,9 +100,8 @@ for {set index 0} {$index < $segments} {incr index} {
 vclk    clk    0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 vrst_n  rst_n  0 pwl(0 0 30n 0 30.2n {vdd})
 venable enable 0 {vdd}
-xsequencer clk rst_n enable state0 state1 ready decision decided
-+ arm rst az fire data data_valid vdd 0 sequencer
-cload_data       data       0 10f
+$instance
+cload_data       $data_node 0 10f
 cload_data_valid data_valid 0 10f
 
 bclock clock_power 0 v=-v(clk)*i(vclk)
@@ -136,7 +166,7 @@ foreach run $runs {
     }
     set current [ngspice::measure $text vdd_current]
     set clock_w [ngspice::measure $text clock_w]
-    set total [expr {$total + (-$current * $vdd + $clock_w) / $segments}]
+    set total [expr {$total - $current * $vdd / $segments}]
     set clock [expr {$clock + $clock_w / $segments}]
     set valid [expr {$valid + [ngspice::measure $text valid_cycles] / ($vdd * 20e-9)}]
 }
@@ -145,7 +175,6 @@ if {$failed ne {}} {
 }
 
 puts [format "supply_uw = %.2f" [expr {$total * 1e6}]]
-puts [format "clock_uw = %.2f" [expr {$clock * 1e6}]]
-puts [format "vdd_uw = %.2f" [expr {($total - $clock) * 1e6}]]
+puts [format "clock_source_uw = %.2f" [expr {$clock * 1e6}]]
 puts [format "decided_pairs = %.0f" $valid]
 puts "arrivals = [llength $times]"
