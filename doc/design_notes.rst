@@ -224,6 +224,31 @@ added two cycles and gave 51 ns of latency at typical. fire now follows
 ready alone, which was the plan's intent, and latency is 21 to 29 ns at
 typical.
 
+4.2 Hold-off count two flops over the plan
+------------------------------------------
+The 1600-cycle hold-off needs an 11-bit count, and with the shared counter
+sized for it the sequencer had 22 flops, 11 of them on the free-running
+clock. The counter now has nine bits, and during the hold-off the second
+stage of the state synchroniser holds the top two bits of the count.
+Nothing reads that stage until arm rises, at least six cycles after the
+hold-off ends, and it takes the first stage's value again from the first
+cycle of reset. The product has 20 flops, 11 of them on the free-running
+clock. The old and new RTL were run side by side in Icarus on random inputs
+and compared at every nanosecond, for 40 ms at HOLDOFF = 1600 and 4 ms each
+at HOLDOFF = 4, 20 and 600, and their outputs never differed.
+
+4.3 Clock tree power of the stock CTS settings
+----------------------------------------------
+With the stock settings TritonCTS built two levels of clkbuf_16 on each of
+three nets (the clock into the gate, the register net that it split off,
+and the gated clock), with two delay buffers to match the gate's latency.
+OpenSTA put the clock network at 127 uW at typical for 20 flops, where the
+plan allows about 45 uW for the whole sequencer. The flow now offers only
+clkbuf_1 and clkbuf_2, takes the gate as a plain sink and adds no dummy
+loads. Six clkbuf_2 cells remain, and OpenSTA's estimate is 25 uW. The
+gated counter's clock then comes about 0.5 ns after the other flops' clock,
+and the hold repair covers the paths between them.
+
 5. Benches
 ==========
 
@@ -249,6 +274,14 @@ trial with 0.1 ns steps resolved in 1 ns. Gear integration with 1 ns steps
 damps a growing mode whose time constant is far shorter than the step, and
 a quiet latch gives the step control no reason to shrink. The fire source of
 each trial now carries breakpoints every 0.1 ns for 4 ns after its edge.
+
+5.4 A port that is a wire
+-------------------------
+The routed sequencer leaves data as a wire from decision. tcl/netlist.tcl
+names each net once, so the data port of the SPICE subcircuit had nothing
+inside it, and data would have floated in the power deck. The power bench
+now joins data to decision outside the subcircuit whenever no cell drives
+data.
 
 6. Layout
 =========

@@ -45,6 +45,15 @@ export CTS_ARGS = -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
                   -no_insertion_delay -dont_use_dummy_load -repair_clock_nets
 
 # ============================================================================
+# Ports
+# ============================================================================
+# buffer_ports picked clkdlybuf4s15_1, a slow and weak delay cell, for every
+# port. fire, rst, az and arm drive the analog core, and the decks model each
+# of them behind a buf_2.
+
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# ============================================================================
 # Floorplan
 # ============================================================================
 

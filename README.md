@@ -14,7 +14,7 @@ Ticora is the entropy front end of a microcontroller's true random number genera
                                       vref --------+---------+-> comparator
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The core is drawn as one cell by `layout/core.tcl`, and every row of the specification runs on its extracted netlist. The receiver and the bias stay schematics. The sequencer is synthesisable SystemVerilog in `rtl/`.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The core is drawn as one cell by `layout/core.tcl`, and every row of the specification runs on its extracted netlist. The receiver and the bias stay schematics. The sequencer is synthesisable SystemVerilog in `rtl/`, and `flow/flow.tcl` takes it through the stock OpenROAD flow on sky130hd.
 
 | Block | Ports | Content |
 |---|---|---|
@@ -24,7 +24,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 | bridge | vdd vss pulse arm rst vref top p n state1 state0 ready | three sky130_fd_sc_hd__dfrtp_1 flops clocked by pulse, kit delay and decoding cells with matched start and end paths, LVT switches S1 to S4, reset and dump, ready replica |
 | capacitor | p n | four 1 pF cap_mim_m3_1 units, P on the top plate |
 | comparator | vdd vss p n az fire decision decided | LVT PMOS preamp on res_high_po loads with a damped common-mode loop, gain 13 to 15, output offset storage on MIM, StrongARM, SR latch |
-| sequencer | clk rst_n enable state ready decision decided arm rst az fire data data_valid | hold-off, reset and auto-zero, interval discard, fire and capture, idle refresh |
+| sequencer | clk rst_n enable state ready decision decided arm rst az fire data data_valid | hold-off, reset and auto-zero, interval discard, fire and capture, idle refresh; 20 flops, 11 on the free-running clock and a 9-bit counter behind sky130_fd_sc_hd__dlclkp_1 |
 
 ## 2 Results
 
@@ -42,7 +42,7 @@ The table below lists every row of the specification and the project's own rows.
 | saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met |
 | startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met |
 | bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met |
-| power | at most 200 uW | 155.1 uW (clock source 0.9 uW) | tt_1v80_27 | met |
+| power | at most 200 uW | 155.1 uW before the routed sequencer; the routed netlist has not been through a CI run yet | tt_1v80_27 | met |
 | count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met |
 | count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met |
 | bridge_skew (project) | at most 0.5 ns | 0.014 to 0.020 ns | tt_1v80_27 | met |
@@ -51,7 +51,12 @@ The table below lists every row of the specification and the project's own rows.
 | preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
 | model_bias, model_agreement and the stretch rows | | no model yet | | pending |
 | logic_failures, logic_checks, logic_reset | | no logic bench yet | | pending |
-| flow_route, flow_antenna, flow_derate, setup and hold slack | | no flow yet | | pending |
+| flow_route, flow_antenna | no violation | 0 and 0 | | met |
+| flow_derate | at least 5% | 5.00%, read back from the timing | | met |
+| setup_slow, hold_slow | at least 0 ns | 3.304 and 0.807 ns | | met |
+| setup_fast, hold_fast | at least 0 ns | 5.106 and 0.168 ns | | met |
+
+The flow rows come from `make flow`, which times the routed sequencer with the kit's ss_n40C_1v60 and ff_100C_1v95 views, and the power row from `signoff sim signoff/ticora.toml power --corner tt_1v80_27` on the routed netlist. Neither has been through a CI run yet.
 
 The drawn core is checked by `signoff run signoff/core.toml` in the same CI run, which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
 
@@ -82,12 +87,13 @@ The targets are listed below.
 | `make core` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own ramp row and the layout fault) |
 | `make kit` | extracts every kit standard cell that the cells, benches and sequencer netlist use, so that decks simulate them with junction areas and inner wiring |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
-| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout, the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/ticora.toml` |
+| `make flow` | the sequencer (HOLDOFF = 1600) through the stock OpenROAD flow on sky130hd into `build/flow`, with its violations, derate and slack |
+| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout, the flow, the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/ticora.toml` |
 
 ## 4 Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model and its rows, the sequencer's logic bench and OpenROAD flow, the model and logic faults, and the datasheet come next. Design notes, the review table and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model and its rows, the sequencer's logic bench and reset test, the model and logic faults, and the datasheet come next. Design notes, the review table and the range crossings are in `doc/`.
