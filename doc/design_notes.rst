@@ -232,7 +232,7 @@ added two cycles and gave 51 ns of latency at typical. fire now follows
 ready alone, which was the plan's intent, and latency is 21 to 29 ns at
 typical.
 
-4.2 Reset one cycle long after a fired pair (open)
+4.2 Reset one cycle long after a fired pair
 --------------------------------------------------
 The logic bench found rst and az high for 6 cycles after every pair that
 fired, against 5 after hold-off, an idle refresh or a discard. The shared
@@ -242,7 +242,7 @@ is low (a count_enable term of !arm) gives 5 cycles in a trial copy. The
 fix belongs with the flop-count rework of the sequencer and is listed as
 pending.
 
-4.3 Interval of 77 cycles kept when fire comes first (open)
+4.3 Interval of 77 cycles kept when fire comes first
 -----------------------------------------------------------
 A first interval of 77 cycles drops its pair, but a second one of 77 cycles
 was kept at every phase, and a first one of 77 cycles followed by a 20 ns

@@ -83,14 +83,16 @@ module sequencer #(
     // Shared counter on a gated clock
     // ------------------------------------------------------------------------
     // The counter restarts at each phase change. Its clock is gated off
-    // from fire until the pair ends.
+    // while fire is high in hold, and runs through reset and through fire in
+    // an open interval, so that the reset lasts RESET cycles after a fired
+    // pair and an interval's bound is still counted.
 
     assign count_clear  = resetting && (count == WIDTH'(RESET - 1)) ||
                           holdoff   && ({phase, count} == (WIDTH + 2)'(HOLDOFF - 1)) ||
                           releasing ||
                           arm && (phase != state_meta) ||
                           stop;
-    assign count_enable = !enable || count_clear || !fire;
+    assign count_enable = !enable || count_clear || !fire || !arm || phase[0];
 
     clock_gate counter_gate (
         .clock   (clk),
@@ -151,7 +153,16 @@ module sequencer #(
     // captures decided; decision itself is held by the comparator's own
     // latch until the next fire.
 
-    assign go = ready && arm;
+    // ready can fire and capture a pair before the synchronised state shows
+    // the end of its last interval. The capture is held off when that
+    // interval, with the one or two edges it still needs to pass the
+    // synchroniser, runs past INTERVAL.
+
+    logic late;
+
+    assign go   = ready && arm;
+    assign late = phase[0] &&
+                  int'(count) + ((state_meta != phase) ? 1 : 2) > INTERVAL;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -159,7 +170,7 @@ module sequencer #(
             capture_rise <= 1'b0;
         end else begin
             fire_rise    <= go;
-            capture_rise <= go && fire_fall && !fire_rise && decided;
+            capture_rise <= go && fire_fall && !fire_rise && decided && !late;
         end
 
     always_ff @(negedge clk or negedge rst_n)
@@ -168,7 +179,7 @@ module sequencer #(
             capture_fall <= 1'b0;
         end else begin
             fire_fall    <= go;
-            capture_fall <= go && fire_rise && !fire_fall && decided;
+            capture_fall <= go && fire_rise && !fire_fall && decided && !late;
         end
 
     assign fire       = fire_rise || fire_fall;
