@@ -137,7 +137,7 @@ bits: corner-check kit layout
 
 LOGIC_OUT := build/signoff/logic
 
-logic: logic-bench logic-reset
+logic: logic-bench logic-reset flow
 
 logic-bench: kit
 	@signoff sim $(CONFIG) logic_bench --corner tt_1v80_27 --out $(LOGIC_OUT)/bench; \

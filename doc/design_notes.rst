@@ -238,9 +238,9 @@ The logic bench found rst and az high for 6 cycles after every pair that
 fired, against 5 after hold-off, an idle refresh or a discard. The shared
 counter's clock is gated while fire is high, and fire stays high for the
 first cycle of the reset, so that cycle is not counted. Counting while arm
-is low (a count_enable term of !arm) gives 5 cycles in a trial copy. The
-fix belongs with the flop-count rework of the sequencer and is listed as
-pending.
+is low (a count_enable term of !arm) gives 5 cycles. The counter now also
+counts while arm is low and while fire is high, and the logic bench reads
+no failure.
 
 4.3 Interval of 77 cycles kept when fire comes first
 -----------------------------------------------------------
@@ -255,8 +255,9 @@ adds about 0.0012 to the ones fraction for a mean of 500 ns. In a trial
 copy the capture was held off while an interval was open and its count,
 plus the one or two rising edges that its end still needs to pass the
 synchroniser, passed 76, and the counter kept running through fire while
-an interval was open. The bench then read no failure. This is pending with
-4.2.
+an interval was open. The sequencer now does both (the late term of its
+capture flops), and with 4.2 the logic bench reads 0 failures in 379267
+checks (signoff sim logic_bench).
 
 4.4 Hold-off count two flops over the plan
 ------------------------------------------
@@ -332,6 +333,20 @@ names each net once, so the data port of the SPICE subcircuit had nothing
 inside it, and data would have floated in the power deck. The power bench
 now joins data to decision outside the subcircuit whenever no cell drives
 data.
+
+5.7 An undecided trial in the model's offset search
+---------------------------------------------------
+In CI's model_bits runs at ss_1v62_m40, sample 3 stopped with no decision
+in its third offset trial, 0.5 mV from the flip point, so model_bias had no
+value there and the latch fault could catch nothing. Read at more times,
+the latch had decided 11 ns after fire rose, where the search read it at
+14 ns in its first trial and gave the third no more time. Each trial now
+holds fire for 32 ns and reads at 30 ns. A trial still undecided then,
+inside a bracket of two decided levels, lies within the latch's resolving
+window, and its level is taken as the flip point; outside a bracket it
+stays an error. The same sample then read 0.625 mV. The search now steps
+by 2 mV to 24 mV, so that the planted latch fault (-8 to -14 mV) is
+measured rather than stopping the search at its old 8 mV end.
 
 6. Layout
 =========

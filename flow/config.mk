@@ -53,6 +53,13 @@ export CTS_ARGS = -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
 
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# Pins on the left and right edges sat on met3 beside the met3 of the
+# power grid's via stacks, and the detailed router took 29 passes and
+# 5.5 minutes to clear their spacing. On the top and bottom edges they are
+# on met2, and the route is clean after a few passes in 20 s.
+
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # ============================================================================
 # Floorplan
 # ============================================================================

@@ -13,17 +13,17 @@ namespace eval ::blocks {
     variable settle     30.0     ;# closing pulse to the residue reading
 
     # offset trials, ns within a trial
-    variable trial      100.0
+    variable trial      120.0
     variable fire       85.0     ;# about four preamp time constants
-    variable width      16.0
-    variable read       14.0     ;# fire rising to the decision reading
-    variable trials     12       ;# fire slots in the deck
+    variable width      32.0
+    variable read       30.0     ;# fire rising to the decision reading
+    variable trials     16       ;# fire slots in the deck
     variable fine       10       ;# breakpoints after a fire edge
     variable spacing    0.4      ;# ns between them
 
     # offset search, V
-    variable step       1.0e-3   ;# from 0 until the decision changes
-    variable widest     8.0e-3
+    variable step       2.0e-3   ;# from 0 until the decision changes
+    variable widest     24.0e-3  ;# the healthy core flips within 4 mV
     variable resolution 0.25e-3
     variable drive      1k       ;# N drive resistor
 
@@ -254,12 +254,26 @@ proc ::blocks::Swap {channel log vdd} {
     }
     set low  [expr {min($level, $next)}]
     set high [expr {max($level, $next)}]
-    set flip [flip::search $decide $low $high $resolution]
+    set ::blocks::bracketed 1
+    try {
+        set flip [flip::search $decide $low $high $resolution]
+    } trap {BLOCKS BALANCED} {message options} {
+        set flip [lindex [dict get $options -errorcode] 2]
+    } finally {
+        set ::blocks::bracketed 0
+    }
 
     dict create residue $residue flip $flip trials $::blocks::slot
 }
 
-# A decision already taken at a drive level is reused.
+# A decision already taken at a drive level is reused. At ss_1v62_m40 the
+# latch took 11 ns to decide 0.5 mV from its flip point, so each trial
+# leaves it 30 ns. A trial still undecided then, inside a bracket of two
+# decided levels, is balanced within the latch's own resolving window, and
+# its level is taken as the flip. Outside a bracket, no decision is an
+# error.
+variable ::blocks::bracketed 0
+
 proc ::blocks::Trial {channel log vdd hold plate level} {
     variable trial
     variable trials
@@ -281,6 +295,10 @@ proc ::blocks::Trial {channel log vdd hold plate level} {
 
     set decided [Find $channel $log decided_$slot v(decided) $time]
     if {$decided < $vdd / 2.0} {
+        if {$::blocks::bracketed} {
+            return -code error -errorcode [list BLOCKS BALANCED $level] \
+                "blocks: the comparator is balanced at [expr {$level * 1e3}] mV"
+        }
         error "blocks: no decision in offset trial $slot at [expr {$level * 1e3}] mV"
     }
     set bit [expr {[Find $channel $log decision_$slot v(decision) $time] > $vdd / 2.0 ? 1 : 0}]
