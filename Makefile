@@ -198,7 +198,16 @@ plots: $(VENV)/bin/python doc/plots.py doc/core.png
 # CI check
 # ----------------------------------------------------------------------------
 
-test: rtl kit layout flow
+# The builds run side by side, the flows on two cores each. The drawn
+# core's checks run on a core or two beside the main configuration, and
+# their output follows it.
+
+test:
+	$(MAKE) -j4 rtl kit layout flow
 	tclsh tcl/tests/all.tcl
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); main=$$?; \
+	wait $$core; status=$$?; \
+	echo; echo "== signoff run signoff/core.toml"; cat build/core_signoff.log; \
+	[ $$main -eq 0 ] && [ $$status -eq 0 ]

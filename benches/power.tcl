@@ -12,6 +12,10 @@
 # 500 ns of hold-off, reset and auto-zero outside the averaging window. One
 # transient of the whole record took 25 minutes on one core, most of it in
 # the kit cells.
+#
+# The segments run at reltol 1e-3, against 1e-4 for the rows that decide
+# pairs. The average supply current of 300 to 500 ns of segment 0 moved by
+# 0.15% (94.60 against 94.74 uA), and the run took 0.59 of the time.
 
 set root [pwd]
 source [file join $root tcl ngspice.tcl]
@@ -106,7 +110,7 @@ cload_data_valid data_valid 0 10f
 
 bclock clock_power 0 v=-v(clk)*i(vclk)
 .save i(vdd) v(clock_power) v(data_valid)
-.options method=gear klu
+.options method=gear klu reltol=1e-3
 .tran 1n ${stop}n
 .meas tran vdd_current  avg i(vdd)         from=${warmup}n to=${stop}n
 .meas tran clock_w      avg v(clock_power) from=${warmup}n to=${stop}n
