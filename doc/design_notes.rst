@@ -284,6 +284,23 @@ loads. Six clkbuf_2 cells remain, and OpenSTA's estimate is 25 uW. The
 gated counter's clock then comes about 0.5 ns after the other flops' clock,
 and the hold repair covers the paths between them.
 
+4.6 Detailed route of 29 passes
+-------------------------------
+The flow of the product sequencer took 385 s, 334 s of it in the detailed
+router, which cleared its last met3 spacing violations only after 29
+passes. ORFS had put the pins of the left and right edges on met3, each
+beside the met3 of a via stack of the power grid. The pins now go on the
+top and bottom edges, on met2, and the route is clean after a few passes:
+the flow takes 72 s, with the same route and antenna counts and slack
+within 0.04 ns.
+
+4.7 ORFS under a parallel make
+------------------------------
+Run from make -j4, the flow stopped at once with no rule for
+2_1_floorplan.sdc, because ORFS's own make took the caller's job server.
+flow/flow.tcl now drops the caller's make flags, so ORFS runs its stages in
+order on its two cores while the other builds run beside it.
+
 5. Benches
 ==========
 

@@ -93,7 +93,12 @@ proc ::flow::main {root holdoff} {
         }
     }
 
-    # two cores, as the flow shares the machine with the simulations
+    # two cores, as the flow shares the machine with the simulations. ORFS's
+    # stages run one at a time: under the jobs of a parallel make it found
+    # no rule for 2_1_floorplan.sdc, so the caller's make flags are dropped.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+        unset -nocomplain ::env($name)
+    }
     set log   [file join $work $variant.log]
     set start [clock seconds]
     set make  [list make -C $::env(FLOW_HOME) \
