@@ -11,8 +11,8 @@ Ticora design review findings
 
 The plan was reviewed before design work, by reading and hand calculation.
 Each finding is listed below with its failing case, its severity, the fix
-taken and the test or run that covers it. Status is as of the runs named in
-the README's table of results.
+taken and the test or run that covers it. Status is as of CI's run of 9901138,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +31,31 @@ the README's table of results.
      - The sequencer drops rst one cycle before az. The plate reset is an
        nfet_01v8_lvt of 2 um, 2.1 kohm at ss_1v62_m40.
      - pair bench, every test pair after a 1500/20 ns and a 20/1500 ns pair
-     - met at typical and ss; the model memory term is pending
+     - met at every corner on the extracted core; the model takes the
+       memory term as zero, since S2 holds N on vref through the reset
    * - DR2
      - Loading P to match the bottom plate N gave 2.1% gain error.
      - medium
      - P is the MIM top plate and carries only S1, S4, its reset switch and
        the preamp gate. Cn is left free (55 fF estimated wire load).
      - function rows; model_agreement
-     - schematic only; layout pending
+     - met on the extracted core (Cp 17.5 fF, Ctop 10.1 fF in the model's
+       split); the wiring is above the plan's aim, listed as pending
    * - DR3
      - The latency budget took ready at its shortest.
      - medium
      - ready comes from replica sections of res_high_po and MIM. fire is
        taken from ready alone, on the first edge of either polarity.
      - latency row, closing pulse stepped over the clock period
-     - see the README's table
+     - met, 19.2 to 33.3 ns
    * - DR4
      - The offset budget used the typical current at the 85 C row.
      - high
      - Budget held at 85 C in mV. The preamp gain is 5.3 to 6.3 rather
        than 12, so the latch offset is divided by less than planned.
+       The gain is now 13.4 to 14.9 (DR11).
      - offset row, 20 samples at 1.62 V, -40 C and 85 C
-     - see the README's table
+     - met, -6.56 to +6.19 ns
    * - DR5
      - A start-up bench that compared two times of one transient passed a
        reference stuck at zero.
@@ -61,21 +64,22 @@ the README's table of results.
        DC supply with nodesets. A dead reference reads 1000% by
        construction, and the start-up branch current is printed at 80 us.
      - startup row at every corner; the start-up fault
-     - met; the planted fault is pending
+     - met; the fault is caught (99.999% at tt)
    * - DR6
      - The 1500/1450 ns pair had no margin.
      - high
      - Gain error 0.4% at typical from the pair residues. Source output
        current lost at full swing is under 0.1% at every corner.
      - function rows at 1450 ns; saturation row
-     - met on the schematic
+     - met on the extracted core
    * - DR7
      - The bias formula had the wrong sign and lacked the truncation factor,
        the skew and the output conductance.
      - medium
-     - The corrected formula is the model's; the model is not built yet.
+     - The corrected formula is the model's, with the output conductance,
+       and the skew carried in the swap charge.
      - model_bias, model_agreement
-     - pending
+     - met (0.4924 to 0.5122; 0.28 ns)
    * - DR8
      - 40 free-running flops take about 112 uW of clock power, and a pre-CTS
        netlist lets the clk source drive the clock pins.
@@ -101,7 +105,7 @@ the README's table of results.
 
 The first cut was read again with its netlists, decks and CI figures, and
 the revised plan was reviewed by reading and hand calculation. Each finding
-is listed below as before. Status is as of the runs named in the README.
+is listed below as before. Status is as of CI's run of 9901138.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +127,7 @@ is listed below as before. Status is as of the runs named in the README.
        cell types with the same loads.
      - count rows (20 samples at 1.62 V, -40 C and 85 C), bridge_skew at
        every corner, offset row
-     - see the README's table
+     - met, one change a pulse in 40 of 40 runs, skew at most 0.022 ns
    * - DR11
      - The offset after auto-zero had a sigma of 6.7 ns at 85 C, so a draw
        of 20 samples failed about one time in three.
@@ -148,7 +152,7 @@ is listed below as before. Status is as of the runs named in the README.
        the loop had 34 to 41 degrees, so a 25 x 25 um MIM now damps the
        load midpoint.
      - preamp_stability and preamp_stability_released rows at every corner
-     - see the README's table
+     - met, 56.3 to 59.1 degrees
    * - DR14
      - Leaf-by-leaf layout leaves the wiring of P, N and top as estimates.
      - medium
@@ -157,7 +161,7 @@ is listed below as before. Status is as of the runs named in the README.
        its extraction.
      - signoff/core.toml (DRC, LVS, extraction); every row of
        signoff/ticora.toml
-     - see the README's table
+     - met; both configurations end SIGNOFF PASS
    * - DR15
      - The kit's SPICE cells carry no junction areas.
      - medium
@@ -173,14 +177,14 @@ is listed below as before. Status is as of the runs named in the README.
      - p, n and top are ports of the core, labelled in its layout, so the
        model's offset search can run on the extracted core.
      - model_agreement
-     - ports done; the model is pending
+     - met, 0.148 to 0.280 ns
    * - DR17
      - The CI budget left out the new rows and configurations.
      - medium
      - A short count bench in place of a mismatch pair row at both
        temperature ends. .ci/run prints its wall time.
      - CI wall time in the README
-     - see the README
+     - 1961 s at 9901138, 161 s over; listed as pending (ci_budget)
    * - DR18
      - The power bench drove the flops' clock pins from the ideal clk
        source, which takes back on each falling edge the charge that it
@@ -192,7 +196,7 @@ is listed below as before. Status is as of the runs named in the README.
        tree and the clock gate draw from vdd. supply_uw is vdd's power
        alone.
      - power row
-     - POWER_RESULT
+     - met, 175.1 uW with 0.08 uW from the clk source
 
 3. Offset draws
 ===============
@@ -240,7 +244,8 @@ its flip point.
      - +8.81
      - 13.8 to 14.5
 
-The sigma meets the aim of 3.5 ns in CI's draw at both ends, and the second
+CI's run of 9901138 gave the same figures for draw 1. The sigma meets the
+aim of 3.5 ns in CI's draw at both ends, and the second
 draw exceeds it at 85 C (3.82 ns), still with every sample within 9 ns of
 zero. Before the latch channel was reordered (design notes, section 3.12),
 the same two draws on the extracted core had means of -6.2 to -8.0 ns and
@@ -274,9 +279,9 @@ Two further cases were raised against the plan.
      - A signed start-up or agreement error passes any large negative error.
      - Held for the plan. error_pct is the magnitude of the difference,
        and a reference with no current reads 1000%. The agreement figure
-       must be a magnitude too, and stays pending with that rule until the
-       model exists.
-     - startup bench; model_agreement (pending)
+       must be a magnitude too, and flip_error_ns is one, with tcltest
+       cases of both signs.
+     - startup bench; model_agreement
 
 5. Faults found in design
 =========================
@@ -326,9 +331,9 @@ short note in the design notes.
    * - A kit flop of the counter took the falling clock edge of one pulse
        in one offset search at 1.62 V, 85 C.
      - medium
-     - An integration error at reltol=1e-3. Every bench of the main
-       configuration runs at reltol=1e-4, where the search counts and
-       finds its flip.
+     - An integration error at reltol=1e-3. Every bench that decides a
+       pair runs at reltol=1e-4, where the search counts and finds its
+       flip. Only the power segments run at 1e-3, as an average.
      - offset bench, 40 searches
    * - The common-mode loop of the preamp had 34 to 41 degrees with the
        latch side released.

@@ -28,47 +28,49 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification and the project's own rows. The figures come from the CI run of `.ci/run` on a clean clone of commit 0e25e3b, `signoff run signoff/ticora.toml`. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists.
+The table below lists every row of the specification and the project's own rows. The figures come from CI's run of `.ci/run` on a clean clone of commit 9901138, where `signoff run signoff/ticora.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists. The datasheet (`doc/datasheet.rst`) gives each figure's source and corner.
 
 | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|
-| function_typical | correct = 1 | 1 in 8 of 8 pairs | | met |
-| function_corners | correct = 1 | 1 in 24 of 24 pairs | | met |
-| function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met |
-| latency | at most 50 ns | 19.1 to 33.3 ns | ss_1v62_m40, phase 8 ns | met |
-| offset | -16 to 16 ns | -6.56 to +6.19 ns; mean -0.13 and +0.69 ns, sigma 2.43 and 3.00 ns at -40 and 85 C (run of a30ffaf below) | sample 19 at 85 C | met |
-| offset_raw (stretch) | none | -95.6 to +76.2 ns | | printed |
-| ramp | 0.34 to 0.36 V | 0.3440 V | tt_1v80_27 | met |
-| saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met |
-| startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met |
-| bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met |
-| power | at most 200 uW | 155.1 uW before the routed sequencer; the routed netlist has not been through a CI run yet | tt_1v80_27 | met |
-| count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met |
-| count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met |
-| bridge_skew (project) | at most 0.5 ns | 0.014 to 0.020 ns | tt_1v80_27 | met |
+| function_typical | correct = 1 | 1 in 8 of 8 pairs | | met, extracted |
+| function_corners | correct = 1 | 1 in 24 of 24 pairs | | met, extracted |
+| function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met, extracted |
+| latency | at most 50 ns | 19.2 to 33.3 ns | ss_1v62_m40, phase 8 ns | met, extracted |
+| offset | -16 to 16 ns | -6.56 to +6.19 ns; mean -0.13 and +0.69 ns, sigma 2.43 and 3.00 ns at -40 and 85 C | sample 19 at 85 C | met, extracted |
+| offset_raw (stretch) | none | -86.6 to +85.2 ns | | printed |
+| ramp | 0.34 to 0.36 V | 0.3440 V | tt_1v80_27 | met, extracted |
+| saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met, extracted |
+| startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met, schematic bias and source |
+| bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met, schematic bias |
+| power | at most 200 uW | 175.1 uW, routed sequencer with its clock tree | tt_1v80_27 | met, extracted |
+| model_bias | 0.48 to 0.52 | 0.4924 to 0.5122 in 60 runs | ss_1v62_m40 sample 19 | met, model |
+| model_bias_stretch (stretch) | 0.495 to 0.505 | 0.4924 to 0.5122, 12 of 60 outside | | printed |
+| model_correlation_stretch (stretch) | at most 0.01 | 0.00092 to 0.00124 | ff_1v98_85 sample 1 | printed, met |
+| model_agreement | at most 4 ns | 0.148 to 0.280 ns | ss_1v62_m40 | met, model against extracted |
+| logic_failures | at most 0 | 0 | | met |
+| logic_checks | at least 1000 | 379267 checks | | met |
+| logic_reset | no unknown output | 0 cycles | | met |
+| flow_route, flow_antenna | no violation | 0 and 0 | | met |
+| flow_derate | at least 5% | 5.00%, read back from the timing | | met |
+| setup_slow, hold_slow | at least 0 ns | 3.458 and 0.846 ns | | met |
+| setup_fast, hold_fast | at least 0 ns | 5.164 and 0.187 ns | | met |
+| count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met, extracted |
+| count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met, extracted |
+| bridge_skew (project) | at most 0.5 ns | 0.010 to 0.022 ns | tt_1v80_27 | met, extracted |
 | preamp_stability (project) | at least 45 deg | 56.7 to 59.1 deg | tt_1v80_27 | met |
 | preamp_stability_released (project) | at least 45 deg | 56.3 to 57.5 deg | tt_1v80_27 | met |
 | preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
-| model_bias, model_agreement and the stretch rows | | no model yet | | pending |
-| logic_failures | at most 0 | 1630 failed checks | reset of 6 cycles after a fired pair; intervals of 77 cycles kept when fire comes first | pending |
-| logic_checks | at least 1000 | 381717 checks | | met |
-| logic_reset | no unknown output | 0 cycles in 5497 | | met |
-| flow_route, flow_antenna | no violation | 0 and 0 | | met |
-| flow_derate | at least 5% | 5.00%, read back from the timing | | met |
-| setup_slow, hold_slow | at least 0 ns | 3.304 and 0.807 ns | | met |
-| setup_fast, hold_fast | at least 0 ns | 5.106 and 0.168 ns | | met |
+| model_bias_nominal (project) | 0.48 to 0.52 | 0.4966 to 0.5023 | ff_1v98_85 | met, model; from `signoff sim signoff/ticora.toml model_bits --samples 0` at 9901138, added after that CI run |
 
-The flow rows come from `make flow`, which times the routed sequencer with the kit's ss_n40C_1v60 and ff_100C_1v95 views, and the power row from `signoff sim signoff/ticora.toml power --corner tt_1v80_27` on the routed netlist. Neither has been through a CI run yet.
+The planted faults were all caught in the same run: the start-up injector removed (startup reads 99.999% at tt), the StrongARM's n input drawn without its LVT implant (model_bias reads 0.539 to 0.564 in all 60 runs), the discard bound one cycle short (1897 failed checks) and, in `signoff/core.toml`, the missing via3 on the bridge's P pin (caught by LVS). The latch fault is now aimed at model_bias_nominal, three runs in place of 60.
 
-The three logic rows come from `make logic` (signoff sim at tt_1v80_27) and not yet from a CI run. The sequencer bench and its rules are described in `doc/logic_bench.rst`.
-
-The drawn core is checked by `signoff run signoff/core.toml` in the same CI run, which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
+The drawn core is checked by `signoff run signoff/core.toml` in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
 
 ![Drawn core](doc/core.png)
 
-The offset row's figures above come from `signoff sim signoff/ticora.toml offset --corner tt_1v80_27` at commit a30ffaf, with CI's draw of samples; every other figure is from the CI run of 0e25e3b. In that CI run the offset row missed (-16.3 to -1.7 ns), because the extraction had moved the nominal flip point at 85 C from -0.2 to -6.2 ns. The rising fire coupled 1.1 fF more into the StrongARM's midn than into midp, and the latch channel now puts midp and midn between the driven az and azb tracks (section 3.12 of `doc/design_notes.rst`, section 3 of `doc/design_review.rst`).
+The offset's sigma of a second draw of samples (signoff's `--seed 2`, outside CI) is given in section 3 of `doc/design_review.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
-CI ran the whole check in 1823 s on 8 cores, 23 s over the plan's aim of 1800 s (see `signoff/pending`).
+CI ran the whole check in 1961 s on 8 cores, 161 s over the plan's aim of 1800 s. The spec check took 1322 s and the faults 528 s, nearly all of it the latch fault's 60 model runs on signoff's two cores, which the nominal row now replaces (see `signoff/pending`).
 
 ## 3 Use
 
@@ -90,10 +92,12 @@ The targets are listed below.
 | `make layout` | draws the core with Magic into `build/layout` |
 | `make core` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own ramp row and the layout fault) |
 | `make kit` | extracts every kit standard cell that the cells, benches and sequencer netlist use, so that decks simulate them with junction areas and inner wiring |
-| `make logic` | the sequencer bench around the model and the reset test, in Icarus with HOLDOFF = 1600 (`make logic-bench`, `make logic-reset`) |
+| `make logic` | the sequencer bench around the model and the reset test, in Icarus with HOLDOFF = 1600 (`make logic-bench`, `make logic-reset`), then the flow |
+| `make bits` | the model_bits bench at one corner without mismatch: the model's parameters from the extracted core, then `N` bits (default 10^6), with the ones fraction, the lag-1 autocorrelation, each parameter and its source, and the wall time |
+| `make plots` | the datasheet's curves from a values.csv of signoff (`VALUES`, `RUN` for the label) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make flow` | the sequencer (HOLDOFF = 1600) through the stock OpenROAD flow on sky130hd into `build/flow`, with its violations, derate and slack |
-| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout, the flow, the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/ticora.toml` |
+| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout and the flow side by side, the tcltest suite, then `signoff run` on `signoff/ticora.toml` with `signoff/core.toml` beside it |
 
 ## 4 Tools
 
@@ -101,4 +105,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_sl
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. The real-number model's rows, the sequencer's OpenROAD flow, the model fault and the datasheet come next. The logic bench finds two behaviours of the sequencer that differ from the plan's sequence (design notes 4.2 and 4.3), so logic_failures and the planted logic fault stay pending until the sequencer is corrected. Design notes, the review table and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification is open. The items left are layout matters (the ready replica's size, the StrongARM pair as a mirrored row, the plate wiring above the plan's aim) and the CI time. The datasheet is `doc/datasheet.rst`; design notes, the review table and the range crossings are in `doc/`.
