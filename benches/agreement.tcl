@@ -20,23 +20,8 @@ set first  200.0   ;# ns
 # Model
 # ----------------------------------------------------------------------------
 
-set channel [open $::env(SIGNOFF_NETLIST)]
-set netlist [read $channel]
-close $channel
-
-set deck [file join $folder model_parameters.cir]
-blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $vdd
-
-set log [open [file join $folder ngspice.log] w]
-set channel [ngspice::open]
-try {
-    ngspice::send $channel [ngspice::settings] $log
-    ngspice::send $channel "source $deck" $log
-    set parameters [blocks::measure $channel $log $vdd $::env(SIGNOFF_VREF) $netlist xdut.xcore]
-} finally {
-    ngspice::close $channel
-    close $log
-}
+set parameters [blocks::parameters $root $folder model_parameters $::env(SIGNOFF_HEADER) \
+    $::env(SIGNOFF_NETLIST) $vdd $::env(SIGNOFF_VREF)]
 set model [model::flip $root $folder $parameters $first]
 
 # ----------------------------------------------------------------------------

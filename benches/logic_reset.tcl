@@ -5,25 +5,7 @@
 set root [pwd]
 source [file join $root tcl icarus.tcl]
 
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-} else {
-    set folder [file join $root build logic reset]
-}
-file mkdir $folder
-
-set sources {
-    model/ticora_pkg.sv
-    model/ticora_model.sv
-    rtl/clock_gate.sv
-    rtl/sequencer.sv
-    benches/logic_reset.sv
-}
-
-set image [file join $folder logic_reset.vvp]
-set log   [file join $folder logic_reset.log]
-icarus::build $image logic_reset [lmap source $sources {file join $root $source}]
-set text [icarus::run $image $log]
+lassign [icarus::bench $root logic_reset {benches/logic_reset.sv} reset] text log
 set figures [icarus::figures $text {unknown_cycles cycles bits}]
 
 # A run that stopped short of its five pairs and three hold-offs has not

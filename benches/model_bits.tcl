@@ -19,23 +19,8 @@ set seed   1
 # Block simulations
 # ----------------------------------------------------------------------------
 
-set channel [open $::env(SIGNOFF_NETLIST)]
-set netlist [read $channel]
-close $channel
-
-set deck [file join $folder model_bits.cir]
-blocks::deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $vdd
-
-set log [open [file join $folder ngspice.log] w]
-set channel [ngspice::open]
-try {
-    ngspice::send $channel [ngspice::settings] $log
-    ngspice::send $channel "source $deck" $log
-    set parameters [blocks::measure $channel $log $vdd $::env(SIGNOFF_VREF) $netlist xdut.xcore]
-} finally {
-    ngspice::close $channel
-    close $log
-}
+set parameters [blocks::parameters $root $folder model_bits $::env(SIGNOFF_HEADER) \
+    $::env(SIGNOFF_NETLIST) $vdd $::env(SIGNOFF_VREF)]
 
 # ----------------------------------------------------------------------------
 # Model bits

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::blocks {
-    namespace export deck measure
+    namespace export deck measure parameters
 
     # swap pair, ns from the reset operating point
     variable release    5.0      ;# rst falls
@@ -357,4 +357,26 @@ proc ::blocks::measure {channel log vdd reference netlist_text path} {
         residue     [dict get $swap residue] \
         swing       $swing \
         trials      [dict get $swap trials]]
+}
+
+# One ngspice process on the netlist of this corner and sample, writing
+# its deck and log into folder
+proc ::blocks::parameters {root folder name header netlist_path vdd reference} {
+    set channel [open $netlist_path]
+    set netlist [read $channel]
+    close $channel
+
+    set path [file join $folder $name.cir]
+    deck $path $header $netlist_path $root $vdd
+
+    set log [open [file join $folder ngspice.log] w]
+    set channel [ngspice::open]
+    try {
+        ngspice::send $channel [ngspice::settings] $log
+        ngspice::send $channel "source $path" $log
+        return [measure $channel $log $vdd $reference $netlist xdut.xcore]
+    } finally {
+        ngspice::close $channel
+        close $log
+    }
 }

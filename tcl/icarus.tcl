@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::icarus {
-    namespace export build run figures
+    namespace export build run figures bench
 }
 
 # Compiles sources under top into image; options go to iverilog as they are
@@ -31,6 +31,30 @@ proc ::icarus::run {image log} {
         error "icarus: $image stopped ([string trim $message]), see $log"
     }
     return $text
+}
+
+# The sequencer around the model, with a bench's own sources after them
+variable ::icarus::sequencer {
+    model/ticora_pkg.sv
+    model/ticora_model.sv
+    rtl/clock_gate.sv
+    rtl/sequencer.sv
+}
+
+# Builds and runs top in signoff's run folder, or in build/logic/NAME when
+# run by make; returns the output and the log's path
+proc ::icarus::bench {root top sources name} {
+    variable sequencer
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        set folder [file join $root build logic $name]
+    }
+    file mkdir $folder
+    set image [file join $folder $top.vvp]
+    set log   [file join $folder $top.log]
+    build $image $top [lmap source [concat $sequencer $sources] {file join $root $source}]
+    list [run $image $log] $log
 }
 
 # ----------------------------------------------------------------------------
