@@ -173,7 +173,7 @@ with the transistors' (high R and C at ss, low at ff).
 Each row of the specification and each of the project's own rows is
 listed below with its limit and result. Unless a row says otherwise, the
 results come from CI's run of ``.ci/run`` on a clean clone of commit
-9901138 (``signoff run signoff/ticora.toml``, SIGNOFF PASS). Source
+a604577 (``signoff run signoff/ticora.toml``, SIGNOFF PASS). Source
 "extracted" means that the core was simulated from its extracted layout
 (Magic, capacitance only) with the receiver and the bias as schematics and
 every kit cell from its extracted layout. signoff's own table says "on the
@@ -335,8 +335,7 @@ drawn.
      - 0.48 to 0.52
      - 0.4966 to 0.5023
      - model
-     - every corner without mismatch; ``signoff sim signoff/ticora.toml
-       model_bits --samples 0`` at 9901138, first in CI after it
+     - every corner without mismatch
 
 The offset row's samples have a mean of -0.13 ns and a sigma of 2.43 ns at
 -40 C, and a mean of +0.69 ns and a sigma of 3.00 ns at 85 C. A second
@@ -357,7 +356,7 @@ extracted netlist) reads 0.3440 V at tt_1v80_27.
 ====================
 
 Supply power at tt_1v80_27 is 175.1 uW at one SPAD pulse per microsecond
-(CI's run of 9901138). The power bench runs the whole circuit on a seeded
+(CI's run of a604577). The power bench runs the whole circuit on a seeded
 10 us record of exponential arrivals (11 pulses, 3 decided pairs), cut
 into four segments of 2.5 us, each after its own 500 ns of hold-off, reset
 and auto-zero. The core is extracted and the sequencer is the routed
@@ -368,7 +367,7 @@ which moved the average current of a test window by 0.15% against 1e-4.
 
 Latency is measured from the closing SPAD pulse to data_valid, with the
 pulse stepped over one clock period in 2 ns steps. The table below gives
-its range at each corner (CI's run of 9901138, extracted core).
+its range at each corner (CI's run of a604577, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +413,8 @@ charge and the output conductance, and the bit from the sign of the residue
 plus the comparator's residual offset. The model_bits bench takes every
 parameter from short simulations of the extracted core at its own corner
 and sample. The parameters at each corner without mismatch are listed
-below (``signoff sim signoff/ticora.toml model_bits --samples 0`` at
-9901138, the same values as CI's agreement runs).
+below, from the model_bits runs of model_bias_nominal in CI's run of
+a604577.
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +507,7 @@ An idle wait beyond 200 cycles (4 us) repeats the reset and auto-zero, and
 enable or rst_n low aborts a pair. The logic bench (``doc/logic_bench.rst``)
 checks these rules against a reference written from the sequence, and the
 flow (``flow/flow.tcl``) takes the sequencer through ORFS on sky130hd in
-77 s in CI's run of 9901138. The routed block has six clkbuf_2 cells in its clock tree.
+82 s in CI's run of a604577. The routed block has six clkbuf_2 cells in its clock tree.
 
 9. Layout
 =========
@@ -529,7 +528,7 @@ and Ctop are 17.5, 58.4 and 10.1 fF.
 ==========
 
 The curves below are drawn by ``make plots`` (``doc/plots.py``) from the
-values.csv of CI's run of 9901138.
+values.csv of CI's run of a604577.
 
 .. image:: offset.png
    :width: 60%
@@ -547,5 +546,4 @@ The items still open are kept in ``signoff/pending``, which CI prints. None
 of them is a row of the specification. The ready replica copies the
 preamp load in kind but not in size, the StrongARM pair is a mirrored row
 rather than a quad, and the plate wiring (Cp + Ctop) is above the plan's
-aim of 22 fF. Every row still holds with them. CI's run of 9901138 took
-1961 s against the aim of 1800 s.
+aim of 22 fF. Every row still holds with them.

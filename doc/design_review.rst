@@ -11,7 +11,7 @@ Ticora design review findings
 
 The plan was reviewed before design work, by reading and hand calculation.
 Each finding is listed below with its failing case, its severity, the fix
-taken and the test or run that covers it. Status is as of CI's run of 9901138,
+taken and the test or run that covers it. Status is as of CI's run of a604577,
 unless a row names another run.
 
 .. list-table::
@@ -105,7 +105,7 @@ unless a row names another run.
 
 The first cut was read again with its netlists, decks and CI figures, and
 the revised plan was reviewed by reading and hand calculation. Each finding
-is listed below as before. Status is as of CI's run of 9901138.
+is listed below as before. Status is as of CI's run of a604577.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,8 @@ is listed below as before. Status is as of CI's run of 9901138.
      - A short count bench in place of a mismatch pair row at both
        temperature ends. .ci/run prints its wall time.
      - CI wall time in the README
-     - 1961 s at 9901138, 161 s over; listed as pending (ci_budget)
+     - met, 1625 s at a604577 (1961 s at 9901138, before the latch fault
+       moved to a row of three runs)
    * - DR18
      - The power bench drove the flops' clock pins from the ideal clk
        source, which takes back on each falling edge the charge that it
@@ -244,7 +245,7 @@ its flip point.
      - +8.81
      - 13.8 to 14.5
 
-CI's run of 9901138 gave the same figures for draw 1. The sigma meets the
+CI's runs of 9901138 and a604577 gave the same figures for draw 1. The sigma meets the
 aim of 3.5 ns in CI's draw at both ends, and the second
 draw exceeds it at 85 C (3.82 ns), still with every sample within 9 ns of
 zero. Before the latch channel was reordered (design notes, section 3.12),

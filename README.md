@@ -28,7 +28,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification and the project's own rows. The figures come from CI's run of `.ci/run` on a clean clone of commit 9901138, where `signoff run signoff/ticora.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists. The datasheet (`doc/datasheet.rst`) gives each figure's source and corner.
+The table below lists every row of the specification and the project's own rows. The figures come from CI's run of `.ci/run` on a clean clone of commit a604577, where `signoff run signoff/ticora.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. CI's earlier run of 9901138 gave the same figure for every row that it had. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists. The datasheet (`doc/datasheet.rst`) gives each figure's source and corner.
 
 | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|
@@ -60,9 +60,9 @@ The table below lists every row of the specification and the project's own rows.
 | preamp_stability (project) | at least 45 deg | 56.7 to 59.1 deg | tt_1v80_27 | met |
 | preamp_stability_released (project) | at least 45 deg | 56.3 to 57.5 deg | tt_1v80_27 | met |
 | preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
-| model_bias_nominal (project) | 0.48 to 0.52 | 0.4966 to 0.5023 | ff_1v98_85 | met, model; from `signoff sim signoff/ticora.toml model_bits --samples 0` at 9901138, added after that CI run |
+| model_bias_nominal (project) | 0.48 to 0.52 | 0.4966 to 0.5023 | ff_1v98_85 | met, model |
 
-The planted faults were all caught in the same run: the start-up injector removed (startup reads 99.999% at tt), the StrongARM's n input drawn without its LVT implant (model_bias reads 0.539 to 0.564 in all 60 runs), the discard bound one cycle short (1897 failed checks) and, in `signoff/core.toml`, the missing via3 on the bridge's P pin (caught by LVS). The latch fault is now aimed at model_bias_nominal, three runs in place of 60.
+The planted faults were all caught in the same run: the start-up injector removed (startup row), the StrongARM's n input drawn without its LVT implant (model_bias_nominal), the discard bound one cycle short (logic_failures) and, in `signoff/core.toml`, the missing via3 on the bridge's P pin (LVS). In CI's run of 9901138 they read 99.999% at tt, 0.539 to 0.564 in all 60 runs of model_bias, and 1897 failed checks.
 
 The drawn core is checked by `signoff run signoff/core.toml` in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
 
@@ -70,7 +70,7 @@ The drawn core is checked by `signoff run signoff/core.toml` in the same CI run:
 
 The offset's sigma of a second draw of samples (signoff's `--seed 2`, outside CI) is given in section 3 of `doc/design_review.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
-CI ran the whole check in 1961 s on 8 cores, 161 s over the plan's aim of 1800 s. The spec check took 1322 s and the faults 528 s, nearly all of it the latch fault's 60 model runs on signoff's two cores, which the nominal row now replaces (see `signoff/pending`).
+CI ran the whole check in 1625 s on 8 cores, within the plan's aim of 1800 s. The build took about 2 minutes, the spec check 1473 s and the faults 40 s. The run of 9901138 took 1961 s, 528 s of it in the latch fault's 60 model runs on signoff's two cores, which the nominal row of three runs now replaces.
 
 ## 3 Use
 
@@ -105,4 +105,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_sl
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification is open. The items left are layout matters (the ready replica's size, the StrongARM pair as a mirrored row, the plate wiring above the plan's aim) and the CI time. The datasheet is `doc/datasheet.rst`; design notes, the review table and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification is open. The items left are layout matters: the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`; design notes, the review table and the range crossings are in `doc/`.
