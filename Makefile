@@ -205,7 +205,6 @@ plots: $(VENV)/bin/python doc/plots.py doc/core.png
 test:
 	$(MAKE) -j4 rtl kit layout flow
 	tclsh tcl/tests/all.tcl
-	@mkdir -p build
 	@signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); main=$$?; \
 	wait $$core; status=$$?; \

@@ -238,7 +238,7 @@ proc ::blocks::Swap {channel log vdd} {
     set ::blocks::decisions {}
     ngspice::send $channel \
         "alter vp dc = $plate\nalter rp = $drive\nalter rn = $drive" $log
-    set decide [list ::blocks::Trial $channel $log $vdd $hold $plate]
+    set decide [list ::blocks::Trial $channel $log $vdd $hold $plate 0]
     set level 0.0
     set start [{*}$decide $level]
     set direction [expr {$start ? -1 : 1}]
@@ -254,13 +254,11 @@ proc ::blocks::Swap {channel log vdd} {
     }
     set low  [expr {min($level, $next)}]
     set high [expr {max($level, $next)}]
-    set ::blocks::bracketed 1
+    set bracketed [lreplace $decide end end 1]
     try {
-        set flip [flip::search $decide $low $high $resolution]
+        set flip [flip::search $bracketed $low $high $resolution]
     } trap {BLOCKS BALANCED} {message options} {
         set flip [lindex [dict get $options -errorcode] 2]
-    } finally {
-        set ::blocks::bracketed 0
     }
 
     dict create residue $residue flip $flip trials $::blocks::slot
@@ -272,9 +270,7 @@ proc ::blocks::Swap {channel log vdd} {
 # decided levels, is balanced within the latch's own resolving window, and
 # its level is taken as the flip. Outside a bracket, no decision is an
 # error.
-variable ::blocks::bracketed 0
-
-proc ::blocks::Trial {channel log vdd hold plate level} {
+proc ::blocks::Trial {channel log vdd hold plate bracketed level} {
     variable trial
     variable trials
     variable fire
@@ -295,7 +291,7 @@ proc ::blocks::Trial {channel log vdd hold plate level} {
 
     set decided [Find $channel $log decided_$slot v(decided) $time]
     if {$decided < $vdd / 2.0} {
-        if {$::blocks::bracketed} {
+        if {$bracketed} {
             return -code error -errorcode [list BLOCKS BALANCED $level] \
                 "blocks: the comparator is balanced at [expr {$level * 1e3}] mV"
         }

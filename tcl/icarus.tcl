@@ -42,7 +42,7 @@ variable ::icarus::sequencer {
 }
 
 # Builds and runs top in signoff's run folder, or in build/logic/NAME when
-# run by make; returns the output and the log's path
+# run outside signoff; returns the output and the log's path
 proc ::icarus::bench {root top sources name} {
     variable sequencer
     if {[info exists ::env(SIGNOFF_DIR)]} {
