@@ -12,7 +12,9 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) | grep -E '^(tt|
 RTL     := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM   := build/rtl/sequencer_cosim.vvp
 CELLS   := build/rtl/sequencer_cells.spice
-ROUTED  := build/flow/results/sky130hd/sequencer/holdoff4/6_final.v
+ROUTED  := build/flow/results/sky130hd/sequencer/holdoff4_idle257/6_final.v
+PRODUCT := build/flow/results/sky130hd/sequencer/holdoff1600/6_final.v
+FLOWSRC := rtl/clock_gate.sv rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
 KIT     := build/kit/sky130_fd_sc_hd.spice
 USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(CELLS)
 
@@ -30,7 +32,10 @@ all: rtl kit
 # flow/flow.tcl runs the stock flow on sky130hd into build/flow and prints
 # the figures of the flow bench. The product build has HOLDOFF = 1600.
 
-flow:
+flow: $(PRODUCT)
+	tclsh flow/flow.tcl
+
+$(PRODUCT): $(FLOWSRC)
 	tclsh flow/flow.tcl
 
 # ----------------------------------------------------------------------------
@@ -38,7 +43,9 @@ flow:
 # ----------------------------------------------------------------------------
 # d_cosim runs the RTL in Icarus. The power bench takes the routed netlist
 # of a HOLDOFF = 4 build of the flow, which holds the clock tree, written
-# as SPICE in sky130_fd_sc_hd cells by tcl/netlist.tcl.
+# as SPICE in sky130_fd_sc_hd cells by tcl/netlist.tcl with the wire
+# capacitance of each routed net. IDLE = 257 gives its counter the nine
+# bits of the product, so that it has the product's 20 flops.
 
 rtl: $(COSIM) $(CELLS)
 
@@ -46,8 +53,8 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s sequencer_cosim -P sequencer_cosim.HOLDOFF=4 $(RTL)
 
-$(ROUTED): rtl/clock_gate.sv rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
-	tclsh flow/flow.tcl 4
+$(ROUTED): $(FLOWSRC)
+	tclsh flow/flow.tcl 4 257
 
 build/rtl/sequencer_cells.json: $(ROUTED)
 	@mkdir -p $(dir $@)
@@ -59,7 +66,8 @@ build/rtl/sequencer_cells.json: $(ROUTED)
 	    write_json $@"
 
 $(CELLS): build/rtl/sequencer_cells.json tcl/netlist.tcl
-	tclsh tcl/netlist.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice sequencer $@
+	tclsh tcl/netlist.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice sequencer $@ \
+	    $(ROUTED:.v=.spef)
 
 # ----------------------------------------------------------------------------
 # Kit cells with junction areas
@@ -89,7 +97,8 @@ sim: corner-check rtl kit layout
 	@start=$$(date +%s); \
 	SIM_SEED=$(SEED) signoff sim $(CONFIG) arrivals --corner $(CORNER) --samples 0; \
 	status=$$?; \
-	cat build/signoff/ticora.sim.arrivals/spec/arrivals/$(CORNER)/pairs.txt; \
+	pairs=build/signoff/ticora.sim.arrivals/spec/arrivals/$(CORNER)/pairs.txt; \
+	if [ -f $$pairs ]; then cat $$pairs; fi; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
@@ -145,7 +154,7 @@ logic-bench: kit
 	echo "log: $(LOGIC_OUT)/bench/spec/logic_bench/tt_1v80_27/logic_bench.log"; \
 	exit $$status
 
-logic-reset: kit
+logic-reset: kit $(PRODUCT)
 	@signoff sim $(CONFIG) logic_reset --corner tt_1v80_27 --out $(LOGIC_OUT)/reset; \
 	status=$$?; \
 	echo "log: $(LOGIC_OUT)/reset/spec/logic_reset/tt_1v80_27/logic_reset.log"; \

@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
-# agreement.tcl   model flip point against the transistors' at 200 ns
+# agreement.tcl   model flip points against the transistors' search
 # ----------------------------------------------------------------------------
 # Run by signoff as a command bench, once for each corner. The model takes
 # its parameters from the same block simulations as model_bits, with no
-# mismatch, and its flip point comes from Icarus. The transistors' flip
-# point is the offset bench's own search, run on the whole circuit at this
-# corner in a folder of its own.
+# mismatch, and its flip points come from Icarus. The transistors' flip
+# points are the offset bench's own search, run on the whole circuit at
+# this corner for each first interval, each in a folder of its own. The
+# search fires at the model's own delay after ready, the middle of the
+# clock phase, and starts at the model's flip, from where it brackets the
+# transistors' own wherever it lies.
 
 set root [pwd]
 foreach name {ngspice flip deck plates blocks model agreement} {
@@ -14,7 +17,13 @@ foreach name {ngspice flip deck plates blocks model agreement} {
 
 set folder $::env(SIGNOFF_DIR)
 set vdd    $::env(SIGNOFF_VDD)
-set first  200.0   ;# ns
+
+# first interval, ns, and the figure it gives
+set points {
+    20   flip_error_20_ns
+    200  flip_error_ns
+    1450 flip_error_1450_ns
+}
 
 # ----------------------------------------------------------------------------
 # Model
@@ -22,24 +31,38 @@ set first  200.0   ;# ns
 
 set parameters [blocks::parameters $root $folder model_parameters $::env(SIGNOFF_HEADER) \
     $::env(SIGNOFF_NETLIST) $vdd $::env(SIGNOFF_VREF)]
-set model [model::flip $root $folder $parameters $first]
+set model {}
+foreach {first name} $points {
+    dict set model $first [model::flip $root $folder $parameters $first]
+}
 
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
 
-set search [file join $folder transistors]
-file mkdir $search
-set ::env(SIGNOFF_DIR) $search
-set output [exec tclsh [file join $root benches offset.tcl] 2>@1]
-set ::env(SIGNOFF_DIR) $folder
-set transistors [expr {$first + [agreement::after $output]}]
+set transistors {}
+foreach {first name} $points {
+    set search [file join $folder transistors_$first]
+    file mkdir $search
+    set output [exec env SIGNOFF_DIR=$search OFFSET_FIRST=$first \
+        OFFSET_CENTRE=[dict get $model $first] OFFSET_PHASES=[list mean $::blocks::wait] \
+        tclsh [file join $root benches offset.tcl] 2>@1]
+    set channel [open [file join $search figures.txt] w]
+    puts $channel $output
+    close $channel
+    dict set transistors $first [expr {$first + [agreement::after $output after_mean_ns]}]
+}
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-puts [format "flip_error_ns = %.3f" [agreement::flip_error $model $transistors]]
-puts [format "model_flip_ns = %.3f" $model]
-puts [format "transistor_flip_ns = %.3f" $transistors]
+foreach {first name} $points {
+    puts [format "%s = %.3f" $name \
+        [agreement::flip_error [dict get $model $first] [dict get $transistors $first]]]
+}
+foreach {first name} $points {
+    puts [format "model_flip_%d_ns = %.3f" $first [dict get $model $first]]
+    puts [format "transistor_flip_%d_ns = %.3f" $first [dict get $transistors $first]]
+}
 model::report $parameters

@@ -15,13 +15,15 @@ set from     300.0     ;# ns, after hold-off, reset and auto-zero
 set duration 20000.0   ;# ns
 set finish   [expr {$from + $duration + 200.0}]
 
-set folder $::env(SIGNOFF_DIR)
+set folder [file normalize $::env(SIGNOFF_DIR)]
 set vdd    $::env(SIGNOFF_VDD)
 set times  [arrivals::times $seed $mean $from [expr {$from + $duration}]]
 
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
+# The pair deck's tolerance and step control, with trtol given back from the
+# 1 that d_cosim sets.
 
 set deck [file join $folder arrivals.cir]
 set waves [file join $folder waves.txt]
@@ -29,10 +31,11 @@ deck::write $deck \
     "whole circuit on seeded arrivals, sequencer HOLDOFF = 4 cycles" \
     $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root \
     {supplies.inc sequencer.inc} [deck::spad_pwl $times] \
-    ".options method=gear
+    ".options method=trap reltol=3e-4
 .save v(state1) v(state0) v(data) v(data_valid)
-.tran 1n ${finish}n
+.tran 1n ${finish}n 0 5n
 .control
+set xtrtol=7
 run
 set wr_singlescale
 wrdata $waves v(state1) v(state0) v(data) v(data_valid)
@@ -40,11 +43,25 @@ wrdata $waves v(state1) v(state0) v(data) v(data_valid)
 
 ngspice::batch_init $folder
 
+# The deck names the sequencer's copy in the run folder, so ngspice runs
+# there.
+set log [file join $folder ngspice.log]
 set start [clock milliseconds]
-if {[catch {exec ngspice -b $deck > [file join $folder ngspice.log] 2>@1} message]} {
+cd $folder
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
     error "arrivals: ngspice failed: $message"
 }
+cd $root
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+set channel [open $log]
+set line [ngspice::errors [read $channel]]
+close $channel
+if {[string match *co-simulator* $line]} {
+    error "arrivals: the sequencer did not load in d_cosim ($line); see $log"
+} elseif {$line ne {}} {
+    error "arrivals: ngspice: $line; see $log"
+}
 
 # ----------------------------------------------------------------------------
 # Pairs from the bridge state and the sequencer outputs
@@ -119,6 +136,10 @@ foreach pair $pairs {
 puts $table "$count pairs decided, $matched match t2 > t1, [llength $times] arrivals, seed $seed"
 puts $table [format "ngspice wall time %.1f s" $wall]
 close $table
+
+if {$count == 0} {
+    error "arrivals: no pair decided in [llength $times] arrivals; see $log"
+}
 
 puts "pairs = $count"
 puts "matched = $matched"

@@ -21,9 +21,9 @@
 * falls within the clock period.
 
 .param shift  = {phase}
-.param start  = 310n
+.param start  = 250n
 .param close  = {start + 250n + shift}
-.param finish = {close + 120n}
+.param finish = {close + 80n}
 
 vspad spad_source 0 pwl(
 + 0 0
@@ -35,16 +35,21 @@ vspad spad_source 0 pwl(
 * Run and measure
 * ----------------------------------------------------------------------------
 
-.options method=gear
+* reltol 3e-4 with trapezoidal steps of up to 5 ns passed the count bench's
+* whole mismatch set and every corner (Ticora design failure notes, 5.11).
+.options method=trap reltol=3e-4
 .save v(spad) v(data_valid)
-.tran 1n {finish}
+.tran 1n {finish} 0 5n
 
 .meas tran closing  when v(spad)=0.3 rise=1 td={close-10n}
 .meas tran valid    when v(data_valid)={vdd/2} rise=1 td={close-10n}
 .meas tran valid_ns param='(valid - closing)*1e9'
 
 .control
+* d_cosim makes ngspice cut trtol from 7 to 1 for the whole circuit, so
+* xtrtol gives back the step control of every deck without the sequencer.
 set num_threads=1
+set xtrtol=7
 .endc
 
 .end

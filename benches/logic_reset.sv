@@ -10,6 +10,8 @@ module logic_reset;
     localparam real PULSE_NS   = 6.0;
     localparam real PHASE_NS   = 2.5;
     localparam real CONTROL_NS = 3.0;
+    localparam real RESET_NS   = 1.0;      // rst_n falls
+    localparam real FIRST_NS   = 40.0;     // first clock edge, rising
     localparam int  HOLDOFF    = 1600;
 
     // ------------------------------------------------------------------------
@@ -21,7 +23,15 @@ module logic_reset;
     logic enable = 1'b1;
     logic spad   = 1'b0;
 
-    always #(CLOCK_NS / 2.0) clk = !clk;
+    // The clock stays low until well after rst_n falls, so that a flop
+    // without its reset shows x before any edge can load it.
+    initial begin
+        #(FIRST_NS);
+        forever begin
+            clk = !clk;
+            #(CLOCK_NS / 2.0);
+        end
+    end
 
     logic [1:0] state;
     logic       ready, decision, decided;
@@ -39,7 +49,12 @@ module logic_reset;
         .decided  (decided)
     );
 
+    // the routed netlist has HOLDOFF built in
+`ifdef GATES
+    sequencer dut (
+`else
     sequencer #(.HOLDOFF(HOLDOFF)) dut (
+`endif
         .clk        (clk),
         .rst_n      (rst_n),
         .enable     (enable),
@@ -71,18 +86,22 @@ module logic_reset;
             marked = 1'b0;
         end
 
+    // Icarus 13's $isunknown reads 1 for a concatenation of known bits, so
+    // the reduction XOR is taken, which is x for any x or z.
+    task automatic check_outputs();
+        if ((^{arm, rst, az, fire, data, data_valid}) === 1'bx && !marked) begin
+            unknown++;
+            marked = 1'b1;
+            if (unknown <= 20)
+                $display("UNKNOWN %0.1f ns  arm %b rst %b az %b fire %b data %b data_valid %b",
+                         $realtime, arm, rst, az, fire, data, data_valid);
+        end
+    endtask
+
     always @(clk)
         if (watching) begin
             #(CLOCK_NS / 4.0);
-            // Icarus 13's $isunknown reads 1 for a concatenation of known
-            // bits, so the reduction XOR is taken, which is x for any x or z.
-            if ((^{arm, rst, az, fire, data, data_valid}) === 1'bx && !marked) begin
-                unknown++;
-                marked = 1'b1;
-                if (unknown <= 20)
-                    $display("UNKNOWN %0.1f ns  arm %b rst %b az %b fire %b data %b data_valid %b",
-                             $realtime, arm, rst, az, fire, data, data_valid);
-            end
+            check_outputs();
         end
 
     always @(posedge data_valid) bits++;
@@ -124,8 +143,13 @@ module logic_reset;
 
     initial begin
         // unknown until the reset is asserted
-        #1 rst_n = 1'b0;
+        #(RESET_NS) rst_n = 1'b0;
+
+        // the reset alone, before any clock edge
+        #(FIRST_NS - RESET_NS - CLOCK_NS / 4.0);
+        check_outputs();
         watching = 1'b1;
+
         repeat (4) @(posedge clk);
         #(CONTROL_NS) rst_n = 1'b1;
 

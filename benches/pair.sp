@@ -18,20 +18,22 @@
 * Pair schedule
 * ----------------------------------------------------------------------------
 * A 1500/20 ns pair (bit 0), the test pair, a 20/1500 ns pair (bit 1) and
-* the test pair again, each 300 ns after the last pulse of the one before.
+* the test pair again, each 220 ns after the last pulse of the one before.
+* The sequencer arms again 162 to 172 ns after a last pulse at ss_1v62_m40,
+* and every pulse keeps its phase to the clock.
 
 .param swap         = {longer_first}
 .param base         = {shorter}
 .param first        = {base + 50n*swap}
 .param second       = {base + 50n*(1 - swap)}
 .param expected     = {1 - swap}
-.param gap          = 300n
+.param gap          = 220n
 
-.param start1 = 300n
+.param start1 = 260n
 .param start2 = {start1 + 1520n + gap}
 .param start3 = {start2 + first + second + gap}
 .param start4 = {start3 + 1520n + gap}
-.param finish = {start4 + first + second + 250n}
+.param finish = {start4 + first + second + 200n}
 
 vspad spad_source 0 pwl(
 + 0 0
@@ -56,10 +58,12 @@ vspad spad_source 0 pwl(
 * A test pair is correct when exactly one data_valid cycle falls between
 * its first pulse and the next pair, and data reads the expected bit.
 
-.options method=gear
-* A 2.5 ns step limit cut the run by a fifth against 1 ns and moved the
-* residue of the 1450 ns pair at ss by 5 uV.
-.tran 1n {finish} 0 2.5n
+* reltol 3e-4 with trapezoidal steps of up to 5 ns passed the count bench's
+* whole mismatch set and every corner (Ticora design failure notes, 5.11).
+.options method=trap reltol=3e-4
+* With a step stop before each clock edge, a 5 ns step limit moved the
+* residues at ss by 2 uV or less against 2.5 ns.
+.tran 1n {finish} 0 5n
 
 * measure helpers; .meas param lines see measures only, not .params
 bones     ones     0 v=v(data_valid)*v(data)/{vdd}
@@ -90,7 +94,10 @@ vcycle    cycle    0 {vdd*20n}
 .meas tran residue_after_one_mv  param='plates_b*1000'
 
 .control
+* d_cosim makes ngspice cut trtol from 7 to 1 for the whole circuit, so
+* xtrtol gives back the step control of every deck without the sequencer.
 set num_threads=1
+set xtrtol=7
 .endc
 
 .end

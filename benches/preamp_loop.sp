@@ -2,8 +2,8 @@
 * ------------------------------------------------------------
 * preamp_loop.sp   preamp common-mode loop opened at the sink gates
 * ------------------------------------------------------------
-
-.include cells/comparator.spice
+* benches/preamp_loop.tcl adds the models, the cells and the wiring of the
+* extracted core's comparator nets ahead of the analysis.
 
 * ============================================================
 * Supply, inputs and latch side
@@ -33,10 +33,12 @@ vinject inject 0       dc 0 ac 1
 * The sense node carries copies of the sink gates. Their drains follow the
 * preamp outputs, so that each gate-drain capacitance sees the swing of
 * the real one. Keep their sizes equal to xmloadp and xmloadn.
-xreplicap drainp sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 mult=1
-xreplican drainn sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 mult=1
+xreplicap drainp sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 mult=1
+xreplican drainn sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 mult=1
 ereplicap drainp 0 outp 0 1
 ereplican drainn 0 outn 0 1
+
+WIRING
 
 * ============================================================
 * Analysis

@@ -3,12 +3,17 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* 50 MHz clock, reset and enable
+* Steps at the clock edges
 * ----------------------------------------------------------------------------
+* rtl/sequencer_cosim.sv runs the 50 MHz clock and the reset, with edges at
+* 10.1 ns and every 10 ns after. d_cosim posts an output at most its delay
+* after the analog time that it was last run to, and an analog step taken
+* back past an edge that changed an output leaves the Verilog ahead of
+* ngspice, which the co-simulation reports as an error. The breakpoints of
+* vmarks, 0.5 ps before each edge, keep every edge at the start of a step.
 
-vclk    clk    0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-vrst_n  rst_n  0 pwl(0 0 30n 0 30.2n {vdd})
-venable enable 0 {vdd}
+vmarks marks 0 pwl(0 0 10.0995n 0 20.0995n 1 30.0995n 0) r=10.0995n
+rmarks marks 0 1k
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -17,10 +22,9 @@ venable enable 0 {vdd}
 * at ss_n40C_1v60 with a light load. The bridge's edges then pass through
 * kit buffers, so the analog top sees a real driver's edge and strength.
 
-asequencer_in [clk rst_n enable state1 state0 ready decision decided]
-+ [d_clk d_rst_n d_enable d_state1 d_state0 d_ready d_decision d_decided]
-+ sequencer_in
-asequencer [d_clk d_rst_n d_enable d_state1 d_state0 d_ready d_decision d_decided]
+asequencer_in [state1 state0 ready decision decided]
++ [d_state1 d_state0 d_ready d_decision d_decided] sequencer_in
+asequencer [d_state1 d_state0 d_ready d_decision d_decided]
 + [d_arm d_rst d_az d_fire d_data d_data_valid] sequencer
 asequencer_out [d_arm d_rst d_az d_fire d_data d_data_valid]
 + [arm_q rst_q az_q fire_q data_q data_valid_q] sequencer_out

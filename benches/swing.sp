@@ -1,4 +1,4 @@
-* swing: ramp of the first interval from reset, 1.56 us, control from bench sources
+* swing: ramp of the first interval from reset, 1.56 us, control from bench sources through kit buffers
 * ----------------------------------------------------------------------------
 * swing.sp   first-interval ramp and current lost at full swing
 * ----------------------------------------------------------------------------
@@ -18,16 +18,21 @@
 * Control
 * ----------------------------------------------------------------------------
 * The sequencer would drop the interval at 1.52 us, so rst, az and arm come
-* from bench sources with real edges here.
+* from bench sources here, through kit buffers as the sequencer's would.
 
 .param open   = 300n
 .param length = 1.56u
 
-vrst  rst  0 pwl(0 {vdd} 150n {vdd} 151n 0)
-vaz   az   0 pwl(0 {vdd} 170n {vdd} 171n 0)
-varm  arm  0 pwl(0 0 170n 0 171n {vdd})
-vfire fire 0 0
+vrst  rst_source  0 pwl(0 {vdd} 150n {vdd} 151n 0)
+vaz   az_source   0 pwl(0 {vdd} 170n {vdd} 171n 0)
+varm  arm_source  0 pwl(0 0 170n 0 171n {vdd})
+vfire fire_source 0 0
 vspad spad_source 0 pwl(0 0 {open} 0 {open+0.5n} 0.6 {open+6n} 0.6 {open+6.5n} 0)
+
+xbuffer_rst  rst_source  0 0 vdd vdd rst  sky130_fd_sc_hd__buf_2
+xbuffer_az   az_source   0 0 vdd vdd az   sky130_fd_sc_hd__buf_2
+xbuffer_arm  arm_source  0 0 vdd vdd arm  sky130_fd_sc_hd__buf_2
+xbuffer_fire fire_source 0 0 vdd vdd fire sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Run and measure

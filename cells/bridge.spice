@@ -9,9 +9,10 @@
 * ----------------------------------------------------------------------------
 * Ready delay section
 * ----------------------------------------------------------------------------
-* The resistor and capacitor copy the comparator preamp load, so the delay
-* tracks its settling over corners. The driver is wide so that the kit
-* resistor sets the time constant.
+* The resistor and capacitor copy the comparator preamp load in kind
+* (res_high_po into cap_mim_m3_1), not in size, so the delay follows the
+* resistor's and capacitor's corners but not the preamp's own settling.
+* The driver is wide so that the kit resistor sets the time constant.
 
 .subckt bridge_section in out vdd vss
 xn drive in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
@@ -95,8 +96,9 @@ xs4_on    s4_off             vss vss vdd vdd s4_on     sky130_fd_sc_hd__inv_1
 * Switches
 * ----------------------------------------------------------------------------
 * LVT transmission gates with equal widths, so the two halves inject
-* opposite charge. Regular-threshold gates have a dead band near 0.8 V
-* at ss, 1.62 V, -40 C.
+* charge of opposite sign. The amounts differ with the gate lengths and
+* the plate voltage, so they cancel in sign only. Regular-threshold gates
+* have a dead band near 0.8 V at ss, 1.62 V, -40 C.
 
 * S1 top-P and S3 top-N carry under 1 uA
 xs1n     top  s1_on     p     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1

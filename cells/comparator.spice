@@ -16,7 +16,8 @@ xlatch   vdd vss outp outn pbias az fire decision decided comparator_latch
 
 .subckt comparator_preamp vdd vss p n outp outn pbias common gate
 
-* reference, about 2 uA at typical
+* reference of (vdd - Vsg) over the resistor, which follows the supply
+* (2.4 uA in an operating point at typical)
 xmref    pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1 mult=1
 xrref    pbias  vss    vss         sky130_fd_pr__res_high_po   w=0.35 l=340
 

@@ -53,8 +53,11 @@ same vref of 0.7 V and vthr of 0.3 V.
 ==========
 
 Each block's shortest bench was run once at every crossing with no
-mismatch, by ``make crossings`` at commit d6c7e53, with the core from its
-extracted layout and the receiver and bias as schematics. Every block
+mismatch, by ``make crossings`` at commit 77cc83f, with the core from its
+extracted layout and the receiver and bias as schematics. The preamp loop
+is the schematic comparator with the extracted core's wiring on its nets,
+and every control line of the count and swing decks passes through a kit
+buffer. Every block
 worked, and every row held at every crossing, as listed below.
 
 .. list-table::
@@ -84,13 +87,13 @@ worked, and every row held at every crossing, as listed below.
      - 0.310
      - 0.391
      - 0.488
-     - 0.242
+     - 0.241
    * - current lost at full swing, % (1)
      - source
      - -0.096
      - -0.014
      - -0.253
-     - -0.099
+     - -0.100
    * - state changes a pulse (exactly 1)
      - bridge
      - 1
@@ -99,10 +102,10 @@ worked, and every row held at every crossing, as listed below.
      - 1
    * - interval skew, ns (0.5)
      - bridge
-     - 0.005
-     - 0.029
-     - 0.003
-     - 0.025
+     - 0.002
+     - 0.018
+     - 0.006
+     - 0.026
    * - preamp gain (12)
      - comparator
      - 17.0
@@ -111,22 +114,22 @@ worked, and every row held at every crossing, as listed below.
      - 14.3
    * - common-mode margin in auto-zero, deg (45)
      - comparator
-     - 55.7
+     - 56.0
+     - 57.6
+     - 57.7
      - 57.8
-     - 59.2
-     - 57.3
    * - common-mode margin released, deg (45)
      - comparator
-     - 55.0
-     - 57.8
-     - 57.2
-     - 57.9
+     - 53.9
+     - 56.2
+     - 55.3
+     - 56.5
    * - data_valid after the closing pulse, ns (50)
      - whole circuit
      - 23.2
      - 23.2
-     - 23.3
      - 23.2
+     - 23.1
    * - pairs decided correctly (1)
      - whole circuit
      - 1

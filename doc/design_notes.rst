@@ -301,6 +301,24 @@ Run from make -j4, the flow stopped at once with no rule for
 flow/flow.tcl now drops the caller's make flags, so ORFS runs its stages in
 order on its two cores while the other builds run beside it.
 
+4.8 Derate read back under 5%
+-----------------------------
+The flow reads its derate back from the timing, as the ratio of a path's
+arrival with and without the SDC's derate. Printed in full rather than to
+two decimals, an applied 5% read 4.999993%, because OpenSTA keeps delays
+in single precision, and the flow_derate row would have failed. The SDC
+now applies 5.1%, which reads back as 5.1000001%.
+
+4.9 Power build one flop short
+------------------------------
+The counter's width follows the longest of its counts, with the hold-off
+taken over four because phase holds its top two bits, so the HOLDOFF = 4
+build of the power bench had an eight-bit counter and 19 flops against the
+product's 20. The power build now also sets IDLE = 257, which gives it the
+product's nine counter bits, 20 flops and six clkbuf_2 cells. The idle
+refresh then waits 257 cycles in place of 200, which no power segment
+reaches, since no armed wait in the record is longer than 135 cycles.
+
 5. Benches
 ==========
 
@@ -364,6 +382,426 @@ window, and its level is taken as the flip point; outside a bracket it
 stays an error. The same sample then read 0.625 mV. The search now steps
 by 2 mV to 24 mV, so that the planted latch fault (-8 to -14 mV) is
 measured rather than stopping the search at its old 8 mV end.
+
+5.8 Offset fired at a fixed time
+--------------------------------
+The offset search fired the latch 25 ns after the closing pulse from an
+ideal source, where the sequencer fires at the first clock edge after
+ready, 7 to 24 ns after it, so the preamp's settling left at the earliest
+fire was never measured. Each trial now pauses where ready rises, sets
+fire 1 ns after it (an edge at once) or 11 ns after it (an edge half a
+cycle later), and resumes, with rst, az, arm and fire through kit
+buffers. The late phase is searched first and the early phase from its
+flip point in 2 ns steps. In `signoff sim signoff/ticora.toml offset
+--corner tt_1v80_27 --samples 2` at 054124f (core extracted), the early
+phase read 1.5 to 2.5 ns above the late one in all four searches (late
+0.25 to 6.75 ns, early 1.75 to 9.25 ns), and the row takes the worse.
+
+A first version delayed ready in the digital domain (an adc_bridge, a
+d_buffer and a dac_bridge). It gave the same flip points, but the
+event-driven bridge added half again to the accepted time points of a
+trial before any pulse (1513 against 1017 over the first 540 ns), so the delay is
+now set from the measured ready time instead.
+
+5.9 Preamp loop on a circuit that was not the product's
+--------------------------------------------------------
+The loop-break bench copied the sink gates at w=8 after the cell's sinks
+became w=16, and carried none of the wiring that the extracted core puts
+on the preamp's outputs, the resistor midpoint and the latch inputs. The
+replicas now take the cell's size, and the bench (a command bench, since
+the loop must be opened in the schematic preamp) reads the wiring of
+those five nets from the extracted core and places it on the same nodes:
+each net's capacitance to nets outside the set to ground, and the
+couplings inside the set between their nets. The midpoint carries
+76.9 fF, most of it the damping capacitor's bottom plate, and each output
+about 12 fF. The phase margin read 56.6 to 57.9 degrees latched and 54.8
+to 56.4 degrees released, and the gain 13.4 to 14.9, over the three
+corners (`signoff sim signoff/ticora.toml preamp_loop` at b4201b3).
+
+5.10 CPU of the whole-circuit decks
+-----------------------------------
+The pair, latency and count benches spend most of their CPU in the steps
+around each SPAD pulse, each sequencer output edge and each decision. Each
+lever below was measured as the ratio of two runs of one bench, started
+side by side on one machine with one core each (``signoff sim
+signoff/ticora.toml BENCH --corner ss_1v62_m40 --samples 0 -j 1``, count
+with ``--corner tt_1v80_27,ss_1v62_m40,ff_1v98_85``), as the user and system
+time of the whole command. Both runs of a ratio used the extracted core and
+the schematic receiver and bias. The table lists the levers in the order
+they were applied.
+
+=========================================== ======= ==== ========== ========== =====
+Lever                                       Bench   Runs Before (s) After (s)  Ratio
+=========================================== ======= ==== ========== ========== =====
+Clock in the co-simulation, 2.5 ns steps    pair    8    473.3      383.8      0.81
+Step limit of 5 ns                          pair    8    383.8      360.0      0.94
+Idle cut                                    pair    8    374.5      371.2      0.99
+Trapezoidal integration                     pair    8    350.1      281.9      0.81
+Clock in the co-simulation, 1 ns steps      latency 10   130.6      121.4      0.93
+Step limit of 5 ns                          latency 10   120.1      112.2      0.93
+Idle cut                                    latency 10   115.5      115.5      1.00
+Trapezoidal integration                     latency 10   115.5      92.1       0.80
+Kit buffers on rst, az, arm and fire        count   3    28.0       30.4       1.09
+Idle cut                                    count   3    30.4       26.1       0.86
+Step limit of 2 ns in place of 0.2 ns       count   3    28.1       19.0       0.68
+Trapezoidal integration                     count   3    19.0       16.7       0.88
+trtol of 7 and reltol of 3e-4               pair    8    845.7      494.5      0.58
+trtol of 7 and reltol of 3e-4               latency 10   282.9      114.6      0.41
+=========================================== ======= ==== ========== ========== =====
+
+Against ec045df, side by side in the same way, pair took 478.8 s and
+takes 287.2 s at 671af3e (0.60, 59.8 s and 35.9 s a run), latency 131.3 s and 92.1 s
+(0.70, 13.1 s and 9.2 s a run), and count 28.9 s and 17.4 s (0.60, 9.6 s
+and 5.8 s a run). The arrivals bench of make sim took 102.7 s at
+tt_1v80_27 against 186.5 s, with the same pair table. These ratios fall
+short of the CI budget, which asks 0.27 of pair and about 0.32 of latency
+and count. Most of the time that remains is spent in the steps around the
+SPAD pulses (about 200 accepted steps each), the sequencer's output edges
+(about 60 each) and the decisions, where the kit flops and the comparator
+switch at a reltol of 1e-4.
+
+The clock was a pulse source with 0.2 ns edges through an adc_bridge, two
+breakpoints at each of its edges. rtl/sequencer_cosim.sv now runs the clock
+and rst_n itself, with the same edges (10.1 ns, then every 10 ns), so
+d_cosim takes only the bridge and comparator outputs. The analog steps must
+still stop just before each clock edge. d_cosim posts an output at most its
+delay (1 ns) after the last analog time, and it runs the Verilog at each
+step that the step control accepts, so a step that is later cut back to end
+before an edge that changed an output leaves the Verilog ahead of ngspice.
+Without the stops, ``Error: time reversal`` appeared up to nine times in a
+run of the 200 ns pair, which voids it. The breakpoints of vmarks, 0.5 ps
+before each edge, put every edge at the start of a step, and none of the
+runs since has reported it.
+The sequencer's output edges moved 0.04 ns earlier, where the adc_bridge
+had seen the old clock late, and the pair residues at ss moved by 11 uV or
+less. Every latency figure at ss_1v62_m40 moved by the same 0.041 ns, and
+arrivals gave the same table to 0.1 ns.
+
+The idle cut starts the first pair 48 ns after arm rises and leaves 220 ns
+after each last pulse, where the sequencer arms again 162 to 172 ns after
+it at ss_1v62_m40. Every pulse keeps its phase to the clock, and each test
+pair still follows reset, auto-zero and a 1500/20 or 20/1500 ns pair. The
+latency pair starts 60 ns earlier and the run ends 80 ns after the closing
+pulse. The count bench releases rst at 60 ns and arm at 80 ns, and its first
+pulse comes at 120 ns. Idle steps cost little once the clock had left the
+analog domain, so these cuts gained 1% or less in pair and latency.
+
+Trapezoidal integration moved the pair residues at ss by 18 uV or less and
+no latency figure by more than 1 ps. The count skew moved by 14 ps at most
+against gear runs at 25 ps steps, under the 20 ps that the count bench's
+tolerance was set for.
+
+An XSPICE device in a deck makes ngspice cut trtol, the factor on its
+truncation error estimate, from 7 to 1 for the whole circuit, and d_cosim
+is such a device. The pair, latency and arrivals decks set ``xtrtol`` back
+to 7 in their control section, the value of every deck without the
+sequencer, and run at a reltol of 3e-4, which the count bench passes with
+the same steps (section 5.11). The last two rows of the table were run on
+another machine, about three times slower, at commit 9ed3054 against the
+change, side by side with one core each at ss_1v62_m40. On a 1450 ns pair
+at tt_1v80_27, trtol alone took 0.68 of the Newton iterations and moved
+the residue by 0.4 uV, and with reltol 3e-4 it took 0.55 of them. At ss
+every pair was still decided correctly, the residues moved by 88 uV or
+less (about 0.3 ns, at the 1450 ns pair after a one) and every latency
+figure by 10 ps or less. Device bypass took 0.81 of the time alone, but
+with a reltol of 3e-4 it moved the offset search's residue at fire by
+66 uV where each alone moved it by 8 or 9 uV, so no deck combines them.
+
+The step stops before each clock edge are now about a fifth of a pair
+run. On the 1450 ns pair at tt_1v80_27, with trtol 7 and reltol 3e-4, a
+copy of the deck without vmarks took 0.81 of the Newton iterations and
+0.78 of the time, and reported ``Error: time reversal`` five times, at
+edges where the sequencer changed an output, so every edge still needs its
+stop unless the stops can be limited to edges where an output may change.
+
+The offset search and the agreement bench run the same trials, each a
+transient from time 0 of reset, auto-zero and one pair. A trial at
+tt_1v80_27, 85 C and 1.62 V took 1152 accepted steps, about 200 around each
+SPAD pulse, 160 in the two ramps at the 2.5 ns limit, 120 in reset and
+auto-zero, 150 after fire and 15 after the decision. The table below gives
+the levers applied to the offset bench, each the ratio of two runs of
+``signoff sim signoff/ticora.toml offset --corner tt_1v80_27 --samples 0
+--at vdd=1.62 --at temp=85 -j 1`` started side by side, the version before
+against the version with the lever.
+
+=========================================== ======= ====== ========== ========== =====
+Lever                                       Commit  Trials Before (s) After (s)  Ratio
+=========================================== ======= ====== ========== ========== =====
+End each trial 1 ns after decided rises     76c6792 10     153.7      144.6      0.94
+Early phase predicted, steps of 0.5 ns      46c271a 10, 8  114.7      79.7       0.69
+Step limit of 5 ns in place of 2.5 ns       58664d3 8      84.1       79.3       0.94
+Trapezoidal integration                     d4ff6c2 8      88.9       75.2       0.85
+=========================================== ======= ====== ========== ========== =====
+
+Other simulations shared the machine, so the same version took 114.7 s
+and 144.6 s in two runs, and the ratios are good to a few percent. A trial
+used to read the decision 60 ns after the closing pulse. It now stops where
+decided rises and reads decision 1 ns later, and a trial still undecided
+60 ns after the closing pulse remains an error.
+
+The early phase runs the late phase's transient up to its own fire, so each
+late trial also reads the preamp output 10 ns before its fire, where the
+early fire would have crossed. The early flip is predicted where that
+output reaches the late output at the late flip, the latch threshold, and
+the search steps out from there by 0.5 ns, so two trials decide it when the
+prediction falls in the right interval. In the run above the late output
+at the late flip of 203.25 ns read 19.40 mV and the early output there
+13.80 mV, rising at 2.96 mV/ns. The prediction of 205.14 ns started the
+early search at 205.0 ns, and the trials at 205.0 and 204.5 ns decided the
+early flip of 204.75 ns, where the old search took four. Each flip point is
+still the middle of two decided trials 0.5 ns apart on the same grid, so
+the search cannot move it.
+
+A probe trial at 200 ns with steps of up to 5 and 10 ns took 1054 and 1013
+accepted steps in place of 1152, and moved the residue at fire by 0.9 and
+1.0 uV and the preamp output at fire by 18 and 20 uV. Steps of 5 ns were
+taken, because the latch's regeneration past the 4 ns of breakpoints is
+then damped less than at 10 ns. The trapezoidal rule took 931 steps and
+moved the residue at fire by 6.5 uV, 0.03 ns at the residue's slope. The
+figures of the bench run above moved as the table below gives, and no flip
+point moved.
+
+============================ =========== =========== ===========
+Figure                       9ed3054     58664d3     d4ff6c2
+============================ =========== =========== ===========
+after_ns                     4.75        4.75        4.75
+after_late_ns                3.25        3.25        3.25
+after_early_ns               4.75        4.75        4.75
+before_ns                    3.277       3.273       3.279
+slope_mv_per_ns              0.20549     0.20551     0.20554
+preamp_gain                  14.402      14.377      14.370
+stored_mv                    4.3578      4.3648      4.3461
+ready_ns                     9.415       9.411       9.382
+trials                       10          8           8
+============================ =========== =========== ===========
+
+stored_mv is read at 59 ns, in auto-zero, so it moves with the steps of
+reset and auto-zero alone. Its 19 uV under the trapezoidal rule moves
+before_ns by 0.006 ns. ready_ns moved by 29 ps with the integration.
+
+Two mismatch samples at each temperature were run side by side at 9ed3054
+and at d4ff6c2 (``signoff sim signoff/ticora.toml offset --corner
+tt_1v80_27 --samples 2 --at temp=-40,85 --at vdd=1.62 -j 1``, the latter on
+a checkout that differs from d4ff6c2 in a comment only). The four searches
+took 558.0 s and 302.6 s (0.54), with 10 trials each against 8, 8, 9 and
+8. The table below gives both versions' figures.
+
+=============== ================ ================ ================ ================
+Figure          -40 C, sample 1  -40 C, sample 2  85 C, sample 1   85 C, sample 2
+=============== ================ ================ ================ ================
+after_late_ns   4.75, 4.75       0.25, 0.25       7.25, 7.25       1.75, 1.75
+after_early_ns  6.25, 6.25       1.75, 1.75       9.25, 8.75       3.25, 3.25
+before_ns       38.354, 38.404   -22.939, -23.222 42.879, 42.988   -22.897, -22.879
+slope_mv_per_ns 0.21872, 0.21879 0.22348, 0.22336 0.19971, 0.19941 0.20320, 0.20282
+preamp_gain     15.355, 15.327   15.183, 15.020   14.384, 14.152   14.288, 14.325
+stored_mv       -107.82, -107.83 83.771, 83.775   -96.607, -96.620 75.915, 75.915
+ready_ns        10.139, 10.125   10.082, 10.065   9.218, 9.202     9.197, 9.188
+=============== ================ ================ ================ ================
+
+The early flip of sample 1 at 85 C moved by the resolution. Its trial at
+209.0 ns read a preamp output at fire of -71.30 mV and decided 0 at
+9ed3054, and -71.43 mV and decided 1 at d4ff6c2, so the flip lies within
+about 0.05 ns of that trial and either side of it is the same flip to the
+resolution. The preamp output at fire moved by up to 0.24 mV in these
+runs, which moved the preamp gain by up to 1.6% and, through it, before_ns
+by up to 0.28 ns where the stored output is large.
+
+A reference trial at 200 ns with Gear steps of up to 0.25 ns and a reltol
+of 1e-5, at tt_1v80_27, 85 C and 1.62 V with fire 10 ns after the closing
+pulse, tells which is closer. The table below gives the residue 1 ns
+before fire and the preamp output 5 ns and 0.1 ns before it.
+
+=========================== ======= ====== ========= ========= =========
+Trial                       Steps   CPU    Residue   Preamp    Preamp
+                                    (s)    (mV)      -5 ns     -0.1 ns
+                                                     (mV)      (mV)
+=========================== ======= ====== ========= ========= =========
+Gear, 0.25 ns, 1e-5         3785    35.9   0.88909   -6.1413   3.1174
+Trapezoidal, 0.25 ns, 1e-5  3308    28.4   0.88928   -6.1319   3.1234
+Gear, 2.5 ns, 1e-4          996     13.3   0.88898   -6.1794   3.0994
+Trapezoidal, 5 ns, 1e-4     673     8.2    0.88164   -6.2146   3.0288
+Trapezoidal, 5 ns, 3e-4     456     6.8    0.88451   -6.0627   3.1277
+=========================== ======= ====== ========= ========= =========
+
+The preamp output rises by about 2.9 mV for each ns of the second
+interval near the flip, so the largest difference from the reference,
+89 uV, is 0.03 ns of flip point, and the residue's 7 uV is 0.035 ns.
+
+The offset trials keep a reltol of 1e-4. At 3e-4, which the count bench
+passes with the same steps, the same two samples at each temperature took
+303.7 s against 613.6 s at 9ed3054 (0.49, side by side), and every flip
+stayed within the resolution, but the preamp gain fell by 7% in every
+search (15.355 to 14.264 at -40 C and 14.384 to 13.390 at 85 C for
+sample 1), and before_ns moved by up to 2.5 ns with it. The gain is a
+difference of the preamp output between the two trials farthest apart,
+and that difference took the error of the looser tolerance.
+
+The model bench's block run was profiled at tt_1v80_27 on commit 9ed3054
+by pausing its ngspice session after every command and reading the
+accepted time points, the transient Newton iterations and the process's
+CPU time. The table below gives the parts of one run. Each pair part runs
+from the end of the part before to the reading of that pair's residue, so
+it holds the fire and reset of the pair before it.
+
+================================================ ======= ====== ========== =======
+Part                                             Steps   Newton CPU (s)    Share
+================================================ ======= ====== ========== =======
+Deck, operating points and AC runs               0       0      4.1        4%
+20/1500 ns pair                                  1056    4668   12.3       13%
+Fire and reset, 20/20 ns pair                    1100    5668   17.5       18%
+Five offset trials after it                      1095    4489   10.7       11%
+Eleven unused fire slots                         1131    2275   5.4        6%
+Reset, 1500/20 ns pair                           1204    5440   13.2       14%
+Fire and reset, 20/20 ns pair                    1099    5619   14.9       16%
+Five offset trials after it                      1104    4547   11.1       12%
+Eleven unused fire slots                         1130    2272   5.6        6%
+================================================ ======= ====== ========== =======
+
+Each SPAD pulse takes about 220 steps, and each trial about 220: 100
+around the rising edge of fire, where the ten breakpoints 0.4 ns apart
+each restart the step at a tenth of their spacing, 70 around its falling
+edge and the latch's reset, and 25 where N's ramp restarts. An unused slot
+still takes about 100 steps at 2 iterations each, from the breakpoints of
+its gated fire shot. Icarus took 11.4 s for the 10^6 bits, the compile
+0.02 s and the bit statistics 0.5 s.
+
+The last window now ends with its search, since nothing is read after it.
+In ``signoff sim signoff/ticora.toml model_bits --corner tt_1v80_27
+--samples 0 -j 1``, started side by side, commit 9ed3054 took 98.6 s and
+commit 2b0c32a 96.1 s (0.97). Every printed figure was the same at the
+three corners.
+
+Ending the first window early as well was tried by altering every bench
+control to a plan without the unused slots (``alter @vfire[pwl] = [ ... ]``
+takes the whole fire waveform, where the plain form refused it). An alter
+to the same waveforms ran clean, but with the later pairs moved earlier
+state0 rose 18 to 19 ns after arm with no pulse at the receiver's output,
+so the 1500/20 ns pair read 01 before its first pulse. It did so with the
+gate switch and without it, with the reset 10 to 1220 ns after the last
+trial, and with every new waveform given a point at a breakpoint already
+set, because a PWL source sets its next breakpoint only on reaching one of
+its own points. The window keeps its sixteen slots. A switch of the
+integration method with ``option method`` during a paused transient takes
+no effect, so the trials cannot keep gear while the pairs run
+trapezoidal.
+
+The trapezoidal rule over the whole block run was then measured side by
+side against Gear at commit 8ccde56, with ``signoff sim
+signoff/ticora.toml model_bits --corner CORNER --samples 0 -j 1`` at each
+corner. It took 0.95, 0.82 and 0.81 of the time at tt, ss and ff, and
+moved the offset at ff_1v98_85 by one search step (2.375 to 2.625 mV), the
+offset at ss_1v62_m40 from 0.977 to 0.943 mV, the carried charge at ss
+from 24.53 to 25.14 fF and the ones fraction at ff from 0.4954 to 0.4944.
+The block runs keep Gear, since a change of one search step at ff is 0.9 ns
+of flip point and about 5% of CI's CPU would not bring it to the budget.
+
+The power bench spends its time on the clock. Segment 0 of commit 9ed3054
+(2.8 us, with ``.options acct``) took 8309 accepted and 1431 rejected steps
+at 5.9 Newton iterations an accepted step, which is 59 accepted steps in a
+typical clock cycle. Nearly all of them fall within 2 ns of a clock edge,
+where the clock tree and the idle counter switch, and the 10 ns step limit
+was never reached. A SPAD pulse added about 40 steps and a decision about
+70. Over the first 300 ns, clock edges of 0.5 ns in place of 0.2 ns took
+0.7% fewer iterations, and reading the branch currents without the
+measurement's behavioural sources left the iterations unchanged, so
+neither was taken. The warm-up was 10% of each segment's iterations. The
+bench now runs two segments of 5 us in place of four of 2.5 us, and its
+averaging window opens at 240 ns in place of 300 ns, one clock cycle after
+arm rises at 211 ns.
+
+The two versions were run side by side at tt_1v80_27 (``signoff sim
+signoff/ticora.toml power --corner tt_1v80_27 --samples 0 -j 1``), 9ed3054
+against 0c605eb, and took 2381.1 s and 2266.4 s (0.95), user and system
+time, while the machine ran about ten processes on eight cores. The
+bench leaves each segment's shell to be reaped after it ends, so the time
+of the command alone misses the last segment. Both runs were therefore
+timed under a parent that takes every orphaned descendant as its child
+subreaper and waits for it. The table below gives the bench's figures
+of the two runs.
+
+================= ========= =========
+Figure            9ed3054   0c605eb
+================= ========= =========
+supply_uw         182.90    182.87
+receiver_uw       18.05     18.05
+bias_uw           9.25      9.26
+core_uw           72.81     72.80
+sequencer_uw      82.78     82.75
+clock_source_uw   0.16      0.16
+decided_pairs     3         3
+arrivals          11        11
+================= ========= =========
+
+5.11 reltol of 1e-3 not qualified
+---------------------------------
+A deck may run at a reltol of 1e-3 only where the count bench passes its
+whole mismatch set and every corner at that tolerance. The count bench was
+run at 1e-3 in [spice] and in its own ``.options`` line, which ngspice takes
+last, with ``signoff sim signoff/ticora.toml count``: 20 samples at 1.62 V
+at each of -40 and 85 C, and the three corners, 43 runs each time. The
+table below gives the runs that counted a pulse twice.
+
+============ ================ ============= =====================================
+Step limit   Integration      reltol        Runs with a pulse counted twice
+============ ================ ============= =====================================
+0.2 ns       gear             1e-3          none of 43
+2 ns         gear             1e-3          ff_1v98_85, first pulse
+2 ns         trapezoidal      1e-3          6 of 40 samples, first or second pulse
+2 ns         gear             3e-4          none of 43
+2 ns         trapezoidal      3e-4          none of 43
+2 ns         trapezoidal      1e-4          none of 43
+5 ns         trapezoidal      3e-4          none of 45
+============ ================ ============= =====================================
+
+At 1e-3 with 2 ns steps the skew also read 0.178 ns at ss_1v62_m40 with
+gear, against 0.016 ns at 1e-4, and found no crossing there with
+trapezoidal steps. The whole-circuit decks take steps of up to 5 ns, so
+1e-3 does not qualify for them, and [spice] keeps 1e-4 for every deck.
+
+At 3e-4 with trapezoidal steps of up to 5 ns, the count bench passed its
+20 samples at each temperature, both points without mismatch and the three
+corners, at commit 9ed3054 with those two settings changed, and read a
+skew of 0.023, 0.005 and 0.025 ns at tt, ss and ff. The pair, latency and
+arrivals decks, which take the same steps, run at 3e-4 in their own
+``.options`` line, and the count bench itself stays at 1e-4.
+
+5.12 make sim decided nothing under a path with capitals
+--------------------------------------------------------
+ngspice lowers the case of the netlist, the quoted sim_args of d_cosim
+included. The arrivals bench wrote the sequencer's path in the checkout
+into its deck, so in a checkout under a folder with a capital letter d_cosim
+found no file, warned "mismatched XSPICE/co-simulator input counts: 8/0",
+and the transient ran on with no sequencer. The bench reported 0 pairs
+decided, and make sim exited 0. The deck writer now copies each
+co-simulation file named under $ROOT into the run folder under its name in
+lower case, the deck names the copy, and ngspice runs in that folder. The
+driver's error scan takes the d_cosim warning as an error, and the arrivals
+bench fails when it decides no pair.
+
+From a clone under a folder named CapsCheck, make sim (commit f0a1f34)
+decided 12 pairs of 40 arrivals, each matching t2 > t1. The same clone with
+the old deck writer failed with "arrivals: the sequencer did not load in
+d_cosim (... mismatched XSPICE/co-simulator input counts: 5/0.)".
+
+5.13 Reset test blind before the first clock edge
+-------------------------------------------------
+The reset test read the outputs a quarter cycle after each clock edge, and
+the first edge came 9 ns after rst_n fell. A rising-edge flop without its
+reset loads go, which is low while arm is held in reset, on that first
+edge, so with the reset taken off the flop that drives fire the test still
+read no unknown cycle. The clock now stays low for 40 ns, the outputs are
+read 5 ns before its first edge, and the test runs on the routed netlist
+of the product as well as on the RTL. With that flop's reset removed
+(tests/faults/fire_reset.patch) it reads one unknown cycle in each run.
+
+5.14 Newton iterations of the supply branches
+---------------------------------------------
+The power bench first read each block's current through a 0 V source in
+its supply branch. Over the first 800 ns of segment 0 this took 1.3 times
+the Newton iterations of the same deck without the sources with the new
+sequencer netlist, and 6.4 times with the old one. A 1 ohm resistor in
+each branch, read through its drop, leaves the iterations within 0.5% of
+those of the plain deck.
 
 6. Layout
 =========
@@ -471,3 +909,132 @@ The residue was first written with (C - Ctop) V1, which holds when top
 carries its charge across the swap. dump parks top on vref in the swap's
 gap, so C V1 is left to discharge and the gain error is (Cp + Ctop) / C.
 The model flips within 0.3 to 0.7 ns of the transistors at 200 ns.
+
+7.8 Plates from the wiring alone
+--------------------------------
+The swap charge was solved from the residue of the 200/200 ns pair that
+model_agreement compares, and Cp and Ctop were the extraction's C lines, so
+any error in C, Cp, Ctop or the residue equation went into the swap charge
+and the row could not see it. The devices count. At tt_1v80_27 an AC run at
+the reset operating point puts 4.0404 pF between P and N against 4.0248 pF
+of units and wiring, most of the difference through the preamp's input
+pair, and the ramp of a 1500 ns first interval charges 4.0688 pF. C and
+top's share (13.6 fF against 10.1 fF of wiring) now come from two AC runs,
+Cp and Cn from the ramps of a 1500/20 and a 20/1500 ns pair less C and
+Ctop, and the swap charge from two 20/20 ns pairs. Project rows hold the
+flip point at 20 and 1450 ns beside the specification's row at 200 ns.
+
+Unless a note says otherwise, the figures of 7.8 to 7.13 come from
+``signoff sim signoff/ticora.toml model_bits --corner
+tt_1v80_27,ss_1v62_m40,ff_1v98_85 --samples 0`` and the same command for
+agreement, on commit d5d1b9a, with the core extracted and the receiver
+and the bias simulated from their schematics. Figures said to come from a
+copy of the block run were made outside the project by the bench's own
+procedures with the change named, on the same netlists.
+
+7.9 top left unparked at ss_1v62_m40
+------------------------------------
+With the plates measured, the model flipped 5.9 ns after the transistors at
+1450 ns at ss_1v62_m40 (1441.5 against 1435.6 ns, agreement on commit
+167c715), so model_agreement_1450 failed. Copies of that commit's block run
+with a first pair of 1450 ns and a second of 40 to 1436 ns showed the
+residue in hold 4.9 to 6.0 fC below the model's, a 1500/20 ns pair 7.1 fC
+below it, about 25 fF for each volt of V1, and a 20/1500 ns pair none. In
+the swap's gap dump is on for only 0.47 ns at ss (5.35 to 5.82 ns after the
+swap's SPAD pulse), so top is not parked and its charge crosses to N, more
+of it than top's own 13.6 fF would hold. The model now takes that charge as
+a capacitance, from the 1500/20 ns pair's residue beyond its other terms:
+25.2 fF at ss, 7.7 fF at tt and 8.5 fF at ff. The charge fades by about a
+third over a long second interval, which the model does not follow. The
+agreement at 1450 ns is then 2.1 ns at ss and 3.1 ns at ff, where the model
+now flips early.
+
+Those figures compared the model, whose offset is searched with fire 6 ns
+after ready, with the worse of the transistors' two fire phases. The
+agreement bench now searches the transistors with fire at the model's own
+6 ns, which is the like comparison, and at 1450 ns reads 2.20, 2.78 and
+4.89 ns at tt, ss and ff in CI's run of 79f48e9, an earlier commit of
+the work that landed as 9ed3054. The ff figure misses the
+project's 4 ns, and the row stands in the pending list until the model
+follows the fading charge.
+
+A second look at the ff figures showed more than a fade. From 200 to
+1450 ns the transistors' flip moved 0.64% of the first interval earlier,
+and the model's 0.98%, which is Cp, Ctop and the carried 8.5 fF over the
+charging capacitance. Cp and Ctop alone would give 0.74%, so the excess
+that the 1500/20 ns pair read as carried charge is not top's charge at
+all. That pair leaves N about 0.4 V below vref in hold, where the plates'
+junctions hold a charge that a constant Cn does not follow, while at a
+flip N comes back to vref. The block runs now add a 700/700 ns pair, whose
+N comes back near vref as at a flip, and take the
+carried charge from its residue. It lies between the rows' 200 and
+1450 ns, and no row compares the model there. With it, the agreement bench
+on commit 9ed3054 with this change read, at tt, ss and ff, carried charges of
+0.34, 24.4 and -3.1 fF, and flip errors of 0.09, 0.69 and 0.26 ns at
+20 ns, 0.32, 0.37 and 0.06 ns at 200 ns, and 0.41, 2.52 and 0.20 ns at
+1450 ns (``signoff sim signoff/ticora.toml agreement --corner CORNER
+--samples 0``). The 1500/20 ns pair still gives Cp and the reset memory.
+The 700/700 ns pair now runs first, from the reset operating point, so
+that the transient ends with the second window's search.
+
+The run with the model's Cp doubled was made again on commit 93b4bbe with
+the model's plate_p plusarg doubled in tcl/model.tcl, a change that was
+not kept. model_agreement read 0.40, 1.10 and 0.67 ns and
+model_agreement_20 0.02, 0.77 and 0.33 ns at tt, ss and ff, so both still
+passed, and model_agreement_1450 failed at every corner with 4.31, 8.35
+and 4.99 ns.
+
+The three rows were run with the model's Cp doubled (14.8 to 29.6 fF at
+tt) in a change that was not kept, by the agreement command above on
+commit d5d1b9a. model_agreement read 0.43, 0.20 and 0.25 ns and
+model_agreement_20 1.17, 0.42 and 1.16 ns at tt, ss and ff, so both still
+passed, and model_agreement_1450 failed at every corner with 5.85, 7.42
+and 8.36 ns.
+
+7.10 Reset memory in the stored offset
+--------------------------------------
+The memory was first taken from the residues of two 20/20 ns pairs, one
+after a 1500/20 and one after a 20/1500 ns pair. At ss_1v62_m40 that gave
+k = +0.0052, while the flip points after the two pairs differed by
+-5.2 mV, because the auto-zero stores what the reset leaves on the plates.
+k is now the change of residue plus flip point, -0.0044 at ss and about
+1e-5 at tt and ff. At tt an earlier version of the block run, with one
+search after the last pair and taken to 16 uV, found the flip points after
+the two pairs equal. The offset is taken where the
+residue before is zero, since the search after a 20/1500 ns pair alone
+read +3.6 mV in place of +1.0 mV at ss and moved the nominal ones fraction
+to 0.485 in that version. With k the lag-1 correlation at ss is -0.0043
+in 10^6 bits, against a floor of 0.001.
+
+7.11 The preamp's lag at fire
+-----------------------------
+The offset depends on when fire comes after the ramp of N stops. At
+tt_1v80_27, in that earlier version searched to 16 uV, it read 1.910, 1.566 and 1.410 mV with fire 1, 6 and 11 ns after
+ready, and 1.379 mV at 15 ns. SPAD arrivals do not follow the clock, so
+the phase of the first edge after ready is uniform over half a period,
+and the model takes the middle of it, 6 ns after ready (1 ns to the
+flop's output and 5 ns of wait). The phase average lies within 0.04 mV of
+it. Each trial ramps N at the second interval's slope and stops it the
+measured delay of ready plus those 6 ns before fire. The offset bench
+fires 25 ns after the closing pulse, later than the product's last clock
+phase, which leaves the model about 1 ns behind it at 20 and 200 ns.
+
+7.12 Bench sources that slowed every step
+-----------------------------------------
+A 0 V source between N's bench source and its drive resistor made every
+time step of the model deck take five times the Newton iterations, and a
+B source that multiplied fire by a gate took thirty times. N is now
+driven by one B source to ground, and a bench switch gates fire off for
+the unused slots of a window of trials.
+
+7.13 A latch ten times too fast
+-------------------------------
+The model's latch resolved with a time constant of 0.15 ns, and the offset
+trials take about 10 ns to decide 0.1 mV from the flip at ss_1v62_m40. In
+copies of the block run with nine more trials after the search (commit
+d5d1b9a), fire to decided took 2.4 ns at 16 mV from the flip at
+tt_1v80_27, and 0.41 ns more for each halving of the input down to 1 mV,
+a time constant of 0.6 ns. At ss it was 3.7 ns and 1.0 ns a halving
+(1.45 ns). The model's defaults are the values at tt, as are its plate
+values. With the values at ss the logic bench's 600/600 ns pair, 0.08 mV
+from the model's flip, decides after the capture edge and is discarded.

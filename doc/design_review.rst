@@ -364,3 +364,159 @@ short note in the design notes.
      - medium
      - The offset search drives arm, rst, az and fire from bench sources.
      - offset bench
+
+6. Findings of the review of the signed-off core
+================================================
+
+The signed-off core was read again as a designer would, with its netlists,
+decks, layout script, model, measurement code and CI figures, and was run
+outside CI under further mismatch draws. Each finding is listed below with
+its fix and the run that covers it. DR21 to DR25 concern the comparator's
+power and offset margin and the layout script, which the comparator and
+layout rework takes up, and stay open here. Status is as of CI's run of
+e4a8048 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR19
+     - The agreement row could not catch an error in the model's
+       equations, because Qs was solved from the residue of the same
+       200/200 ns pair that the row compares, and Cp and Ctop missed the
+       devices' capacitance.
+     - high
+     - Qs comes from two 20/20 ns pairs, Cp and Cn from the ramps of the
+       long intervals and C and Ctop from AC runs at the reset operating
+       point, all on the extracted core with the devices (design failure
+       notes, section 7.8). Agreement is also held at 20 ns and 1450 ns,
+       with the transistors searched at the model's own fire delay.
+     - model_agreement; model_agreement_20 and model_agreement_1450
+       (project rows); tcltest of the Qs arithmetic
+     - model_agreement met, 0.062 to 0.327 ns; model_agreement_20 met, 0.090 to 0.261 ns; model_agreement_1450 met, 0.320 to 2.521 ns, with the carried charge from a 700/700 ns pair. With Cp doubled, only the 1450 ns row failed, at every corner (notes, section 7.9)
+   * - DR20
+     - The reset memory k was zero by argument, and every run drew the
+       same arrival seed.
+     - medium
+     - k is measured from the flip points after a 20/1500 ns and after a
+       1500/20 ns pair (section 7.10 of the notes). The lag-1 figure is
+       printed beside its floor of 1/sqrt(N), and each sample draws its
+       arrivals from its own seed.
+     - model_correlation_stretch; model_bits output
+     - k of 1.2e-5, -0.0044 and 9.2e-6 at tt, ss and ff; lag-1 at most 0.0070 in 60 runs
+   * - DR21
+     - Power is 175.1 uW at typical, with the comparator's reference and
+       latch bias always on and the sequencer's clock free-running.
+     - medium
+     - The power bench now prints each block's power from its own supply
+       branch. The circuit changes are left to the comparator and power
+       rework.
+     - power row; receiver_uw, bias_uw, core_uw and sequencer_uw
+     - 182.9 uW at tt, of it 82.8 uW in the sequencer and 72.8 uW in the core; rework open
+   * - DR22
+     - Coupling capacitors of 4 x 4 um pass 0.54 to 0.70 of the preamp's
+       gain to the latch.
+     - high
+     - Left to the comparator rework (equaliser, 6 x 6 um capacitors).
+     - offset row
+     - open
+   * - DR23
+     - The StrongARM pair is a mirrored row, and P and N run in tracks
+       ordered by name.
+     - medium
+     - Left to the layout rework.
+     - offset row; latch_pair_quad in the pending list
+     - open
+   * - DR24
+     - The bridge's logic row sits 0.9 um from a capacitor unit with no
+       ring, and its vss shares the comparator's pin.
+     - medium
+     - Left to the layout rework.
+     - count and pair rows
+     - open
+   * - DR25
+     - The layout script is one file of 2045 lines with a placer and a
+       channel router.
+     - medium
+     - Left to the layout rework.
+     - reading at review
+     - open
+   * - DR26
+     - The README said that every row runs on the extracted netlist, and
+       the preamp loop bench's replicas were w=8 against the cell's w=16.
+     - high
+     - The README and datasheet name the netlist of each block for each
+       row. The loop bench's replicas take the cell's size, and it carries
+       the extracted core's wiring of outp, outn, the load midpoint and the
+       latch inputs (design failure notes, section 5.9).
+     - preamp_stability, preamp_stability_released and preamp_gain rows
+     - met, 54.8 to 57.9 degrees and a gain of 13.4 to 14.9
+   * - DR27
+     - The offset, swing, count and model decks drove rst, az, arm and
+       fire from ideal sources, and the offset row fired 25 ns after the
+       closing pulse.
+     - medium
+     - Every control line of every deck passes through a kit buffer. The
+       offset search fires from ready at the earliest and latest clock
+       phase and keeps the worse, and the model's offset is searched with
+       fire at the middle of the phase (notes, sections 5.8 and 7.11).
+     - offset row (after_late_ns, after_early_ns); model_agreement
+     - met, -5.75 to +8.75 ns; the early phase reads 1.0 to 2.5 ns above the late one
+   * - DR28
+     - The latch fault edited the layout alone, so LVS would refuse it,
+       and only one circuit fault was planted.
+     - medium
+     - latch_threshold puts the regular-threshold device on the StrongARM's
+       n input in both the schematic and the layout, so LVS matches. The
+       layout-only fault is gone, as LVS alone can catch it.
+     - model_bias_nominal under the fault
+     - caught, 0.547 to 0.556 without mismatch (outside CI, patched copy of 68df496)
+   * - DR29
+     - The reset test read the outputs only after the first clock edge.
+     - medium
+     - The outputs are read after rst_n falls and before any clock edge,
+       on the RTL and on the flow's routed netlist with the kit's models.
+       fire_reset removes the reset of the flop that drives fire (notes,
+       section 5.13).
+     - logic_reset; the fire_reset fault
+     - met, 0 cycles on both; the fault reads 2
+   * - DR30
+     - The power bench had no routed wire capacitance and 19 flops.
+     - low
+     - The power build has the product's 20 flops and clock tree, and each
+       routed net carries its capacitance from the flow's SPEF (notes,
+       sections 4.9 and 5.14).
+     - power row
+     - done
+   * - DR31
+     - CI used about 600 CPU minutes on one machine and would pass 120
+       minutes on two cores.
+     - high
+     - .ci/run prints the CPU time of every bench. The clock runs in the
+       co-simulation, idle time is cut, steps are longer where the figures
+       hold, the decks with the sequencer take back ngspice's trtol and run
+       at the reltol of 3e-4 that the count bench passes, the offset search
+       ends each trial at its decision and predicts its second phase, and
+       the power bench runs two segments. reltol 1e-3 did not qualify
+       (notes, sections 5.10 and 5.11).
+     - CPU profile printed by CI (cpu_profile.rst)
+     - 0.65 of the signed-off core by side-by-side ratios (0.69 scaled by
+       the count bench), 355.9 CPU minutes on a machine three times
+       slower; pending (cpu_budget)
+
+The smaller points of the same reading were taken as follows. The flow's
+derate is read back unrounded and the SDC applies 5.1% (notes, section
+4.8), and the SDC names the asynchronous inputs and bounds them by a
+maximum delay. The model's defaults are the measured values at tt, and its
+latch time constant comes from the offset trials' decision times. The
+systematic offset at ss and ff is given in the datasheet. Cp and Ctop are
+one set of figures, the model's measured ones, in the pending list, this
+review and the datasheet. doc/core.png was drawn again from the current
+layout and came out the same. The comments of the bridge switches, the
+ready sections and the comparator reference were mended.

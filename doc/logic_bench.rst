@@ -109,14 +109,20 @@ The bench runs the sequences below in one simulation of 0.76 ms.
 
 The reset test runs the sequencer and the model from rst_n asserted at
 1 ns, through hold-off, five pairs, an idle refresh, enable low and rst_n
-low, and counts every cycle in which any output is x or z at a quarter
-cycle after either edge. A run that ends short of its five bits and three
-hold-offs fails.
+low. The clock stays low for 40 ns after rst_n falls, and every output is
+read 5 ns before the first clock edge, so a flop without its reset shows
+as unknown before any edge can load it. After that the test counts every
+cycle in which any output is x or z at a quarter cycle after either edge.
+It runs on the RTL and on the flow's routed netlist of the product build
+with the kit's Verilog models, and unknown_cycles is the sum of the two. A
+run that ends short of its five bits and three hold-offs fails, and so
+does a routed netlist older than its sources.
 
 4. Results
 ==========
 
-The figures below come from ``make logic`` (signoff sim at tt_1v80_27).
+The figures below come from CI's run of ``.ci/run`` on a clean clone of
+commit e4a8048 (``signoff run signoff/ticora.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -128,21 +134,20 @@ The figures below come from ``make logic`` (signoff sim at tt_1v80_27).
      - Status
    * - logic_bench.failures
      - at most 0
-     - 1630
-     - pending
+     - 0
+     - met
    * - logic_bench.checks
      - at least 1000
-     - 381717
+     - 379267
      - met
    * - logic_reset.unknown_cycles
      - at most 0
-     - 0 in 5497 cycles
+     - 0, in 5497 cycles on the RTL and 5497 on the routed netlist
      - met
 
-Every failure comes from two behaviours of the sequencer, listed in the
-design notes (4.2 and 4.3). After a pair that fired, rst and az stay high
-for 6 cycles. A pair is kept with an interval of 77 cycles when fire and
-capture come before that interval's end is synchronised, which happens for
-every second interval of 77 cycles. A trial copy of the sequencer with both
-corrected passes with no failure in 379267 checks, and the planted fault
-(longest kept interval of 75 cycles) then gives 1859 failures.
+Two planted faults of the logic were caught in the same run. With the
+longest kept interval set to 75 cycles (interval_bound), the bench reports
+failed checks. With the asynchronous reset removed from the flop that
+raises fire (fire_reset), the reset test reads one unknown cycle on the RTL
+and one on the routed netlist, which the flow builds again from the
+patched RTL.

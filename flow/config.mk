@@ -4,6 +4,7 @@
 
 PROJECT := $(realpath $(dir $(DESIGN_CONFIG))/..)
 HOLDOFF ?= 1600
+IDLE    ?=
 
 export DESIGN_NAME = sequencer
 export PLATFORM    = sky130hd
@@ -14,7 +15,7 @@ export PLATFORM    = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(PROJECT)/rtl/clock_gate.sv $(PROJECT)/rtl/sequencer.sv
-export VERILOG_TOP_PARAMS = HOLDOFF $(HOLDOFF)
+export VERILOG_TOP_PARAMS = HOLDOFF $(HOLDOFF) $(if $(IDLE),IDLE $(IDLE))
 export SDC_FILE           = $(PROJECT)/flow/sequencer.sdc
 
 # ============================================================================

@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
 # flow.tcl   sequencer through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
-# usage: tclsh flow/flow.tcl ?HOLDOFF?
+# usage: tclsh flow/flow.tcl ?HOLDOFF? ?IDLE?
 #
 # Runs ORFS on sky130hd into build/flow and prints the routed block's
 # violations, derate and slack. ORFS's own make skips every stage that is
 # already up to date, so a second call only reports.
 
 namespace eval ::flow {
-    namespace export route_violations figures
+    namespace export route_violations figures variant routed
     variable sources {flow/config.mk flow/sequencer.sdc rtl/clock_gate.sv rtl/sequencer.sv}
     variable names   {antenna_violations derate_pct setup_slow_ns hold_slow_ns
                       setup_fast_ns hold_fast_ns}
@@ -41,6 +41,31 @@ proc ::flow::figures {text names} {
     return $figures
 }
 
+# Build name of a set of sequencer parameters
+proc ::flow::variant {holdoff {idle {}}} {
+    set name holdoff$holdoff
+    if {$idle ne {}} {
+        append name _idle$idle
+    }
+    return $name
+}
+
+# Routed gate-level netlist of a build, which must be newer than every
+# source of the flow
+proc ::flow::routed {root variant} {
+    variable sources
+    set netlist [file join $root build flow results sky130hd sequencer $variant 6_final.v]
+    if {![file readable $netlist]} {
+        error "flow: no routed netlist $netlist"
+    }
+    foreach path $sources {
+        if {[file mtime [file join $root $path]] > [file mtime $netlist]} {
+            error "flow: $path is newer than the routed netlist of $variant"
+        }
+    }
+    return $netlist
+}
+
 proc ::flow::Read {path} {
     if {![file readable $path]} {
         error "flow: cannot read $path"
@@ -58,7 +83,7 @@ proc ::flow::Tail {path lines} {
     return [join [lrange [split [string trimright $text] \n] end-[expr {$lines - 1}] end] \n]
 }
 
-proc ::flow::main {root holdoff} {
+proc ::flow::main {root holdoff {idle {}}} {
     variable sources
     variable names
 
@@ -67,7 +92,7 @@ proc ::flow::main {root holdoff} {
             error "flow: $name is not set to a folder"
         }
     }
-    set variant holdoff$holdoff
+    set variant [variant $holdoff $idle]
     set work    [file join $root build flow]
     set design  [file join sky130hd sequencer $variant]
     set results [file join $work results $design]
@@ -103,7 +128,7 @@ proc ::flow::main {root holdoff} {
     set start [clock seconds]
     set make  [list make -C $::env(FLOW_HOME) \
         DESIGN_CONFIG=[file join $root flow config.mk] \
-        WORK_HOME=$work FLOW_VARIANT=$variant HOLDOFF=$holdoff NUM_CORES=2 finish]
+        WORK_HOME=$work FLOW_VARIANT=$variant HOLDOFF=$holdoff IDLE=$idle NUM_CORES=2 finish]
     if {[catch {exec {*}$make > $log 2>@1}]} {
         puts stderr [Tail $log 30]
         error "flow: ORFS stopped; its output is in $log"
@@ -135,16 +160,16 @@ proc ::flow::main {root holdoff} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set holdoff 1600
-    if {[llength $::argv] > 1 || ([llength $::argv] == 1 &&
-            !([string is integer -strict [lindex $::argv 0]] && [lindex $::argv 0] > 0))} {
-        puts stderr "usage: tclsh flow/flow.tcl ?HOLDOFF?"
+    set counts [lmap word $::argv {expr {[string is integer -strict $word] && $word > 0}}]
+    if {[llength $::argv] > 2 || 0 in $counts} {
+        puts stderr "usage: tclsh flow/flow.tcl ?HOLDOFF? ?IDLE?"
         exit 2
     }
-    if {[llength $::argv] == 1} {
-        set holdoff [lindex $::argv 0]
+    lassign $::argv holdoff idle
+    if {$holdoff eq {}} {
+        set holdoff 1600
     }
-    if {[catch {::flow::main [pwd] $holdoff} message]} {
+    if {[catch {::flow::main [pwd] $holdoff $idle} message]} {
         puts stderr $message
         exit 1
     }

@@ -93,7 +93,8 @@ foreach {side scene} {max slow min fast} {
     }
     lappend ratios [expr {$arrival / $plain}]
 }
+# printed in full, since the row compares it with 5% exactly
 lassign $ratios late early
-puts [format "late_derate = %.4f" $late]
-puts [format "early_derate = %.4f" $early]
-puts [format "derate_pct = %.2f" [expr {100.0 * min($late - 1.0, 1.0 - $early)}]]
+puts "late_derate = $late"
+puts "early_derate = $early"
+puts "derate_pct = [expr {100.0 * min($late - 1.0, 1.0 - $early)}]"

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ticora_bits.sv   raw bits from exponential arrivals, no clock
+// ticora_bits.sv   raw bits and flip points of the model, no clock
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -21,15 +21,17 @@ module ticora_bits;
     int  interval    = 76;         // cycles, longest kept interval
     int  idle        = 200;        // armed cycles before a refresh
     real current     = 0.937e-6;
-    real capacitance = 4.025e-12;
-    real plate_p     = 17.5e-15;
-    real plate_n     = 58.4e-15;
-    real top         = 10.1e-15;
-    real swap_charge = 2.27e-15;
+    real capacitance = 4.040e-12;
+    real plate_p     = 14.8e-15;
+    real plate_n     = 55.1e-15;
+    real top         = 13.6e-15;
+    real carried     = 0.34e-15;
+    real swap_charge = 2.01e-15;
     real conductance = 0.15e-9;
     real skew        = 0.0;        // ns
-    real offset      = -0.4e-3;    // V
-    real memory      = 0.0;
+    real offset      = 1.625e-3;   // V
+    real memory      = 1.2e-5;
+    real first_ns    = 0.0;        // asks for the flip point alone
 
     task automatic take_real(input string name, inout real value);
         string pattern;
@@ -84,7 +86,7 @@ module ticora_bits;
         shift         = skew / mean;
 
         // in t1 + skew
-        linear_first  = capacitance * current / (charging * discharging) * unit;
+        linear_first  = (capacitance - carried) * current / (charging * discharging) * unit;
         linear_second = current / discharging * unit;
         constant      = swap_charge / discharging;
         square_first  = conductance * current / (2.0 * charging * discharging) * unit * unit;
@@ -100,7 +102,7 @@ module ticora_bits;
         for (int i = 0; i <= 8; i++)
             for (int j = 0; j <= 8; j++) begin
                 exact = residue(current, 200.0e-9 * i, 200.0e-9 * j, capacitance,
-                                plate_p, plate_n, top, swap_charge, conductance,
+                                plate_p, plate_n, top, carried, swap_charge, conductance,
                                 skew * 1.0e-9);
                 error = expanded(200.0 * i / mean, 200.0 * j / mean) - exact;
                 if (error < 0.0)
@@ -144,11 +146,25 @@ module ticora_bits;
         take_real("plate_p", plate_p);
         take_real("plate_n", plate_n);
         take_real("top", top);
+        take_real("carried", carried);
         take_real("swap_charge", swap_charge);
         take_real("conductance", conductance);
         take_real("skew", skew);
         take_real("offset", offset);
         take_real("memory", memory);
+
+        // second interval at which the decision flips for a first of
+        // first_ns, after a pair that left a residue of previous
+        if ($value$plusargs("t1=%f", first_ns)) begin
+            previous = 0.0;
+            take_real("previous", previous);
+            $display("flip_ns = %.6f",
+                     1.0e9 * flip_point(current, first_ns * 1.0e-9, capacitance, plate_p,
+                                        plate_n, top, carried, swap_charge, conductance,
+                                        skew * 1.0e-9, offset + memory * previous));
+            $finish;
+        end
+
         if (bits < 1)
             $fatal(1, "bits must be at least 1, not %0d", bits);
         if (!(mean > 0.0) || !(cycle > 0.0) || interval < 1 || idle < 1)

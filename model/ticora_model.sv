@@ -7,25 +7,29 @@
 module ticora_model
     import ticora_pkg::*;
 #(
-    // plates, SI units, typical values of the extracted core at tt_1v80_27
+    // plates, SI units, from the model_bits bench at tt_1v80_27 without
+    // mismatch on the extracted core
     parameter real CURRENT         = 0.937e-6,   // A
-    parameter real CAPACITANCE     = 4.025e-12,  // F
-    parameter real PLATE_P         = 17.5e-15,   // F
-    parameter real PLATE_N         = 58.4e-15,   // F
-    parameter real TOP             = 10.1e-15,   // F
-    parameter real SWAP_CHARGE     = 2.27e-15,   // C
+    parameter real CAPACITANCE     = 4.040e-12,  // F
+    parameter real PLATE_P         = 14.8e-15,   // F
+    parameter real PLATE_N         = 55.1e-15,   // F
+    parameter real TOP             = 13.6e-15,   // F
+    parameter real CARRIED         = 7.7e-15,    // F of top's charge crossing the swap
+    parameter real SWAP_CHARGE     = 2.01e-15,   // C
     parameter real CONDUCTANCE     = 0.15e-9,    // S
     parameter real SKEW            = 0.0,        // s
-    parameter real OFFSET          = -0.4e-3,    // V, V(N) - V(P) at the flip
-    parameter real MEMORY          = 0.0,        // of the previous residue
+    parameter real OFFSET          = 1.625e-3,   // V, V(N) - V(P) at the flip
+    parameter real MEMORY          = 1.2e-5,     // of the previous residue
 
-    // timing, ns
+    // timing, ns. The latch values are the decision times of offset
+    // trials at tt_1v80_27 on the extracted core, fire to decided: 2.4 ns
+    // at 16 mV from the flip, then 0.41 ns more for each halving to 1 mV.
     parameter real RECEIVER_NS     = 4.0,        // spad to pulse
     parameter real BRIDGE_NS       = 2.0,        // pulse to state
     parameter real READY_NS        = 8.0,        // hold to ready
-    parameter real LATCH_NS        = 1.0,        // fire to decision, large input
-    parameter real REGENERATION_NS = 0.15,       // latch time constant
-    parameter real RESOLVED        = 1.0e-3,     // V at the plates, decided in LATCH_NS
+    parameter real LATCH_NS        = 1.9,        // fire to decision, large input
+    parameter real REGENERATION_NS = 0.6,        // latch time constant
+    parameter real RESOLVED        = 16.0e-3,    // V at the plates, decided in LATCH_NS
     parameter real DECIDED_NS      = 0.5         // decision to decided
 ) (
     input  logic       spad,
@@ -96,10 +100,10 @@ module ticora_model
             1: return first_voltage(CURRENT, (now - first_start) * NS,
                                     CAPACITANCE, PLATE_P, TOP);
             2: return residue(CURRENT, first_length * NS, (now - second_start) * NS,
-                              CAPACITANCE, PLATE_P, PLATE_N, TOP, SWAP_CHARGE,
+                              CAPACITANCE, PLATE_P, PLATE_N, TOP, CARRIED, SWAP_CHARGE,
                               CONDUCTANCE, SKEW);
             3: return residue(CURRENT, first_length * NS, second_length * NS,
-                              CAPACITANCE, PLATE_P, PLATE_N, TOP, SWAP_CHARGE,
+                              CAPACITANCE, PLATE_P, PLATE_N, TOP, CARRIED, SWAP_CHARGE,
                               CONDUCTANCE, SKEW);
             default: return 0.0;
         endcase
@@ -160,10 +164,10 @@ module ticora_model
         return LATCH_NS + REGENERATION_NS * $ln(RESOLVED / size);
     endfunction
 
-    task automatic latch(input int token, input real value, input real carried);
-        #(resolve_ns(value + OFFSET + MEMORY * carried));
+    task automatic latch(input int token, input real value, input real earlier);
+        #(resolve_ns(value + OFFSET + MEMORY * earlier));
         if (fire && token == firing) begin
-            decision = decide(value, OFFSET, MEMORY, carried);
+            decision = decide(value, OFFSET, MEMORY, earlier);
             #(DECIDED_NS);
             if (fire && token == firing)
                 decided = 1'b1;

@@ -47,11 +47,13 @@ package ticora_pkg;
     // ------------------------------------------------------------------------
     // Residue in hold
     // ------------------------------------------------------------------------
-    // P's parasitic is lost to vref at the swap. top is parked on vref in
-    // the swap's gap, so its charge does not cross and C V1 is left to
-    // discharge (a bridge without the parking would leave (C - Ctop) V1).
-    // Cn loads N in the second interval alone. The skew lengthens the first
-    // interval against the second.
+    // P's parasitic is lost to vref at the swap. dump parks top on vref in
+    // the swap's gap, and the charge that the swap leaves beyond that,
+    // carried as a capacitance, crosses to N, so (C - carried) V1 is left
+    // to discharge. It is mostly top's charge where dump is on too briefly
+    // to park it, and is negative where the plates' junctions give back
+    // more near vref. Cn loads N in the second interval alone. The skew
+    // lengthens the first interval against the second.
 
     function automatic real residue(
         input real current,
@@ -61,6 +63,7 @@ package ticora_pkg;
         input real plate_p,
         input real plate_n,
         input real top,
+        input real carried,
         input real swap_charge,
         input real conductance,
         input real skew
@@ -71,7 +74,8 @@ package ticora_pkg;
         first       = first_voltage(current, t1 + skew, capacitance, plate_p, top);
         droop       = droop_charge(current, t1 + skew, t2, first, conductance,
                                    charging, discharging);
-        return (capacitance * first - current * t2 - swap_charge - droop) / discharging;
+        return ((capacitance - carried) * first - current * t2 - swap_charge - droop)
+               / discharging;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -103,6 +107,7 @@ package ticora_pkg;
         input real plate_p,
         input real plate_n,
         input real top,
+        input real carried,
         input real swap_charge,
         input real conductance,
         input real skew,
@@ -113,7 +118,7 @@ package ticora_pkg;
         high = 4.0 * t1 + 1.0e-6;
         repeat (80) begin
             middle = 0.5 * (low + high);
-            if (residue(current, t1, middle, capacitance, plate_p, plate_n, top,
+            if (residue(current, t1, middle, capacitance, plate_p, plate_n, top, carried,
                         swap_charge, conductance, skew) + offset > 0.0)
                 low = middle;
             else

@@ -1,20 +1,51 @@
 // ----------------------------------------------------------------------------
-// sequencer_cosim.sv   sequencer with vector ports for d_cosim
+// sequencer_cosim.sv   sequencer and its bench clock for d_cosim
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module sequencer_cosim #(
-    parameter int HOLDOFF = 4
+    parameter int  HOLDOFF = 4,
+    parameter real PERIOD  = 20.0,   // ns, 50 MHz
+    parameter real FIRST   = 10.1,   // ns, first rising edge
+    parameter real RELEASE = 30.0    // ns, rst_n rises
 ) (
-    input  logic [7:0] inputs,
+    input  logic [4:0] inputs,
     output logic [5:0] outputs
 );
 
+    // ------------------------------------------------------------------------
+    // Bench clock and reset
+    // ------------------------------------------------------------------------
+    // The clock runs here rather than in the analog deck, where its edges
+    // were about a thousand breakpoints in a 10 us run. benches/sequencer.inc
+    // stops the analog steps just before each edge at these same times.
+    // rst_n starts low from time 0, so that its fall resets every flop.
+
+    logic clk, rst_n;
+
+    initial begin
+        clk   = 1'b0;
+        rst_n = 1'b0;
+        #(FIRST);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2);
+            clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    initial #(RELEASE) rst_n = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
     sequencer #(.HOLDOFF(HOLDOFF)) sequencer (
-        .clk        (inputs[7]),
-        .rst_n      (inputs[6]),
-        .enable     (inputs[5]),
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (1'b1),
         .state      (inputs[4:3]),
         .ready      (inputs[2]),
         .decision   (inputs[1]),

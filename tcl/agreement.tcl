@@ -6,22 +6,22 @@ namespace eval ::agreement {
     namespace export after flip_error
 }
 
-# The offset bench's "after_ns = X" figure, from its printed output
-proc ::agreement::after {text} {
+# A figure "NAME = X" of the offset bench, from its printed output
+proc ::agreement::after {text {name after_ns}} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*after_ns\s*=\s*(\S+)\s*$} $line -> value]} {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
             if {$found ne {}} {
-                error "agreement: after_ns printed twice"
+                error "agreement: $name printed twice"
             }
             if {![string is double -strict $value]} {
-                error "agreement: after_ns is '$value', not a number"
+                error "agreement: $name is '$value', not a number"
             }
             set found $value
         }
     }
     if {$found eq {}} {
-        error "agreement: no after_ns in the offset search's output"
+        error "agreement: no $name in the offset search's output"
     }
     return $found
 }

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::bits {
-    namespace export parse ones_fraction lag1
+    namespace export parse counts ones_fraction lag1 lag1_floor discarded
 }
 
 # ----------------------------------------------------------------------------
@@ -45,6 +45,31 @@ proc ::bits::parse {text} {
         error "bits: [string length $bits] bits read against a count of $count"
     }
     return $bits
+}
+
+# The generator's "pairs N" and "dropped N" lines, each exactly once
+proc ::bits::counts {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(pairs|dropped)\M\s*(.*)$} $line -> name value]} {
+            if {[dict exists $found $name]} {
+                error "bits: $name given twice"
+            }
+            if {![regexp {^[0-9]+$} [string trim $value]]} {
+                error "bits: $name '$value' is not a whole number"
+            }
+            dict set found $name [string trim $value]
+        }
+    }
+    foreach name {pairs dropped} {
+        if {![dict exists $found $name]} {
+            error "bits: no $name line"
+        }
+    }
+    if {[dict get $found dropped] >= [dict get $found pairs]} {
+        error "bits: [dict get $found dropped] of [dict get $found pairs] pairs dropped"
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------
@@ -90,4 +115,23 @@ proc ::bits::lag1 {bits} {
                           + ($count - 1) * $mean * $mean}]
     set variance   [expr {$count * $mean * (1.0 - $mean)}]
     return [expr {$covariance / $variance}]
+}
+
+# Sampling floor of the lag-1 correlation for count independent bits, one
+# standard deviation
+proc ::bits::lag1_floor {count} {
+    if {!([string is integer -strict $count] && $count >= 2)} {
+        error "bits: no lag-1 floor for '$count' bits"
+    }
+    return [expr {1.0 / sqrt($count)}]
+}
+
+# Fraction of pairs discarded for exponential intervals of the given mean
+# when either interval passes longest: 1 - (1 - q)^2 with q = exp(-T/tau)
+proc ::bits::discarded {mean longest} {
+    if {!($mean > 0 && $longest > 0)} {
+        error "bits: mean $mean and longest $longest must be positive"
+    }
+    set beyond [expr {exp(-double($longest) / $mean)}]
+    return [expr {2.0 * $beyond - $beyond * $beyond}]
 }

@@ -40,12 +40,33 @@ proc ::deck::write {path title header netlist root includes spad extra} {
         ".include [file join $root cells ticora.spice]"]
     foreach name $includes {
         set source [open [file join $root benches $name]]
-        lappend lines [string map [list {$ROOT} $root] [read $source]]
+        set text [read $source]
         close $source
+        set text [cosim_local $text $root [file dirname $path]]
+        lappend lines [string map [list {$ROOT} $root] $text]
     }
     lappend lines "vspad spad_source 0 pwl($spad)" $extra ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# Copies each co-simulation file that text names under $ROOT into folder,
+# under its name in lower case, and points text at the copy. ngspice lowers
+# the case of sim_args, so a path with a capital letter would not open and
+# d_cosim would run on with no sequencer. The deck must run in folder.
+proc ::deck::cosim_local {text root folder} {
+    set pattern {(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")}
+    set result {}
+    set last 0
+    foreach {whole head name tail} [regexp -all -inline -indices $pattern $text] {
+        set relative [string range $text {*}$name]
+        set local [string tolower [file tail $relative]]
+        file copy -force [file join $root $relative] [file join $folder $local]
+        append result [string range $text $last [lindex $whole 0]-1] \
+            [string range $text {*}$head] ./$local [string range $text {*}$tail]
+        set last [expr {[lindex $whole 1] + 1}]
+    }
+    return [append result [string range $text $last end]]
 }

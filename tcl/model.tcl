@@ -10,23 +10,37 @@ namespace eval ::model {
         current     current     current_ua     1e6  uA
             "operating point, top and vref held at vref"
         capacitance capacitance capacitance_pf 1e12 pF
-            "MIM units valued by the simulator, and the plates' mutual wiring"
+            "AC run at the reset operating point, P driven and N held"
         plate_p     plate_p     plate_p_ff     1e15 fF
-            "extracted wiring of P, and of top to N"
+            "ramp of a 1500 ns first interval, less C and Ctop"
         plate_n     plate_n     plate_n_ff     1e15 fF
-            "extracted wiring of N, and of top to P"
+            "ramp of a 1500 ns second interval, less C and Ctop"
         top         top         top_ff         1e15 fF
-            "extracted wiring of top to other nets"
+            "AC run at the reset operating point, top driven, plates held"
+        carried     carried     carried_ff     1e15 fF
+            "700/700 ns pair's residue beyond the parked equations, over V1"
         swap_charge swap_charge swap_charge_fc 1e15 fC
-            "residue in hold after a 200/200 ns pair"
+            "residues of two 20/20 ns pairs, at no residue before"
         conductance conductance conductance_ns 1e9  nS
             "operating points of top across the ramp's swing"
         skew        skew        skew_ns        1e9  ns
             "zero, as the swap charge carries it"
         offset      offset      offset_mv      1e3  mV
-            "flip search in hold, N driven through 1 kohm"
+            "flip searches in hold, fire at the mean clock phase, no residue before"
         memory      memory      memory         1    {}
-            "zero, as S2 holds N on vref through the reset"
+            "20/20 ns pairs after a 1500/20 and a 20/1500 ns pair"
+    }
+
+    # printed beside the parameters where given: the extraction's wiring
+    # alone, and the two parts of the memory
+    variable extras {
+        drawn_capacitance capacitance_drawn_pf 1e12
+        drawn_plate_p     plate_p_drawn_ff     1e15
+        drawn_plate_n     plate_n_drawn_ff     1e15
+        drawn_top         top_drawn_ff         1e15
+        plate_memory      memory_residue       1
+        comparator_memory memory_offset        1
+        ready             ready_ns             1
     }
 }
 
@@ -78,10 +92,13 @@ proc ::model::bits {root folder parameters count seed} {
 }
 
 # Second interval, in ns, at which the model's decision flips for a first
-# interval of t1 ns, with no previous pair
-proc ::model::flip {root folder parameters t1} {
-    set image [Compile $root $folder ticora_flip]
-    set output [exec vvp -n $image +t1=$t1 {*}[plusargs $parameters]]
+# interval of t1 ns, after a pair that left the given residue
+proc ::model::flip {root folder parameters t1 {previous 0.0}} {
+    if {![string is double -strict $previous]} {
+        error "model: previous residue '$previous' is not a number"
+    }
+    set image [Compile $root $folder ticora_bits]
+    set output [exec vvp -n $image +t1=$t1 +previous=$previous {*}[plusargs $parameters]]
     if {![regexp -line {^flip_ns = (\S+)$} $output -> value]
             || ![string is double -strict $value]} {
         error "model: no flip point in '[string range $output 0 200]'"
@@ -89,11 +106,17 @@ proc ::model::flip {root folder parameters t1} {
     return $value
 }
 
-# Prints every parameter as a figure
+# Prints every parameter as a figure, and the extras where given
 proc ::model::report {parameters} {
     variable figures
+    variable extras
     foreach {key plusarg name scale unit source} $figures {
         puts [format "%s = %.6g" $name [expr {[dict get $parameters $key] * $scale}]]
+    }
+    foreach {key name scale} $extras {
+        if {[dict exists $parameters $key]} {
+            puts [format "%s = %.6g" $name [expr {[dict get $parameters $key] * $scale}]]
+        }
     }
 }
 

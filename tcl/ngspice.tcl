@@ -36,7 +36,8 @@ proc ::ngspice::batch_init {folder} {
 # reports some pauses with the code of a step it had just cut ("Too many
 # iterations without convergence"), between the breakpoint's line and
 # "simulation interrupted". alter reports a refused change on a line of
-# its own and carries on.
+# its own and carries on, and d_cosim only warns when its co-simulation
+# did not load, then runs on without it.
 proc ::ngspice::errors {output} {
     set lines [split $output \n]
     set count [llength $lines]
@@ -56,7 +57,7 @@ proc ::ngspice::errors {output} {
             }
         }
         regsub -all {doAnalyses: pause requested} $line {} line
-        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small|^\s*alter: } $line]} {
+        if {[regexp {^\s*Error\M|^\s*ERROR\M|doAnalyses: |interrupted due to error|No such file|simulation\(s\) aborted|Timestep too small|^\s*alter: |mismatched XSPICE/co-simulator|d_cosim failed to load} $line]} {
             return $line
         }
     }

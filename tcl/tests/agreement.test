@@ -36,6 +36,15 @@ test agreement-after {after_ns read from the offset search's figures} -body {
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
+test agreement-named {a figure of another name, unequal values} -body {
+    list [agreement::after "after_ns = 3.25\nafter_mean_ns = 1.75\n" after_mean_ns] \
+        [agreement::after "after_mean_ns = -4.5\nafter_ns = 2.0\n" after_mean_ns]
+} -result {1.75 -4.5}
+
+test agreement-named-missing {an output without the named figure} -body {
+    agreement::after "after_ns = 3.25\nafter_late_ns = 1.75\n" after_mean_ns
+} -returnCodes error -result {agreement: no after_mean_ns in the offset search's output}
+
 test agreement-missing {offset output without after_ns} -body {
     agreement::after "before_ns = -7.006\ntrials = 9\n"
 } -returnCodes error -match glob -result {*no after_ns*}

@@ -67,6 +67,61 @@ test spad-order {pulses out of order fail} -body {
 } -returnCodes error -match glob -result {deck: pulse at '100'*}
 
 # ----------------------------------------------------------------------------
+# Deck writer
+# ----------------------------------------------------------------------------
+# A checkout under a folder with capital letters, whose include names the
+# co-simulation file under $ROOT, as benches/sequencer.inc does.
+
+proc caps_checkout {} {
+    set root [makeDirectory CapsCheck]
+    file mkdir [file join $root benches] [file join $root build Rtl] [file join $root Run]
+    makeFile "asequencer \[a\] \[b\] sequencer\n.model sequencer d_cosim(simulation=\"ivlng\"\n+ sim_args=\[\"\$ROOT/build/Rtl/Sequencer_Cosim.vvp\"\] delay=1n)" \
+        cosim.inc [file join $root benches]
+    makeFile "vvp image" Sequencer_Cosim.vvp [file join $root build Rtl]
+    return $root
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test deck-cosim-lowercase {the deck names a lower-case copy in its own folder} -setup {
+    set root [caps_checkout]
+} -body {
+    set deck [deck::write [file join $root Run deck.cir] title header.spice netlist.spice \
+        $root {cosim.inc} [deck::spad_pwl {100}] ""]
+    regexp {sim_args=\["([^"]+)"\]} [read_file $deck] -> name
+    list $name [string equal $name [string tolower $name]] \
+        [string trim [read_file [file join $root Run $name]]]
+} -cleanup {
+    removeDirectory CapsCheck
+} -result {./sequencer_cosim.vvp 1 {vvp image}}
+
+test deck-cosim-root-kept {other $ROOT paths keep their case} -setup {
+    set root [caps_checkout]
+} -body {
+    set text [deck::cosim_local \
+        "a sim_args = \[ \"\$ROOT/build/Rtl/Sequencer_Cosim.vvp\" \]\nb \$ROOT/data/Table.txt" \
+        $root [file join $root Run]]
+    string map [list $root ROOT] $text
+} -cleanup {
+    removeDirectory CapsCheck
+} -result "a sim_args = \[ \"./sequencer_cosim.vvp\" \]\nb \$ROOT/data/Table.txt"
+
+test deck-cosim-missing {a missing co-simulation file fails} -setup {
+    set root [caps_checkout]
+    file delete [file join $root build Rtl Sequencer_Cosim.vvp]
+} -body {
+    deck::write [file join $root Run deck.cir] title header.spice netlist.spice \
+        $root {cosim.inc} [deck::spad_pwl {100}] ""
+} -cleanup {
+    removeDirectory CapsCheck
+} -returnCodes error -match glob -result {*Sequencer_Cosim.vvp*}
+
+# ----------------------------------------------------------------------------
 # Netlist writer
 # ----------------------------------------------------------------------------
 

@@ -98,4 +98,44 @@ test bits-one-bit {lag-1 of a single bit} -body {
     bits::lag1 1
 } -returnCodes error -match glob -result {*2 bits needed*}
 
+# ----------------------------------------------------------------------------
+# Pair counts, discard fraction and lag-1 floor
+# ----------------------------------------------------------------------------
+
+test bits-counts {pairs and dropped read from the generator's output} -body {
+    bits::counts "bits 0101\ncount 4\npairs 5\ndropped 1\nrefreshes 0\n"
+} -result {pairs 5 dropped 1}
+
+test bits-counts-missing {no dropped line} -body {
+    bits::counts "count 4\npairs 5\n"
+} -returnCodes error -match glob -result {*no dropped line*}
+
+test bits-counts-garbled {a count that is not a whole number} -body {
+    bits::counts "pairs 5\ndropped 1.5\n"
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test bits-counts-twice {pairs given twice} -body {
+    bits::counts "pairs 5\npairs 5\ndropped 1\n"
+} -returnCodes error -match glob -result {*twice*}
+
+# exp(-1520/500) = 0.04783 of intervals pass 1.52 us, and a pair is lost
+# when either does: 2 q - q^2
+test bits-discarded {0.09338 of pairs at 500 ns mean and 1.52 us} -body {
+    set fraction [bits::discarded 500.0 1520.0]
+    list [expr {abs($fraction - 0.0933816) < 1e-6}] \
+         [expr {abs($fraction - 0.0478349) > 0.01}]
+} -result {1 1}
+
+test bits-discarded-bad {a mean of zero fails} -body {
+    bits::discarded 0 1520
+} -returnCodes error -match glob -result {*must be positive*}
+
+test bits-floor {10^6 bits: lag-1 floor of 0.001} -body {
+    near [bits::lag1_floor 1000000] 0.001
+} -result 1
+
+test bits-floor-garbled {a count that is not a number} -body {
+    bits::lag1_floor 1e6x
+} -returnCodes error -match glob -result {*no lag-1 floor*}
+
 cleanupTests

@@ -76,5 +76,38 @@ test build-missing {a missing source is an error} -body {
     icarus::build [file join $folder none.vvp] none [list [file join $cases none.sv]]
 } -returnCodes error -match glob -result {icarus: no source*}
 
+# ----------------------------------------------------------------------------
+# Gate-level runs on the kit's cell models
+# ----------------------------------------------------------------------------
+
+testConstraint kit [expr {[info exists env(PDK_ROOT)] &&
+    [file readable [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog sky130_fd_sc_hd.v]]}]
+
+test gates-flop {a kit flop resets in one unit of delay and loads on a clock} \
+        -constraints {icarus kit} -setup {
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $folder
+} -body {
+    lassign [icarus::gates [file join $here .. ..] icarus_gates_bench \
+        [list [file join $cases icarus_gates_bench.sv]] gates [file join $cases icarus_gates.v]] text
+    icarus::figures $text {reset_ps loaded}
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+} -result {reset_ps 1000 loaded 1}
+
+test gates-no-netlist {a missing routed netlist is an error} -body {
+    icarus::gates [file join $here .. ..] icarus_gates_bench {} gates [file join $cases none.v]
+} -returnCodes error -match glob -result {icarus: no routed netlist*}
+
+test gates-no-kit {no PDK_ROOT is an error} -constraints kit -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    icarus::kit_models
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {icarus: PDK_ROOT is not set}
+
 removeDirectory icarus_runs
 cleanupTests

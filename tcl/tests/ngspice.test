@@ -84,6 +84,10 @@ test errors-alter {a refused alter voids the run} -body {
     ngspice::errors "ngspice 5236 -> alter @vfire\[pwl\] = \[ 0 0 1n 0 \]\nalter: too many args.\n"
 } -result {alter: too many args.}
 
+test errors-cosim {a co-simulation that did not load voids the run} -body {
+    ngspice::errors "Instance: asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 8/0.\nInstance: asequencer   Message: Warning: mismatched XSPICE/co-simulator output counts: 6/0.\n"
+} -result {Instance: asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 8/0.}
+
 test errors-measure {a failed measure line is an error line} -body {
     ngspice::errors [slurp measure_failed.log]
 } -match glob -result {Error: measure*}

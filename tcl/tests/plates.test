@@ -48,9 +48,29 @@ test plates-suffix {SPICE scale suffixes} -body {
          [format %.4g [plates::Number 1e-15]] [format %.4g [plates::Number 4meg]]
 } -result {2.5e-15 3e-12 1e-15 4e+06}
 
+# C 4 pF, charging 4.03 pF, discharging 4.07 pF, top's own 10 fF
+test plates-operating {Cp and Cn from the measured sums} -body {
+    set model [plates::operating 4e-12 4.03e-12 4.07e-12 10e-15]
+    list [femto $model capacitance] [femto $model plate_p] \
+         [femto $model plate_n] [femto $model top]
+} -result {4000.000 20.000 60.000 10.000}
+
+test plates-operating-swapped {charging and discharging swapped move both plates} -body {
+    set model [plates::operating 4e-12 4.07e-12 4.03e-12 10e-15]
+    list [femto $model plate_p] [femto $model plate_n]
+} -result {60.000 20.000}
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
+
+test plates-operating-negative {a charging capacitance below C and top fails} -body {
+    plates::operating 4e-12 4.005e-12 4.07e-12 10e-15
+} -returnCodes error -match glob -result {*plate_p of -5e-15 F*}
+
+test plates-operating-garbled {a value that is not a number fails} -body {
+    plates::operating 4e-12 4.03p 4.07e-12 10e-15
+} -returnCodes error -result * -match glob
 
 test plates-schematic {a schematic core holds no units} -body {
     plates::read [case plates_schematic.spice]

@@ -14,7 +14,7 @@ Ticora is the entropy front end of a microcontroller's true random number genera
                                       vref --------+---------+-> comparator
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The core is drawn as one cell by `layout/core.tcl`, and every row of the specification runs on its extracted netlist. The receiver and the bias stay schematics. The sequencer is synthesisable SystemVerilog in `rtl/`, and `flow/flow.tcl` takes it through the stock OpenROAD flow on sky130hd.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core (`cells/core.spice`) holds the source, the bridge, the capacitor and the comparator, and the analog top (`cells/ticora.spice`) adds the receiver and the bias. The core is drawn as one cell by `layout/core.tcl`, and the rows that simulate the core take its extracted netlist, as the results table gives for each row. The receiver and the bias stay schematics. The sequencer is synthesisable SystemVerilog in `rtl/`, and `flow/flow.tcl` takes it through the stock OpenROAD flow on sky130hd.
 
 | Block | Ports | Content |
 |---|---|---|
@@ -28,53 +28,53 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The core 
 
 ## 2 Results
 
-The table below lists every row of the specification and the project's own rows. The figures come from CI's run of `.ci/run` on a clean clone of commit a604577, where `signoff run signoff/ticora.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. CI's earlier run of 9901138 gave the same figure for every row that it had. Every deck of that run simulates the core from its extracted layout (Magic, C only), with the receiver and the bias as schematics and the kit cells from their extracted layouts. signoff's own table labels these rows "on the schematic", and its notes list the receiver and the bias as simulated from their SPICE netlists. The datasheet (`doc/datasheet.rst`) gives each figure's source and corner.
+The table below lists every row of the specification and the project's own rows. The figures come from CI's run of `.ci/run` on a clean clone of commit e4a8048, in which `signoff run signoff/core.toml` and `signoff run signoff/ticora.toml` both ended SIGNOFF PASS. The last column names the netlist of each block that the row simulated, as signoff's notes give them. "Core extracted" means the core (source, bridge, capacitor and comparator) from its drawn layout (Magic, capacitance only) with every kit cell from its extracted layout, and the receiver and the bias from their SPICE schematics. signoff's own table labels every row with a schematic block "on the schematic". The datasheet (`doc/datasheet.rst`) gives each figure's source and corner.
 
-| Row | Limit | Result | Worst case | Status |
-|---|---|---|---|---|
-| function_typical | correct = 1 | 1 in 8 of 8 pairs | | met, extracted |
-| function_corners | correct = 1 | 1 in 24 of 24 pairs | | met, extracted |
-| function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met, extracted |
-| latency | at most 50 ns | 19.2 to 33.3 ns | ss_1v62_m40, phase 8 ns | met, extracted |
-| offset | -16 to 16 ns | -6.56 to +6.19 ns; mean -0.13 and +0.69 ns, sigma 2.43 and 3.00 ns at -40 and 85 C | sample 19 at 85 C | met, extracted |
-| offset_raw (stretch) | none | -86.6 to +85.2 ns | | printed |
-| ramp | 0.34 to 0.36 V | 0.3440 V | tt_1v80_27 | met, extracted |
-| saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met, extracted |
-| startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met, schematic bias and source |
-| bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met, schematic bias |
-| power | at most 200 uW | 175.1 uW, routed sequencer with its clock tree | tt_1v80_27 | met, extracted |
-| model_bias | 0.48 to 0.52 | 0.4924 to 0.5122 in 60 runs | ss_1v62_m40 sample 19 | met, model |
-| model_bias_stretch (stretch) | 0.495 to 0.505 | 0.4924 to 0.5122, 12 of 60 outside | | printed |
-| model_correlation_stretch (stretch) | at most 0.01 | 0.00092 to 0.00124 | ff_1v98_85 sample 1 | printed, met |
-| model_agreement | at most 4 ns | 0.148 to 0.280 ns | ss_1v62_m40 | met, model against extracted |
-| logic_failures | at most 0 | 0 | | met |
-| logic_checks | at least 1000 | 379267 checks | | met |
-| logic_reset | no unknown output | 0 cycles | | met |
-| flow_route, flow_antenna | no violation | 0 and 0 | | met |
-| flow_derate | at least 5% | 5.00%, read back from the timing | | met |
-| setup_slow, hold_slow | at least 0 ns | 3.458 and 0.846 ns | | met |
-| setup_fast, hold_fast | at least 0 ns | 5.164 and 0.187 ns | | met |
-| count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met, extracted |
-| count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met, extracted |
-| bridge_skew (project) | at most 0.5 ns | 0.010 to 0.022 ns | tt_1v80_27 | met, extracted |
-| preamp_stability (project) | at least 45 deg | 56.7 to 59.1 deg | tt_1v80_27 | met |
-| preamp_stability_released (project) | at least 45 deg | 56.3 to 57.5 deg | tt_1v80_27 | met |
-| preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met |
-| model_bias_nominal (project) | 0.48 to 0.52 | 0.4966 to 0.5023 | ff_1v98_85 | met, model |
+| Row | Limit | Result | Worst case | Status | Netlists |
+|---|---|---|---|---|---|
+| function_typical | correct = 1 | 1 in 8 of 8 pairs | | met | core extracted, receiver and bias schematic, sequencer RTL in d_cosim |
+| function_corners | correct = 1 | 1 in 24 of 24 pairs | | met | as function_typical |
+| function_mismatch | correct = 1 | 1 in 40 of 40 pairs, 5 samples | | met | as function_typical |
+| latency | at most 50 ns | 19.1 to 33.2 ns | ss_1v62_m40, phase 18 ns | met | as function_typical |
+| offset | -16 to 16 ns | -5.75 to +8.75 ns, the worse of two fire phases; mean +1.18 and +3.05 ns, sigma 2.94 and 3.47 ns at -40 and 85 C | sample 1 at 85 C | met | core extracted, receiver and bias schematic, bench controls through kit buffers |
+| offset_raw (stretch) | none | -90.4 to +87.8 ns | | printed | as offset |
+| ramp | 0.34 to 0.36 V | 0.3440 V | tt_1v80_27 | met | core extracted, receiver and bias schematic |
+| saturation | at most 1% | -0.37 to -0.014% | ff_1v98_85 at 1.62 V | met | as ramp |
+| startup | at most 5% | 0.0001 to 0.0002% | ss_1v62_m40 | met | bias and source schematic |
+| bias_stability | at least 45 deg | 74.8 to 76.7 deg | ss_1v62_m40 | met | bias schematic |
+| power | at most 200 uW | 182.9 uW: receiver 18.1, bias 9.3, core 72.8, sequencer 82.8 | tt_1v80_27 | met | core extracted, receiver and bias schematic, routed sequencer in kit cells with its wiring |
+| model_bias | 0.48 to 0.52 | 0.4907 to 0.5116 in 60 runs | ss_1v62_m40 sample 9 | met | model, parameters from the core extracted |
+| model_bias_stretch (stretch) | 0.495 to 0.505 | 0.4907 to 0.5116, 15 of 60 outside | | printed | as model_bias |
+| model_correlation_stretch (stretch) | at most 0.01 | 0.000007 to 0.0070 | ss_1v62_m40 sample 11 | printed, met | as model_bias |
+| model_agreement | at most 4 ns | 0.062 to 0.327 ns | ss_1v62_m40 | met | model against the core extracted, as offset |
+| logic_failures | at most 0 | 0 | | met | sequencer RTL and model in Icarus |
+| logic_checks | at least 1000 | 379267 checks | | met | as logic_failures |
+| logic_reset | no unknown output | 0 cycles on the RTL and 0 on the routed netlist | | met | sequencer RTL, and the routed netlist with the kit's Verilog models |
+| flow_route, flow_antenna | no violation | 0 and 0 | | met | routed sequencer |
+| flow_derate | at least 5% | 5.1%, read back from the timing | | met | routed sequencer |
+| setup_slow, hold_slow | at least 0 ns | 1.772 and 0.838 ns | | met | routed sequencer |
+| setup_fast, hold_fast | at least 0 ns | 3.374 and 0.196 ns | | met | routed sequencer |
+| count_fewest, count_most (project) | exactly 1 a pulse | 1 in 40 of 40 runs | | met | core extracted, receiver and bias schematic, bench controls through kit buffers |
+| count_hold (project) | no change in hold | 0 in 40 of 40 runs | | met | as count_fewest |
+| bridge_skew (project) | at most 0.5 ns | 0.011 to 0.014 ns | ss_1v62_m40 | met | as count_fewest |
+| preamp_stability (project) | at least 45 deg | 56.6 to 57.9 deg | tt_1v80_27 | met | comparator schematic with the core's extracted wiring on five nets |
+| preamp_stability_released (project) | at least 45 deg | 54.8 to 56.4 deg | tt_1v80_27 | met | as preamp_stability |
+| preamp_gain (project) | at least 12 | 13.4 to 14.9 | ff_1v98_85 | met | as preamp_stability |
+| model_bias_nominal (project) | 0.48 to 0.52 | 0.4954 to 0.5022 | ff_1v98_85 | met | model, parameters from the core extracted |
+| model_agreement_20 (project) | at most 4 ns | 0.090 to 0.261 ns | ff_1v98_85 | met | as model_agreement |
+| model_agreement_1450 (project) | at most 4 ns | 0.320 to 2.521 ns | ss_1v62_m40 | met | as model_agreement |
 
-The planted faults were all caught in the same run: the start-up injector removed (startup row), the StrongARM's n input drawn without its LVT implant (model_bias_nominal), the discard bound one cycle short (logic_failures) and, in `signoff/core.toml`, the missing via3 on the bridge's P pin (LVS). In CI's run of 9901138 they read 99.999% at tt, 0.539 to 0.564 in all 60 runs of model_bias, and 1897 failed checks.
+The five planted faults were all caught in the same run: the start-up injector removed (startup row), the regular-threshold device on the StrongARM's n input in both the schematic and the layout (model_bias_nominal), the discard bound one cycle short (logic_failures) and the asynchronous reset removed from the fire flop (logic_reset), and, in `signoff/core.toml`, the missing via3 on the bridge's P pin (LVS).
 
 The drawn core is checked by `signoff run signoff/core.toml` in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, the extraction, the ramp on the core alone (0.3440 V) and the planted layout fault caught. The core measures 150.5 x 122.7 um (core.area_um2 = 17397 from its bounding box), and is drawn below.
 
 ![Drawn core](doc/core.png)
 
-The offset's sigma of a second draw of samples (signoff's `--seed 2`, outside CI) is given in section 3 of `doc/design_review.rst`, and the crossings of the ranges in `doc/crossings.rst`.
-
-CI ran the whole check in 1625 s on 8 cores, within the plan's aim of 1800 s. The build took about 2 minutes, the spec check 1473 s and the faults 40 s. The run of 9901138 took 1961 s, 528 s of it in the latch fault's 60 model runs on signoff's two cores, which the nominal row of three runs now replaces.
+CI ran the whole check in 3846 s on 8 cores of a machine about three times slower than the one that ran commit 79f48e9 in 1616 s, and printed a CPU profile of every bench. The processes of the run used 355.9 CPU minutes by polling (343.6 minutes as their parents' accounting gives it). The signed-off core (commit ff04326) was not run on this machine. Side by side on it, each bench was timed against commit 9ed3054, whose profile on the faster machine was 0.82 of the signed-off core's: pair took 0.59 of its time, latency 0.41, offset 0.54, power 0.95 and model_bits 1.13, where the model's block runs now take a fifth pair for the carried charge. Applied to that profile, these ratios give 0.65 of the signed-off core's total (0.69 when the whole run is scaled by the unchanged count bench), not the third that the plan asks for. CI's later run of 51d8ecc, whose changes after e4a8048 are to documents and comments, gave the same value for every row in 3806 s and 383.6 CPU minutes. At this machine's speed two cores would take about three hours, so CI would not land there within 120 minutes, and the budget stays pending (`cpu_budget`). `doc/cpu_profile.rst` gives the profiles bench by bench.
 
 ## 3 Use
 
-`make sim` runs the whole circuit for 20 us of seeded exponential arrivals of 500 ns mean and prints each pair's intervals, its bit, whether it matches t2 > t1, and the wall time. `CORNER` selects tt_1v80_27 (the default), ss_1v62_m40 or ff_1v98_85, and `SEED` the arrivals.
+`make sim` runs the whole circuit for 20 us of seeded exponential arrivals of 500 ns mean and prints each pair's intervals, its bit, whether it matches t2 > t1, and the wall time. It fails with a message when the sequencer does not load in the co-simulation or no pair is decided. `CORNER` selects tt_1v80_27 (the default), ss_1v62_m40 or ff_1v98_85, and `SEED` the arrivals.
 
 ```
 make sim CORNER=ss_1v62_m40 SEED=3
@@ -105,4 +105,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_sl
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification is open. The items left are layout matters: the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`; design notes, the review table and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification or of the project is open. CI's CPU total is about two thirds of the signed-off core's, not a third, so a two-core machine as slow as the one above would not finish within CI's limit. The power segments run at a reltol that the count bench has not qualified. top is not parked in the swap at ss, which the model measures and carries. The layout items are the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`, and the design notes, the review table, the CPU profiles and the range crossings are in `doc/`.
