@@ -803,6 +803,40 @@ sequencer netlist, and 6.4 times with the old one. A 1 ohm resistor in
 each branch, read through its drop, leaves the iterations within 0.5% of
 those of the plain deck.
 
+5.15 Block runs at the qualified tolerance
+-----------------------------------------
+The model's block runs (model_bits and agreement) integrated by gear at a
+reltol of 1e-4, where the decks with the sequencer already ran at 3e-4
+with trapezoidal steps of up to 5 ns, the tolerance that the count bench
+passes (section 5.11). Nine runs of the block simulation of
+``tcl/blocks.tcl``, started together on one 8-core machine, on the
+extracted core without mismatch at commit 38cce39, took these user
+times, with the parameters that moved most:
+
+============= ================= ================== ===========================
+Corner        gear, 1e-4 (s)    trap, 3e-4 (s)     What moved
+============= ================= ================== ===========================
+tt_1v80_27    35.9              23.4               carried 0.31 to 0.23 fF
+ss_1v62_m40   38.6              23.1               offset 0.98 to 0.85 mV, swap charge 3.36 to 3.20 fC
+ff_1v98_85    37.5              23.1               carried -3.19 to -3.10 fF
+============= ================= ================== ===========================
+
+That is 0.62 of the time. Every other parameter moved by less than 0.1%.
+The offset at ss moved by one 0.25 mV step of the search, because the late
+flip read -1.875 in place of -1.625 mV. The block runs now take the
+tolerance of the whole-circuit decks. With them the agreement bench read
+0.65, 0.80 and 2.83 ns at 20, 200 and 1450 ns at ss_1v62_m40, against 4 ns
+(``signoff sim signoff/ticora.toml agreement --samples 0``, all three
+corners), and the model's ones fraction stayed within 0.0005 at each
+corner.
+
+Time in the block runs goes to events, not to the ramps. A 1500 ns ramp
+takes about 1.2 s in a run of about 40 s, a SPAD pulse about 1.1 s and a
+reset after a long pair about 1.5 s: about 220 accepted steps per pulse,
+most of them 20 to 50 ps long while the bridge's delay cells and flops
+switch (their internal nodes jump by up to 1.1 V in one step at a reltol
+of 1e-4). Each offset trial takes about 0.8 s.
+
 6. Layout
 =========
 

@@ -153,8 +153,12 @@ proc ::blocks::schedule {} {
 # because a B source on the buffer's input multiplied the Newton
 # iterations thirtyfold.
 #
-# The deck keeps the reltol of 1e-4 of every transistor row, because at
-# 1e-3 a bridge flop took pulse 1 twice at ff_1v98_85.
+# The transient runs at a reltol of 3e-4 with trapezoidal steps of up to
+# 5 ns, which the count bench passes in its whole mismatch set and at every
+# corner (Ticora design failure notes, section 5.11); at 1e-3 a bridge flop
+# took pulse 1 twice at ff_1v98_85. Against gear at 1e-4 this took 0.65 of
+# the time and moved the offset at ss_1v62_m40 by one 0.25 mV step
+# (section 5.15).
 
 proc ::blocks::deck {path header netlist root vdd} {
     set plan [schedule]
@@ -191,7 +195,7 @@ rn       n_source    xdut.n 1e15
 vp       p_source    0 {vref}
 rp       p_source    xdut.p 1e15
 bresidue residue     0 v=v(xdut.p)-v(xdut.n)
-.options method=gear
+.options method=trap reltol=3e-4
 .save v(decision) v(decided) v(residue) v(xdut.p) v(xdut.top) v(vref)
 + v(state1) v(state0) v(ready) i(vtop) i(vp) bn#branch
 }
@@ -325,7 +329,7 @@ proc ::blocks::memory {before_high before_low after_high after_low} {
 # carries nothing and the source on top takes the whole current. The droop
 # is the slope of that current across the swing of top. It is about 1e-4
 # of the current, so these operating points are solved to a reltol of
-# 1e-6, and the transient goes back to 1e-4. The capacitor units are
+# 1e-6, and the transient goes back to 3e-4. The capacitor units are
 # valued by the simulator, with the corner and the sample's mismatch.
 
 proc ::blocks::Source {channel log voltage} {
@@ -346,7 +350,7 @@ proc ::blocks::Current {channel log reference charging} {
     set high  [Source $channel $log [expr {$reference + $swing}]]
     ngspice::send $channel [join [list \
         "alter vtop dc = $reference" "alter vhold dc = $reference" "alter vvref dc = $reference" \
-        "alter rtop = 1e15" "alter rhold = 1e15" "option reltol=1e-4"] \n] $log
+        "alter rtop = 1e15" "alter rhold = 1e15" "option reltol=3e-4"] \n] $log
     list $current [conductance $low $high $swing] $swing
 }
 
