@@ -821,7 +821,9 @@ ss_1v62_m40   38.6              23.1               offset 0.98 to 0.85 mV, swap 
 ff_1v98_85    37.5              23.1               carried -3.19 to -3.10 fF
 ============= ================= ================== ===========================
 
-That is 0.62 of the time. Every other parameter moved by less than 0.1%.
+That is 0.62 of the time. The current, the capacitances and the plates
+moved by 0.1% or less, ready by 0.07 ns or less, the test pair's residue
+by 33 uV or less and the reset memory k by 0.0005 or less.
 The offset at ss moved by one 0.25 mV step of the search, because the late
 flip read -1.875 in place of -1.625 mV. The block runs now take the
 tolerance of the whole-circuit decks. With them the agreement bench read
