@@ -832,6 +832,17 @@ tolerance of the whole-circuit decks. With them the agreement bench read
 corners), and the model's ones fraction stayed within 0.0005 at each
 corner.
 
+The first trial window used to pass its unused slots (about 11 of 16)
+before the 1500/20 ns pair, about 2.7 s of a run. The pairs now run as two
+transients in one process, each ending with its own search, the second
+deck read in after remcirc. Side by side at commit 72a3c86 against the
+change, ``signoff sim signoff/ticora.toml model_bits --corner
+tt_1v80_27,ss_1v62_m40,ff_1v98_85 --samples 2 -j 1`` (nine runs) took
+269.6 s and 260.1 s of user and system time (0.96), while two other
+workers' simulations shared the machine. Every ones fraction stayed
+within 0.000008, and the second deck's mismatch is the first's (the same
+samples read the same fractions).
+
 Time in the block runs goes to events, not to the ramps. A 1500 ns ramp
 takes about 1.2 s in a run of about 40 s, a SPAD pulse about 1.1 s and a
 reset after a long pair about 1.5 s: about 220 accepted steps per pulse,

@@ -6,9 +6,12 @@ namespace eval ::blocks {
     namespace export deck schedule measure parameters search conductance \
         ramp_capacitance swap_charge carried memory admittance
 
-    # pairs in one transient, ns: first and second interval, and offset
+    # pairs of each transient, ns: first and second interval, and offset
     # trials in hold
-    variable pairs      {{700 700} {20 1500} {20 20 trials} {1500 20} {20 20 trials}}
+    variable runs {
+        {{700 700} {20 1500} {20 20 trials}}
+        {{1500 20} {20 20 trials}}
+    }
 
     # product sequence, ns
     variable release    5.0      ;# rst falls after the reset operating point
@@ -47,15 +50,14 @@ namespace eval ::blocks {
 # ----------------------------------------------------------------------------
 # Schedule
 # ----------------------------------------------------------------------------
-# The pairs follow one another as the sequencer runs them: fire after the
-# closing pulse, rst and az with arm low for five cycles, az one cycle
-# after rst, the next pair armed. The first pair starts from the reset
-# operating point. Each 20/20 ns pair ends in hold, where a window of
+# The pairs of a transient follow one another as the sequencer runs them:
+# fire after the closing pulse, rst and az with arm low for five cycles, az
+# one cycle after rst, the next pair armed. The first pair starts from the
+# reset operating point. Each 20/20 ns pair ends in hold, where a window of
 # offset trials takes the place of its fire. Control points are in units
 # of vdd.
 
-proc ::blocks::schedule {} {
-    variable pairs
+proc ::blocks::schedule {pairs} {
     variable release
     variable cycle
     variable reset
@@ -160,8 +162,8 @@ proc ::blocks::schedule {} {
 # the time and moved the offset at ss_1v62_m40 by one 0.25 mV step
 # (section 5.15).
 
-proc ::blocks::deck {path header netlist root vdd} {
-    set plan [schedule]
+proc ::blocks::deck {path header netlist root vdd pairs} {
+    set plan [schedule $pairs]
     set lines {}
     foreach {name node} {rst rst_q az az_q arm arm_q fire fire_pwl} {
         set points {}
@@ -576,8 +578,14 @@ proc ::blocks::Trial {channel log vdd hold plate bracketed level} {
 #
 # The offset is V(N) - V(P) at the flip with fire at the mean clock phase
 # after ready, because SPAD arrivals do not follow the clock.
+#
+# The pairs run as two transients, each ending with its window's search,
+# so that no unused trial slot is simulated. The second deck is read into
+# the same process after remcirc, where the sample's mismatch draws repeat
+# in the same order (the source current at the operating point of a
+# mismatch sample read the same to seven digits in both).
 
-proc ::blocks::measure {channel log vdd reference netlist_text path} {
+proc ::blocks::measure {channel log vdd reference netlist_text path decks} {
     variable wait
 
     set wiring [plates::read $netlist_text]
@@ -590,40 +598,47 @@ proc ::blocks::measure {channel log vdd reference netlist_text path} {
     set coupled [Alternating $channel $log $reference]
     set capacitance [dict get $coupled capacitance]
 
-    # 700/700 ns; 20/1500 and 20/20 ns, trials; 1500/20 and 20/20 ns, trials
+    # 700/700 ns; 20/1500 and 20/20 ns, trials; then 1500/20 and 20/20 ns,
+    # trials, from the operating point again
     set roles {returning long_second test_low long_first test_high}
-    set plan [schedule]
     set read {}
     set flips {}
     set trials 0
     set index 0
-    foreach pair [dict get $plan pairs] {
-        if {[dict exists $pair hold]} {
-            set until [dict get $pair hold]
-        } else {
-            set until [expr {[dict get $pair read] + 1}]
+    foreach run $::blocks::runs deck $decks {
+        if {$index > 0} {
+            ngspice::send $channel "remcirc\nsource $deck" $log
         }
-        if {$index == 0} {
-            ngspice::send $channel [format "stop when time > %.3fn\ntran 0.2n %.3fn 0 5n" \
-                $until [dict get $plan finish]] $log
-        } else {
-            Until $channel $log $until
+        set plan [schedule $run]
+        set last [lindex [dict get $plan pairs] end]
+        foreach pair [dict get $plan pairs] {
+            if {[dict exists $pair hold]} {
+                set until [dict get $pair hold]
+            } else {
+                set until [expr {[dict get $pair read] + 1}]
+            }
+            if {$pair eq [lindex [dict get $plan pairs] 0]} {
+                ngspice::send $channel [format "stop when time > %.3fn\ntran 0.2n %.3fn 0 5n" \
+                    $until [dict get $plan finish]] $log
+            } else {
+                Until $channel $log $until
+            }
+            lappend read [Pair $channel $log $vdd $pair $index]
+            if {[lindex $roles $index] eq "long_second"} {
+                lassign [dict get [lindex $read end] ramps discharging] times residues tops vref
+                set discharging [ramp_capacitance $current $conductance -1 $times $residues $tops $vref]
+            }
+            if {[dict exists $pair hold]} {
+                set hold [Hold $channel $log $vdd $pair $index]
+                lassign [Offset $channel $log $vdd $pair [dict get $hold plate] \
+                    [expr {$current / $discharging * 1e-9}] \
+                    [expr {[dict get $hold ready] + $wait}] \
+                    [expr {$pair ne $last}]] flip used
+                lappend flips $flip
+                incr trials $used
+            }
+            incr index
         }
-        lappend read [Pair $channel $log $vdd $pair $index]
-        if {[lindex $roles $index] eq "long_second"} {
-            lassign [dict get [lindex $read end] ramps discharging] times residues tops vref
-            set discharging [ramp_capacitance $current $conductance -1 $times $residues $tops $vref]
-        }
-        if {[dict exists $pair hold]} {
-            set hold [Hold $channel $log $vdd $pair $index]
-            lassign [Offset $channel $log $vdd $pair [dict get $hold plate] \
-                [expr {$current / $discharging * 1e-9}] \
-                [expr {[dict get $hold ready] + $wait}] \
-                [expr {$index < [llength [dict get $plan pairs]] - 1}]] flip used
-            lappend flips $flip
-            incr trials $used
-        }
-        incr index
     }
     lassign $read {*}$roles
     lassign [dict get $long_first ramps charging] times residues tops vref
@@ -671,21 +686,25 @@ proc ::blocks::measure {channel log vdd reference netlist_text path} {
 }
 
 # One ngspice process on the netlist of this corner and sample, writing
-# its deck and log into folder
+# its two decks and its log into folder
 proc ::blocks::parameters {root folder name header netlist_path vdd reference} {
     set channel [open $netlist_path]
     set netlist [read $channel]
     close $channel
 
-    set path [file join $folder $name.cir]
-    deck $path $header $netlist_path $root $vdd
+    set decks {}
+    foreach run $::blocks::runs suffix {{} _second} {
+        set path [file join $folder $name$suffix.cir]
+        deck $path $header $netlist_path $root $vdd $run
+        lappend decks $path
+    }
 
     set log [open [file join $folder ngspice.log] w]
     set channel [ngspice::open]
     try {
         ngspice::send $channel [ngspice::settings] $log
-        ngspice::send $channel "source $path" $log
-        return [measure $channel $log $vdd $reference $netlist xdut.xcore]
+        ngspice::send $channel "source [lindex $decks 0]" $log
+        return [measure $channel $log $vdd $reference $netlist xdut.xcore $decks]
     } finally {
         ngspice::close $channel
         close $log

@@ -180,21 +180,35 @@ test blocks-search-beyond {no flip within the widest level fails} -body {
 # Schedule
 # ----------------------------------------------------------------------------
 
-test blocks-schedule-pairs {700/700, 20/1500, 20/20, 1500/20 and 20/20 ns in that order} -body {
-    set plan [blocks::schedule]
+test blocks-schedule-pairs {700/700, 20/1500 and 20/20 ns, then 1500/20 and 20/20 ns} -body {
     set intervals {}
-    foreach pair [dict get $plan pairs] {
-        lappend intervals [format %.1f/%.1f \
-            [expr {[dict get $pair swap] - [dict get $pair start]}] \
-            [expr {[dict get $pair close] - [dict get $pair swap]}]]
+    foreach run $blocks::runs {
+        set plan [blocks::schedule $run]
+        set pairs {}
+        foreach pair [dict get $plan pairs] {
+            lappend pairs [format %.1f/%.1f \
+                [expr {[dict get $pair swap] - [dict get $pair start]}] \
+                [expr {[dict get $pair close] - [dict get $pair swap]}]]
+        }
+        lappend intervals $pairs
     }
     set intervals
-} -result {700.0/700.0 20.0/1500.0 20.0/20.0 1500.0/20.0 20.0/20.0}
+} -result {{700.0/700.0 20.0/1500.0 20.0/20.0} {1500.0/20.0 20.0/20.0}}
+
+# each transient ends in the window of trials that its search closes
+test blocks-schedule-last-window {every transient ends with a 20/20 ns pair in hold} -body {
+    set ends {}
+    foreach run $blocks::runs {
+        set last [lindex [dict get [blocks::schedule $run] pairs] end]
+        lappend ends [dict exists $last hold]
+    }
+    set ends
+} -result {1 1}
 
 # rst falls a cycle before az at every release, so that the auto-zero
 # stores what the plates carry
 test blocks-schedule-release {az falls 20 ns after rst, arm with az} -body {
-    set plan [blocks::schedule]
+    set plan [blocks::schedule [concat {*}$blocks::runs]]
     set falls {}
     foreach name {rst az} {
         set times {}
@@ -216,7 +230,7 @@ test blocks-schedule-release {az falls 20 ns after rst, arm with az} -body {
 
 test blocks-schedule-hold {trials in the hold of each 20/20 ns pair, after its reading} -body {
     set holds {}
-    foreach pair [dict get [blocks::schedule] pairs] {
+    foreach pair [dict get [blocks::schedule [concat {*}$blocks::runs]] pairs] {
         lappend holds [expr {[dict exists $pair hold]
             && [dict get $pair hold] > [dict get $pair read]
             && [dict get $pair read] > [dict get $pair close]}]
