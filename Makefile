@@ -21,7 +21,7 @@ USERS   := $(wildcard cells/*.spice benches/*.sp benches/*.inc benches/*.tcl) $(
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl kit layout flow sim mc bits crossings test corner-check core plots
+.PHONY: all rtl kit model layout flow sim mc bits crossings test corner-check core plots
 .PHONY: logic logic-bench logic-reset
 
 all: rtl kit
@@ -118,6 +118,28 @@ mc: rtl kit layout
 	signoff sim $(CONFIG) pair offset --corner tt_1v80_27 $(MC_DRAW)
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+# The model's event loop runs in Verilator, about a hundred times faster
+# than in Icarus for 10^6 bits, with the same bits. -fno-localize keeps the
+# module's variables static: Verilator otherwise moved those that only the
+# initial block reads into locals, and their declared defaults never
+# reached them. The sources' checksums beside the binary let the benches
+# refuse a stale one, also in a copy of the project whose files have new
+# times.
+
+MODEL := build/model/ticora_bits
+
+model: $(MODEL)
+
+$(MODEL): model/ticora_pkg.sv model/ticora_bits.sv
+	@mkdir -p $(dir $@)
+	verilator --binary -j 1 -fno-localize --top-module ticora_bits \
+	    -Mdir build/model/obj $^
+	cp build/model/obj/Vticora_bits $@
+	md5sum $^ > $@.md5
+
+# ----------------------------------------------------------------------------
 # Model bits
 # ----------------------------------------------------------------------------
 # The model_bits bench at one corner with no mismatch: block simulations on
@@ -125,7 +147,7 @@ mc: rtl kit layout
 
 BITS_OUT := build/signoff/bits_$(CORNER)
 
-bits: corner-check kit layout
+bits: corner-check kit layout model
 	@if ! echo "$(N)" | grep -qE '^[1-9][0-9]*$$' || [ "$(N)" -lt 2 ]; then \
 	    echo "N=$(N): the number of bits is a whole number from 2" >&2; \
 	    exit 2; \
@@ -212,7 +234,7 @@ plots: $(VENV)/bin/python doc/plots.py doc/core.png
 # their output follows it.
 
 test:
-	$(MAKE) -j4 rtl kit layout flow
+	$(MAKE) -j4 rtl kit model layout flow
 	tclsh tcl/tests/all.tcl
 	@signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); main=$$?; \

@@ -1085,3 +1085,22 @@ a time constant of 0.6 ns. At ss it was 3.7 ns and 1.0 ns a halving
 (1.45 ns). The model's defaults are the values at tt, as are its plate
 values. With the values at ss the logic bench's 600/600 ns pair, 0.08 mV
 from the model's flip, decides after the capture edge and is discarded.
+
+7.14 The bit generator in Verilator
+-----------------------------------
+With the block runs at 25 s, the 4.2 s that Icarus took for 10^6 bits was
+a sixth of each model_bits run. The same sources built with Verilator 5
+(``make model``) give the same bits in 0.036 s: at seeds 0, 3, 7 and
+123456 the two outputs differed only in the line that reports
+``$finish``, and the nine runs of ``signoff sim signoff/ticora.toml
+model_bits --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --samples 2 -j 1``
+read the same ones fractions at commits b7f12ad and its successor, in
+183.2 s against 260.1 s of user and system time (not side by side, with
+other simulations on the machine). Verilator first read every default of
+the model as zero, because it had moved the module's variables that only
+the initial block uses into locals of that block, and their declared
+values were set elsewhere. The build takes ``-fno-localize``. The package
+now has a timescale and the seed is widened explicitly, the two warnings
+that Verilator gave. The benches refuse a binary whose checksums do not
+match the model's sources, since a copy of the project can carry new file
+times.

@@ -172,7 +172,7 @@ module ticora_bits;
         expand();
 
         // seed mixing
-        draw = seed;
+        draw = 64'(unsigned'(seed));
         repeat (4)
             draw = draw * MULTIPLIER + INCREMENT;
 

@@ -4,6 +4,8 @@
 // Units are SI throughout (A, F, C, s, V, S). The residue is V(P) - V(N) in
 // hold, so a negative residue means the second interval was the longer.
 
+`timescale 1ns / 1ps
+
 package ticora_pkg;
 
     // ------------------------------------------------------------------------

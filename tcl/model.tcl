@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# model.tcl   runs the real-number model in Icarus
+# model.tcl   runs the real-number model
 # ----------------------------------------------------------------------------
+
+package require md5
 
 namespace eval ::model {
     namespace export plusargs bits flip report table
@@ -68,10 +70,20 @@ proc ::model::plusargs {parameters} {
     return $arguments
 }
 
-proc ::model::Compile {root folder top} {
-    set image [file join $folder $top.vvp]
-    exec iverilog -g2012 -o $image -s $top \
-        [file join $root model ticora_pkg.sv] [file join $root model $top.sv]
+proc ::model::Image {root} {
+    set image [file join $root build model ticora_bits]
+    if {![file executable $image] || ![file readable $image.md5]} {
+        error "model: $image or its checksums are missing; run make model"
+    }
+    set channel [open $image.md5]
+    set sums [read $channel]
+    close $channel
+    foreach source {ticora_pkg.sv ticora_bits.sv} {
+        set sum [string tolower [md5::md5 -hex -file [file join $root model $source]]]
+        if {![regexp -line "^$sum\\s+\\S*model/$source\$" $sums]} {
+            error "model: $image was built from another model/$source; run make model"
+        }
+    }
     return $image
 }
 
@@ -83,8 +95,7 @@ proc ::model::bits {root folder parameters count seed} {
     if {![string is integer -strict $count] || $count < 2} {
         error "model: '$count' bits asked for, at least 2 are needed"
     }
-    set image [Compile $root $folder ticora_bits]
-    set output [exec vvp -n $image +bits=$count +seed=$seed {*}[plusargs $parameters]]
+    set output [exec [Image $root] +verilator+quiet +bits=$count +seed=$seed {*}[plusargs $parameters]]
     set channel [open [file join $folder bits.txt] w]
     puts -nonewline $channel $output
     close $channel
@@ -97,8 +108,7 @@ proc ::model::flip {root folder parameters t1 {previous 0.0}} {
     if {![string is double -strict $previous]} {
         error "model: previous residue '$previous' is not a number"
     }
-    set image [Compile $root $folder ticora_bits]
-    set output [exec vvp -n $image +t1=$t1 +previous=$previous {*}[plusargs $parameters]]
+    set output [exec [Image $root] +verilator+quiet +t1=$t1 +previous=$previous {*}[plusargs $parameters]]
     if {![regexp -line {^flip_ns = (\S+)$} $output -> value]
             || ![string is double -strict $value]} {
         error "model: no flip point in '[string range $output 0 200]'"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# model.test   the real-number model in Icarus against known answers
+# model.test   the real-number model against known answers
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
@@ -143,6 +143,47 @@ test model-previous-garbled {a previous residue that is not a number} -body {
 test model-count {too few bits asked for} -body {
     model::bits $root $folder $ideal 1 1
 } -returnCodes error -match glob -result {*at least 2*}
+
+# ----------------------------------------------------------------------------
+# Built model
+# ----------------------------------------------------------------------------
+
+proc copy_project {name} {
+    set copy [makeDirectory $name]
+    file mkdir [file join $copy build model] [file join $copy model]
+    foreach source {ticora_pkg.sv ticora_bits.sv} {
+        file copy [file join $::root model $source] [file join $copy model]
+    }
+    foreach built {ticora_bits ticora_bits.md5} {
+        file copy [file join $::root build model $built] [file join $copy build model]
+    }
+    return $copy
+}
+
+test model-image-copy {a copy of the project and its build runs the model} -body {
+    set copy [copy_project model_copy]
+    file tail [model::Image $copy]
+} -cleanup {
+    removeDirectory model_copy
+} -result ticora_bits
+
+test model-image-stale {a model source changed after the build} -body {
+    set copy [copy_project model_stale]
+    set channel [open [file join $copy model ticora_pkg.sv] a]
+    puts $channel "// changed"
+    close $channel
+    model::Image $copy
+} -cleanup {
+    removeDirectory model_stale
+} -returnCodes error -match glob -result {*built from another model/ticora_pkg.sv*}
+
+test model-image-missing {no built model} -body {
+    set copy [copy_project model_missing]
+    file delete [file join $copy build model ticora_bits.md5]
+    model::Image $copy
+} -cleanup {
+    removeDirectory model_missing
+} -returnCodes error -match glob -result {*missing; run make model*}
 
 removeDirectory model_runs
 cleanupTests

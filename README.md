@@ -91,17 +91,18 @@ The targets are listed below.
 | `make mc` | the mismatch set (function_mismatch and offset); `SEED=1` is signoff's own draw, which CI runs, and `SEED=N` asks signoff for draw N into `build/signoff/mc_seedN` |
 | `make layout` | draws the core with Magic into `build/layout` |
 | `make core` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own ramp row and the layout fault) |
+| `make model` | builds the model's bit generator with Verilator into `build/model` |
 | `make kit` | extracts every kit standard cell that the cells, benches and sequencer netlist use, so that decks simulate them with junction areas and inner wiring |
 | `make logic` | the sequencer bench around the model and the reset test, in Icarus with HOLDOFF = 1600 (`make logic-bench`, `make logic-reset`), then the flow |
 | `make bits` | the model_bits bench at one corner without mismatch: the model's parameters from the extracted core, then `N` bits (default 10^6), with the ones fraction, the lag-1 autocorrelation, each parameter and its source, and the wall time |
 | `make plots` | the datasheet's curves from a values.csv of signoff (`VALUES`, `RUN` for the label) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make flow` | the sequencer (HOLDOFF = 1600) through the stock OpenROAD flow on sky130hd into `build/flow`, with its violations, derate and slack |
-| `make test` | the CI check: the sequencer for the decks, the kit cells, the layout and the flow side by side, the tcltest suite, then `signoff run` on `signoff/ticora.toml` with `signoff/core.toml` beside it |
+| `make test` | the CI check: the sequencer for the decks, the kit cells, the model, the layout and the flow side by side, the tcltest suite, then `signoff run` on `signoff/ticora.toml` with `signoff/core.toml` beside it |
 
 ## 4 Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic, netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, Yosys with read_slang, Magic, netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only SIGNOFF PASS is signed off. `.ci/run` installs make, Tcl and tcllib from Debian where they are missing and stops when another tool is absent.
 
 ## 5 Pending
 
