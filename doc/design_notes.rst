@@ -850,6 +850,97 @@ most of them 20 to 50 ps long while the bridge's delay cells and flops
 switch (their internal nodes jump by up to 1.1 V in one step at a reltol
 of 1e-4). Each offset trial takes about 0.8 s.
 
+5.16 Offset trials from a snapshot
+----------------------------------
+Every trial of an offset search runs the same reset, auto-zero, first two
+pulses and first ramp before its closing pulse. Starting each trial from an
+ngspice snapshot taken at the end of the second pulse was tried at commit
+72a3c86 and not taken. The snapshot is exact once three hazards are handled,
+but it needs Sparse in place of KLU and a new read of the deck for every
+trial, and together they cost most of what it saves.
+
+The trial was a script copy of the bench's own procedure, outside the
+project. One ngspice process ran a prefix up to the end of the second pulse and wrote it with ``snsave``. Each trial
+then ran ``remcirc``, ``snload`` of the same deck and snapshot, altered the
+spad, arm and fire waveforms and resumed. Three things had to be right for
+the trials to match trials from time 0.
+
+* ``snload`` evaluates every device at 27 C. It calls CKTtemp before it
+  restores the saved temperature, and resuming does not call it again. At
+  85 C the 200 ns trial read a residue of 7.06 mV and decided 1, where the
+  trial from time 0 read 0.87 mV and decided 0. An ``altermod`` while the
+  time is above zero makes ngspice rerun CKTtemp at the restored
+  temperature. A 1 kohm resistor with a model of its own, from ground to
+  ground, gives a model to alter and stamps nothing, and the trials from
+  time 0 were the same to every digit with and without it.
+* ``stop when time > X`` adds a breakpoint at X, also when it is set at a
+  pause. A pause at 296.51 ns put a step of 1 ps after the second pulse's
+  end, and every later step moved. The prefix therefore pauses at the
+  spad's own breakpoints, at the first pulse and then at the end of the
+  second pulse (``stop when time > 296.5n``), so its steps are those of a
+  trial from time 0.
+* KLU cannot be used. ``snload`` builds the matrix with the default solver,
+  which is Sparse, because the deck's options reach the circuit only when
+  an analysis starts. On ``resume`` the saved task switches the circuit to
+  KLU over that matrix, and ngspice exits. This is the crash seen in the
+  earlier test.
+
+A source waveform altered after ``snload`` acts from the resumed time with
+its breakpoints, because ``snload`` sets up every source afresh. The closing
+pulse crossed 0.3 V exactly 0.250 and 6.250 ns after its start in every
+snapshot trial, and the window of the closing pulse held the same number of
+time points as in the trial from time 0. The time points after the
+snapshot were the same as from time 0 to 1e-12 ns for about 45 steps, and
+then differed at round-off level only.
+
+The table below compares snapshot trials with trials from time 0, both
+under Sparse, at tt_1v80_27 and 1.62 V without mismatch. Every trial gave
+the same decision.
+
+=============================== ============= ============= =============
+Largest difference              85 C, 200 ns  -40 C, 200 ns 85 C, 20 ns
+=============================== ============= ============= =============
+Trials                          8             2             3
+Residue at fire                 13 nV         none          none
+Preamp output at fire           0.7 uV        none          none
+fire and ready (ns)             0.0002        none          none
+decided (ns)                    0.0014        none          none
+=============================== ============= ============= =============
+
+A difference of none is below the printed digits, 0.1 nV for the residue,
+1 nV for the preamp output and 0.1 ps for the times.
+
+The stored output is read at 59 ns and comes from the prefix. Sparse in
+place of KLU moved it from 4.3461 to 4.3467 mV in the same trials, the
+residue at fire by up to 11 nV and the preamp output at fire by up to
+0.6 uV.
+
+The table below gives the CPU time of the ngspice process, with the
+runs of a row started together and each on one core. The first row holds
+the eight trials of the bench's search at tt_1v80_27, 85 C and 1.62 V
+(late 200, 208, 204, 202, 203 and 203.5 ns, early 205 and 204.5 ns).
+The agreement bench's searches start at the model's flip and take about
+three trials, as in the last two rows.
+
+======================= ============== ============== ============== =====
+Search                  From 0, KLU    From 0, Sparse Snapshot       Ratio
+                        (s)            (s)            (s)
+======================= ============== ============== ============== =====
+200 ns, 8 trials        25.1           30.6           22.3           0.89
+200 ns, 8 trials, again 25.3                          24.6           0.97
+20 ns, 3 trials         9.6            11.7           10.2           1.07
+1450 ns, 3 trials       16.0                          14.8           0.93
+======================= ============== ============== ============== =====
+
+A trial from time 0 took 2.9 to 3.3 s with KLU at 200 ns, of which the
+prefix was 1.75 s. A snapshot trial took 2.3 to 2.5 s, of which ``snload``
+took 0.7 s, and the prefix took 2.2 s once. Sparse made the part after the
+snapshot about 0.4 s longer than under KLU. The whole bench command took
+35.4 s at 72a3c86 (``signoff sim signoff/ticora.toml offset --corner
+tt_1v80_27 --samples 0 --at vdd=1.62 --at temp=85 -j 1``), so even the best
+ratio above would be near 0.92 for the command. The machine ran other
+simulations during the second row.
+
 6. Layout
 =========
 
