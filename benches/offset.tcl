@@ -94,21 +94,32 @@ bpreamp  preamp  0 v=v(OUTP)-v(OUTN)
 # A trial runs reset, auto-zero and one pair from time 0, and pauses where
 # ready rises. fire is then set to follow ready by the phase's delay and
 # the transient resumes, as the sequencer's fire flops sample ready
-# directly. fire_q holds breakpoints every 0.1 ns for 4 ns after its edge,
-# because Gear steps of 1 ns damped the latch's regeneration near its flip
-# point, and they stay under the trapezoidal rule. The preamp output and
-# the residue are read as fire crosses half supply. The transient stops
-# where decided rises and runs on for the hold time before decision is
-# read, so a trial ends with its decision. A trial not decided by the read
-# time is an error. A measure named as a node hides that node in later
-# measures, so every measure gets a name of its own.
+# directly. Breakpoints are placed on the fire edge, at the end of its rise
+# and every 0.1 ns for 4 ns after that, because Gear steps of 1 ns damped
+# the latch's regeneration near its flip point, and they stay under the
+# trapezoidal rule. The preamp output and the residue are read as fire
+# crosses half supply. The transient stops where decided rises and runs on
+# for the hold time before decision is read, so a trial ends with its
+# decision. A trial not decided by the read time is an error. A measure
+# named as a node hides that node in later measures, so every measure gets
+# a name of its own.
+#
+# fire_q cannot post these breakpoints itself. A PWL source that has passed
+# its last point posts none for the rest of the run, and alter does not
+# rearm it. ngspice posts the time of every "stop when time > T" as a
+# breakpoint when the run resumes, so each fire point gets such a stop with
+# a second condition that never holds, and none of them pauses the run.
 
-proc fire_points {vdd edge} {
-    set points [list 0 0 [format %.3fn $edge] 0 [format %.3fn [expr {$edge + 0.3}]] $vdd]
+proc fire_stops {edge} {
+    set times [list $edge [expr {$edge + 0.3}]]
     for {set step 1} {$step <= 40} {incr step} {
-        lappend points [format %.3fn [expr {$edge + 0.3 + 0.1 * $step}]] $vdd
+        lappend times [expr {$edge + 0.3 + 0.1 * $step}]
     }
-    return $points
+    set stops {}
+    foreach time $times {
+        lappend stops [format "stop when time > %.3fn when time < 0" $time]
+    }
+    return $stops
 }
 
 proc trial {channel log phase second} {
@@ -144,8 +155,9 @@ proc trial {channel log phase second} {
     }
 
     set output [ngspice::send $channel [join [list \
-        "alter @vfire_q\[pwl\] = \[ [fire_points $vdd $edge] \]" \
+        "alter @vfire_q\[pwl\] = \[ 0 0 [format %.3fn $edge] 0 [format %.3fn [expr {$edge + 0.3}]] $vdd \]" \
         "delete all" \
+        {*}[fire_stops $edge] \
         "stop when v(decided) > $half" \
         "resume" \
         "let now_t = time\[length(time) - 1\]" \
