@@ -342,8 +342,9 @@ flip point left both StrongARM outputs near 0.82 V for the whole 30 ns of
 fire, so decided stayed low and six of forty searches stopped. The same
 trial with 0.1 ns steps resolved in 1 ns. Gear integration with 1 ns steps
 damps a growing mode whose time constant is far shorter than the step, and
-a quiet latch gives the step control no reason to shrink. The fire source of
-each trial now carries breakpoints every 0.1 ns for 4 ns after its edge.
+a quiet latch gives the step control no reason to shrink. Each trial now
+places breakpoints on its fire edge and every 0.1 ns for 4 ns after it
+(section 5.17).
 
 5.4 Bench pairs out of step after a discard
 -------------------------------------------
@@ -940,6 +941,69 @@ snapshot about 0.4 s longer than under KLU. The whole bench command took
 tt_1v80_27 --samples 0 --at vdd=1.62 --at temp=85 -j 1``), so even the best
 ratio above would be near 0.92 for the command. The machine ran other
 simulations during the second row.
+
+5.17 Fire breakpoints that never took effect
+--------------------------------------------
+The offset trials wrote their fire edge and its 0.1 ns breakpoints into
+fire_q with ``alter`` at the pause where ready rises, and up to commit
+337066d none of them took effect. A PWL source in ngspice 45 posts one
+breakpoint at a time, its next point, and looks at its waveform again only
+when the run reaches that time. Past its last point it waits for the end
+of the run, and ``alter`` changes the points but not that time. fire_q
+held ``0 0 1n 0`` until ready, so in the 200 ns trial at tt_1v80_27, 85 C
+and 1.62 V the late fire edge at 510.382 ns fell between steps at 510.185
+and 510.410 ns, and the 4.3 ns after it held 20 to 41 time points where
+the breakpoints alone are 42. A first waveform whose last point lies
+beyond the trial does not help, because the source then waits for that
+point. The pause follows ready, which moves with corner, temperature and
+sample, so no fixed point can be placed before the edge either.
+
+At the ready pause the trial now issues ``stop when time > T when time <
+0`` for the edge, the edge + 0.3 ns and each 0.1 ns point. ngspice posts
+the time of every such stop as a breakpoint when the run resumes, and the
+second condition never holds, so none of them pauses the run. fire_q
+carries only the edge itself. The table below gives the eight trials of
+``signoff sim signoff/ticora.toml offset --corner tt_1v80_27 --samples 0
+--at vdd=1.62 --at temp=85 -j 1`` before and after, read from copies of
+the driver that also wrote fire_q and fire after each trial.
+
+============================================ ================ ================
+Trial point                                  337066d          833ac59
+============================================ ================ ================
+Point on the fire edge                       0 of 8 trials    8 of 8
+Point at the edge + 0.3 ns                   0 of 8           8 of 8
+Points on the 0.1 ns grid (of 40)            0                39 to 40
+Time points from the edge to edge + 4.3 ns   20 to 41         182 to 194
+fire_q at half supply, sampled (ns)          0.150 to 0.170   0.150
+Time points of the whole trial               658 to 675       821 to 844
+============================================ ================ ================
+
+Without mismatch, at 85 and -40 C, no flip and no trial decision moved,
+the stored output stayed the same to every digit and the preamp gain moved
+from 14.370 to 14.390 and from 15.242 to 15.259. With ``--samples 2`` two
+late flips at 85 C moved down by one 0.5 ns step (sample 1 from 7.25 to
+6.75 ns, sample 2 from 1.75 to 1.25 ns), each through the trial next to
+the flip, which took the longest of its search to decide (6.1 to 7.1 ns
+after the edge) while its preamp input moved by 2 and 33 uV. That is the
+latch's regeneration under finer steps, which the breakpoints are there
+for. The early phase is the worse in all four searches, so the offset row's
+values (1.75, 3.25, 6.25 and 8.75 ns) did not move. The old steps had
+misplaced the measured fire crossing by up to 0.21 ns, and it now varies
+by 0.005 ns or less within a search. The agreement bench printed the same
+figures at the three corners, every trial deciding as before.
+
+The table below gives the user and system time of each command, the two
+versions started side by side with one core each. The step counts of the
+offset trial in section 5.10 date from the runs without these breakpoints.
+
+=================================== ========== ========== =====
+Command                             337066d    833ac59    Ratio
+                                    (s)        (s)
+=================================== ========== ========== =====
+offset, --samples 0, 85 and -40 C   59.7       64.4       1.08
+offset, --samples 2, 85 and -40 C   109.8      116.8      1.06
+agreement, three corners, -j 1      194.7      206.9      1.06
+=================================== ========== ========== =====
 
 6. Layout
 =========
