@@ -23,15 +23,18 @@ set times  [arrivals::times $seed $mean $from [expr {$from + $duration}]]
 # Simulation
 # ----------------------------------------------------------------------------
 # The pair deck's tolerance and step control, with trtol given back from the
-# 1 that d_cosim sets.
+# 1 that d_cosim sets. The step stops follow every arrival, because which
+# arrivals close a pair depends on the resets before them.
 
 set deck [file join $folder arrivals.cir]
 set waves [file join $folder waves.txt]
+set stops [deck::stop_lines [deck::stop_windows $times $finish]]
 deck::write $deck \
     "whole circuit on seeded arrivals, sequencer HOLDOFF = 4 cycles" \
     $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root \
     {supplies.inc sequencer.inc} [deck::spad_pwl $times] \
-    ".options method=trap reltol=3e-4
+    "$stops
+.options method=trap reltol=3e-4
 .save v(state1) v(state0) v(data) v(data_valid)
 .tran 1n ${finish}n 0 5n
 .control

@@ -52,6 +52,16 @@ vspad spad_source 0 pwl(
 + {start4+first+second} 0 {start4+first+second+0.5n} 0.6
 + {start4+first+second+6n} 0.6 {start4+first+second+6.5n} 0 )
 
+* step stops after each closing pulse
+.param close1 = {start1 + 1520n}
+.param close2 = {start2 + first + second}
+.param close3 = {start3 + 1520n}
+.param close4 = {start4 + first + second}
+xstops1 edge_stops from={close1} to={close1 + closing_span}
+xstops2 edge_stops from={close2} to={close2 + closing_span}
+xstops3 edge_stops from={close3} to={close3 + closing_span}
+xstops4 edge_stops from={close4} to={close4 + closing_span}
+
 * ----------------------------------------------------------------------------
 * Run and judge
 * ----------------------------------------------------------------------------

@@ -9,11 +9,32 @@
 * 10.1 ns and every 10 ns after. d_cosim posts an output at most its delay
 * after the analog time that it was last run to, and an analog step taken
 * back past an edge that changed an output leaves the Verilog ahead of
-* ngspice, which the co-simulation reports as an error. The breakpoints of
-* vmarks, 0.5 ps before each edge, keep every edge at the start of a step.
+* ngspice, which the co-simulation reports as an error. A breakpoint 0.5 ps
+* before an edge keeps that edge at the start of a step, and one is placed
+* only where an output may change.
+*
+* The hold-off and reset raise rst and az at 90.1 ns, clear rst at 190.1 ns
+* and raise arm at 210.1 ns. After a closing pulse, fire, data_valid, the
+* next reset and arm all fall within closing_span (arm returns 162 to 172 ns
+* after the pulse at ss_1v62_m40), so each deck places edge_stops from each
+* of its closing pulses. The stop of an interval past 76 cycles and the
+* refresh after 200 idle cycles need windows of their own, which no pair of
+* the pair and latency decks reaches, and which the arrivals bench adds
+* through deck::stop_windows. data follows decision off the clock, as an
+* input event, and needs no stop.
 
-vmarks marks 0 pwl(0 0 10.0995n 0 20.0995n 1 30.0995n 0) r=10.0995n
+.param closing_span = 200n
+
+vmarks marks 0 pwl(0 0 90.0995n 0 190.0995n 1 210.0995n 0)
 rmarks marks 0 1k
+
+* one stop at each edge from the first at or after from, through to and up
+* to three edges past it
+.subckt edge_stops from=0 to=0
+.param lead = {10.1n + 10n*ceil((from - 10.1n)/10n) - 0.5p}
+vstops stops 0 pulse(0 1 {lead} 10n 10n 10n 40n {max(1, ceil((to - lead)/40n))})
+rstops stops 0 1k
+.ends edge_stops
 
 * ----------------------------------------------------------------------------
 * Sequencer

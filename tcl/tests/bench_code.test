@@ -1,15 +1,26 @@
 # ----------------------------------------------------------------------------
-# bench_code.test   arrivals, SPAD pulses and the netlist writer
+# bench_code.test   arrivals, SPAD pulses, step stops and the netlist writer
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
 namespace import ::tcltest::*
 
 set here  [file dirname [file normalize [info script]]]
-set cases [file normalize [file join $here .. .. tests cases]]
+set root  [file normalize [file join $here .. ..]]
+set cases [file join $root tests cases]
 source [file join $here .. arrivals.tcl]
 source [file join $here .. deck.tcl]
 source [file join $here .. netlist.tcl]
+source [file join $here .. ngspice.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 proc slurp {name} {
     set channel [open [file join $::cases $name]]
@@ -67,6 +78,118 @@ test spad-order {pulses out of order fail} -body {
 } -returnCodes error -match glob -result {deck: pulse at '100'*}
 
 # ----------------------------------------------------------------------------
+# Step stops
+# ----------------------------------------------------------------------------
+
+test stops-pairs {each pulse holds the closing span, overlaps merged} -body {
+    deck::stop_windows {300 400 500 900} 1200
+} -result {{300 700.0} {900 1100.0}}
+
+test stops-interval {a gap past an interval's count adds its stop and arm} -body {
+    deck::stop_windows {300 2000} 4000
+} -result {{300 500.0} {1850.0 2200.0} {3550.0 3730.0}}
+
+test stops-interval-short {a 1490 ns gap ends the interval first} -body {
+    deck::stop_windows {300 1790} 3000
+} -result {{300 500.0} {1790 1990.0}}
+
+test stops-idle {idle refreshes follow each possible arm up to the finish} -body {
+    deck::stop_windows {300} 10000
+} -result {{300 500.0} {1850.0 2030.0} {4420.0 4630.0} {5960.0 6160.0} {8540.0 8750.0}}
+
+test stops-release {no pulse: the refresh after the first arm} -body {
+    list [deck::stop_windows {} 4000] [deck::stop_windows {} 5000]
+} -result {{} {{4200.1 4340.1}}}
+
+test stops-lines {one edge_stops instance for each window} -body {
+    deck::stop_lines {{300 500.0} {4200.1 4340.1}}
+} -result "xstops1 edge_stops from=300.0n to=500.0n\nxstops2 edge_stops from=4200.1n to=4340.1n"
+
+# The pulses of a deck's SPAD source that its step stops start from, as
+# indices into its pulses, and the number of pulses
+proc stop_pulses {name} {
+    set text [read_file [file join $::root benches $name]]
+    regsub -all {\n\+} $text { } text
+    set params {}
+    foreach {- param value} [regexp -all -inline -line {^\.param\s+(\w+)\s*=\s*(\S.*)$} $text] {
+        dict set params $param [string map {" " ""} $value]
+    }
+    regexp -line {^vspad\s+\S+\s+\S+\s+pwl\((.*)\)} $text -> points
+    set starts {}
+    foreach {time level} [lrange [regexp -all -inline {\{[^\}]*\}|[^\s\{\}]+} $points] 2 end] {
+        lappend times [string map {" " ""} $time]
+    }
+    foreach {start top fall end} $times {
+        lappend starts $start
+    }
+    set found {}
+    foreach {- from} [regexp -all -inline -line {^xstops\w*\s+edge_stops\s+from=\{(\w+)\}} $text] {
+        set index [lsearch -exact $starts "{$from}"]
+        if {$index < 0 && [dict exists $params $from]} {
+            set index [lsearch -exact $starts [dict get $params $from]]
+        }
+        lappend found $index
+    }
+    list $found [llength $starts]
+}
+
+test stops-pair-deck {pair.sp stops from the last pulse of each pair} -body {
+    stop_pulses pair.sp
+} -result {{2 5 8 11} 12}
+
+test stops-latency-deck {latency.sp stops from its closing pulse} -body {
+    stop_pulses latency.sp
+} -result {2 3}
+
+# Runs the step stops of benches/sequencer.inc on a resistor and returns
+# the time points in ns
+proc stop_times {windows} {
+    set text [read_file [file join $::root benches sequencer.inc]]
+    regexp {\n(\.param closing_span[^\n]*)\n.*(\.subckt edge_stops.*\.ends edge_stops)} $text -> span subckt
+    set folder [file join [temporaryDirectory] stops]
+    file mkdir $folder
+    ngspice::batch_init $folder
+    set deck [file join $folder stops.cir]
+    set channel [open $deck w]
+    puts $channel "* step stops\n$span\n$subckt\n[deck::stop_lines $windows]
+vload load 0 pwl(0 0 1u 1)
+rload load 0 1k
+.tran 1n 700n 0 20n
+.control
+run
+set wr_singlescale
+option numdgt=12
+wrdata [file join $folder times.txt] v(load)
+.endc
+.end"
+    close $channel
+    set output [exec ngspice -b $deck 2>@1]
+    set line [ngspice::errors $output]
+    if {$line ne {}} {
+        error "stops: $line"
+    }
+    set times {}
+    foreach line [split [read_file [file join $folder times.txt]] \n] {
+        if {[llength $line] == 2} {
+            lappend times [expr {[lindex $line 0] * 1e9}]
+        }
+    }
+    file delete -force $folder
+    return $times
+}
+
+test stops-edges {a stop 0.5 ps before each edge of a window, none elsewhere} -constraints ngspice -body {
+    set stops {}
+    foreach time [stop_times {{95 180} {200.1 330} {600 601}}] {
+        set edge [expr {($time + 0.0005 - 10.1) / 10}]
+        if {abs($edge - round($edge)) < 1e-6} {
+            lappend stops [format %.4f $time]
+        }
+    }
+    set stops
+} -result {100.0995 110.0995 120.0995 130.0995 140.0995 150.0995 160.0995 170.0995 180.0995 200.0995 210.0995 220.0995 230.0995 240.0995 250.0995 260.0995 270.0995 280.0995 290.0995 300.0995 310.0995 320.0995 330.0995 340.0995 350.0995 360.0995 600.0995 610.0995 620.0995 630.0995 640.0995}
+
+# ----------------------------------------------------------------------------
 # Deck writer
 # ----------------------------------------------------------------------------
 # A checkout under a folder with capital letters, whose include names the
@@ -79,13 +202,6 @@ proc caps_checkout {} {
         cosim.inc [file join $root benches]
     makeFile "vvp image" Sequencer_Cosim.vvp [file join $root build Rtl]
     return $root
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 test deck-cosim-lowercase {the deck names a lower-case copy in its own folder} -setup {
