@@ -105,8 +105,8 @@ test stops-lines {one edge_stops instance for each window} -body {
     deck::stop_lines {{300 500.0} {4200.1 4340.1}}
 } -result "xstops1 edge_stops from=300.0n to=500.0n\nxstops2 edge_stops from=4200.1n to=4340.1n"
 
-# The pulses of a deck's SPAD source that its step stops start from, as
-# indices into its pulses, and the number of pulses
+# For each step stop window of a deck, the index of the SPAD pulse that it
+# starts from and the span that it takes, and the number of pulses
 proc stop_pulses {name} {
     set text [read_file [file join $::root benches $name]]
     regsub -all {\n\+} $text { } text
@@ -115,31 +115,32 @@ proc stop_pulses {name} {
         dict set params $param [string map {" " ""} $value]
     }
     regexp -line {^vspad\s+\S+\s+\S+\s+pwl\((.*)\)} $text -> points
-    set starts {}
     foreach {time level} [lrange [regexp -all -inline {\{[^\}]*\}|[^\s\{\}]+} $points] 2 end] {
         lappend times [string map {" " ""} $time]
     }
+    set starts {}
     foreach {start top fall end} $times {
         lappend starts $start
     }
     set found {}
-    foreach {- from} [regexp -all -inline -line {^xstops\w*\s+edge_stops\s+from=\{(\w+)\}} $text] {
+    set pattern {^xstops\w*\s+edge_stops\s+from=\{(\w+)\}\s+to=\{(\w+)\s*\+\s*(\w+)\}}
+    foreach {- from base span} [regexp -all -inline -line $pattern $text] {
         set index [lsearch -exact $starts "{$from}"]
         if {$index < 0 && [dict exists $params $from]} {
             set index [lsearch -exact $starts [dict get $params $from]]
         }
-        lappend found $index
+        lappend found [list $index [expr {$base eq $from ? $span : "none"}]]
     }
-    list $found [llength $starts]
+    list [lsort -integer -index 0 $found] [llength $starts]
 }
 
-test stops-pair-deck {pair.sp stops from the last pulse of each pair} -body {
+test stops-pair-deck {pair.sp stops after every pulse, through the next arm after each closing one} -body {
     stop_pulses pair.sp
-} -result {{2 5 8 11} 12}
+} -result {{{0 pulse_span} {1 pulse_span} {2 closing_span} {3 pulse_span} {4 pulse_span} {5 closing_span} {6 pulse_span} {7 pulse_span} {8 closing_span} {9 pulse_span} {10 pulse_span} {11 closing_span}} 12}
 
-test stops-latency-deck {latency.sp stops from its closing pulse} -body {
+test stops-latency-deck {latency.sp stops after its closing pulse} -body {
     stop_pulses latency.sp
-} -result {2 3}
+} -result {{{2 closing_span}} 3}
 
 # Runs the step stops of benches/sequencer.inc on a resistor and returns
 # the time points in ns
