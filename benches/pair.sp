@@ -55,12 +55,18 @@ vspad spad_source 0 pwl(
 * ----------------------------------------------------------------------------
 * Step stops
 * ----------------------------------------------------------------------------
-* Each closing pulse keeps the stops through the next arm. The stops in the
-* 40 ns after every other pulse change no output, but they keep the plates'
-* steps through the switch events as they were. Without them the residues
-* at ss_1v62_m40 moved by up to 51 uV, away from a run at reltol 1e-5.
+* Each closing pulse keeps the stops through the next arm. Every other pulse
+* keeps the stops at the first two edges after it, although no output
+* changes there, because the second one restarts the steps just after the
+* bridge switches the plates. Without them the residues at ss_1v62_m40
+* moved by up to 51 uV, away from a run at reltol 1e-5.
 
-.param pulse_span = 40n
+.subckt pulse_stops at=0
+.param lead = {10.1n + 10n*ceil((at - 10.1n)/10n) - 0.5p}
+vstops stops 0 pwl(0 0 {lead} 0 {lead + 10n} 1)
+rstops stops 0 1k
+.ends pulse_stops
+
 .param swap1  = {start1 + 1500n}
 .param close1 = {start1 + 1520n}
 .param swap2  = {start2 + first}
@@ -70,18 +76,18 @@ vspad spad_source 0 pwl(
 .param swap4  = {start4 + first}
 .param close4 = {start4 + first + second}
 
-xstops1 edge_stops from={start1} to={start1 + pulse_span}
-xstops2 edge_stops from={swap1}  to={swap1 + pulse_span}
-xstops3 edge_stops from={close1} to={close1 + closing_span}
-xstops4 edge_stops from={start2} to={start2 + pulse_span}
-xstops5 edge_stops from={swap2}  to={swap2 + pulse_span}
-xstops6 edge_stops from={close2} to={close2 + closing_span}
-xstops7 edge_stops from={start3} to={start3 + pulse_span}
-xstops8 edge_stops from={swap3}  to={swap3 + pulse_span}
-xstops9 edge_stops from={close3} to={close3 + closing_span}
-xstops10 edge_stops from={start4} to={start4 + pulse_span}
-xstops11 edge_stops from={swap4}  to={swap4 + pulse_span}
-xstops12 edge_stops from={close4} to={close4 + closing_span}
+xstops1  pulse_stops at={start1}
+xstops2  pulse_stops at={swap1}
+xstops3  edge_stops  from={close1} to={close1 + closing_span}
+xstops4  pulse_stops at={start2}
+xstops5  pulse_stops at={swap2}
+xstops6  edge_stops  from={close2} to={close2 + closing_span}
+xstops7  pulse_stops at={start3}
+xstops8  pulse_stops at={swap3}
+xstops9  edge_stops  from={close3} to={close3 + closing_span}
+xstops10 pulse_stops at={start4}
+xstops11 pulse_stops at={swap4}
+xstops12 edge_stops  from={close4} to={close4 + closing_span}
 
 * ----------------------------------------------------------------------------
 * Run and judge

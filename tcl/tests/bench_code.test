@@ -105,8 +105,8 @@ test stops-lines {one edge_stops instance for each window} -body {
     deck::stop_lines {{300 500.0} {4200.1 4340.1}}
 } -result "xstops1 edge_stops from=300.0n to=500.0n\nxstops2 edge_stops from=4200.1n to=4340.1n"
 
-# For each step stop window of a deck, the index of the SPAD pulse that it
-# starts from and the span that it takes, and the number of pulses
+# For each step stop instance of a deck, the index of the SPAD pulse that it
+# starts from and its span (pulse for pulse_stops), and the number of pulses
 proc stop_pulses {name} {
     set text [read_file [file join $::root benches $name]]
     regsub -all {\n\+} $text { } text
@@ -123,36 +123,47 @@ proc stop_pulses {name} {
         lappend starts $start
     }
     set found {}
-    set pattern {^xstops\w*\s+edge_stops\s+from=\{(\w+)\}\s+to=\{(\w+)\s*\+\s*(\w+)\}}
-    foreach {- from base span} [regexp -all -inline -line $pattern $text] {
+    set pattern {^xstops\w*\s+(edge_stops\s+from|pulse_stops\s+at)=\{(\w+)\}(?:\s+to=\{(\w+)\s*\+\s*(\w+)\})?}
+    foreach {- kind from base span} [regexp -all -inline -line $pattern $text] {
         set index [lsearch -exact $starts "{$from}"]
         if {$index < 0 && [dict exists $params $from]} {
             set index [lsearch -exact $starts [dict get $params $from]]
         }
-        lappend found [list $index [expr {$base eq $from ? $span : "none"}]]
+        if {[string match pulse_stops* $kind]} {
+            set span pulse
+        } elseif {$base ne $from} {
+            set span none
+        }
+        lappend found [list $index $span]
     }
     list [lsort -integer -index 0 $found] [llength $starts]
 }
 
-test stops-pair-deck {pair.sp stops after every pulse, through the next arm after each closing one} -body {
+test stops-pair-deck {pair.sp stops after every pulse, through the next arm after a closing one} -body {
     stop_pulses pair.sp
-} -result {{{0 pulse_span} {1 pulse_span} {2 closing_span} {3 pulse_span} {4 pulse_span} {5 closing_span} {6 pulse_span} {7 pulse_span} {8 closing_span} {9 pulse_span} {10 pulse_span} {11 closing_span}} 12}
+} -result {{{0 pulse} {1 pulse} {2 closing_span} {3 pulse} {4 pulse} {5 closing_span} {6 pulse} {7 pulse} {8 closing_span} {9 pulse} {10 pulse} {11 closing_span}} 12}
 
 test stops-latency-deck {latency.sp stops after its closing pulse} -body {
     stop_pulses latency.sp
 } -result {{{2 closing_span}} 3}
 
-# Runs the step stops of benches/sequencer.inc on a resistor and returns
-# the time points in ns
-proc stop_times {windows} {
+# Runs the step stops of benches/sequencer.inc and benches/pair.sp, in the
+# given windows and after pulses at the given times, and returns the time
+# points in ns
+proc stop_times {windows pulses} {
     set text [read_file [file join $::root benches sequencer.inc]]
     regexp {\n(\.param closing_span[^\n]*)\n.*(\.subckt edge_stops.*\.ends edge_stops)} $text -> span subckt
+    regexp {\.subckt pulse_stops.*\.ends pulse_stops} [read_file [file join $::root benches pair.sp]] pulse
+    set number 0
+    foreach time $pulses {
+        append pulse "\nxpulse[incr number] pulse_stops at=${time}n"
+    }
     set folder [file join [temporaryDirectory] stops]
     file mkdir $folder
     ngspice::batch_init $folder
     set deck [file join $folder stops.cir]
     set channel [open $deck w]
-    puts $channel "* step stops\n$span\n$subckt\n[deck::stop_lines $windows]
+    puts $channel "* step stops\n$span\n$subckt\n$pulse\n[deck::stop_lines $windows]
 vload load 0 pwl(0 0 1u 1)
 rload load 0 1k
 .tran 1n 700n 0 20n
@@ -179,16 +190,16 @@ wrdata [file join $folder times.txt] v(load)
     return $times
 }
 
-test stops-edges {a stop 0.5 ps before each edge of a window, none elsewhere} -constraints ngspice -body {
+test stops-edges {a stop 0.5 ps before each edge of a window and the first two after a pulse, none elsewhere} -constraints ngspice -body {
     set stops {}
-    foreach time [stop_times {{95 180} {200.1 330} {600 601}}] {
+    foreach time [stop_times {{95 180} {200.1 330} {600 601}} {450 512.5}] {
         set edge [expr {($time + 0.0005 - 10.1) / 10}]
         if {abs($edge - round($edge)) < 1e-6} {
             lappend stops [format %.4f $time]
         }
     }
     set stops
-} -result {100.0995 110.0995 120.0995 130.0995 140.0995 150.0995 160.0995 170.0995 180.0995 200.0995 210.0995 220.0995 230.0995 240.0995 250.0995 260.0995 270.0995 280.0995 290.0995 300.0995 310.0995 320.0995 330.0995 340.0995 350.0995 360.0995 600.0995 610.0995 620.0995 630.0995 640.0995}
+} -result {100.0995 110.0995 120.0995 130.0995 140.0995 150.0995 160.0995 170.0995 180.0995 200.0995 210.0995 220.0995 230.0995 240.0995 250.0995 260.0995 270.0995 280.0995 290.0995 300.0995 310.0995 320.0995 330.0995 340.0995 350.0995 360.0995 450.0995 460.0995 520.0995 530.0995 600.0995 610.0995 620.0995 630.0995 640.0995}
 
 # ----------------------------------------------------------------------------
 # Deck writer
