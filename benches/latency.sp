@@ -31,6 +31,7 @@ vspad spad_source 0 pwl(
 + {start+100n} 0 {start+100.5n} 0.6 {start+106n} 0.6 {start+106.5n} 0
 + {close} 0 {close+0.5n} 0.6 {close+6n} 0.6 {close+6.5n} 0 )
 
+* step stops through the next arm
 xstops edge_stops from={close} to={close + closing_span}
 
 * ----------------------------------------------------------------------------

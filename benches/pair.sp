@@ -98,8 +98,8 @@ xstops12 edge_stops  from={close4} to={close4 + closing_span}
 * reltol 3e-4 with trapezoidal steps of up to 5 ns passed the count bench's
 * whole mismatch set and every corner (Ticora design failure notes, 5.11).
 .options method=trap reltol=3e-4
-* With a step stop before each clock edge, a 5 ns step limit moved the
-* residues at ss by 2 uV or less against 2.5 ns.
+* A 5 ns step limit moved the residues at ss by 2 uV or less against
+* 2.5 ns, measured while every clock edge still had a step stop.
 .tran 1n {finish} 0 5n
 
 * measure helpers; .meas param lines see measures only, not .params

@@ -18,8 +18,9 @@ module sequencer_cosim #(
     // Bench clock and reset
     // ------------------------------------------------------------------------
     // The clock runs here rather than in the analog deck, where its edges
-    // were about a thousand breakpoints in a 10 us run. benches/sequencer.inc
-    // stops the analog steps just before each edge at these same times.
+    // were about a thousand breakpoints in a 10 us run. The decks stop the
+    // analog steps just before the edges where an output may change, at
+    // these same times.
     // rst_n starts low from time 0, so that its fall resets every flop.
 
     logic clk, rst_n;
