@@ -53,6 +53,43 @@ vspad spad_source 0 pwl(
 + {start4+first+second+6n} 0.6 {start4+first+second+6.5n} 0 )
 
 * ----------------------------------------------------------------------------
+* Step stops
+* ----------------------------------------------------------------------------
+* Each closing pulse keeps the stops through the next arm. Every other pulse
+* keeps the stops at the first two edges after it, although no output
+* changes there, because the second one restarts the steps just after the
+* bridge switches the plates. Without them the residues at ss_1v62_m40
+* moved by up to 51 uV, away from a run at reltol 1e-5.
+
+.subckt pulse_stops at=0
+.param lead = {10.1n + 10n*ceil((at - 10.1n)/10n) - 0.5p}
+vstops stops 0 pwl(0 0 {lead} 0 {lead + 10n} 1)
+rstops stops 0 1k
+.ends pulse_stops
+
+.param swap1  = {start1 + 1500n}
+.param close1 = {start1 + 1520n}
+.param swap2  = {start2 + first}
+.param close2 = {start2 + first + second}
+.param swap3  = {start3 + 20n}
+.param close3 = {start3 + 1520n}
+.param swap4  = {start4 + first}
+.param close4 = {start4 + first + second}
+
+xstops1  pulse_stops at={start1}
+xstops2  pulse_stops at={swap1}
+xstops3  edge_stops  from={close1} to={close1 + closing_span}
+xstops4  pulse_stops at={start2}
+xstops5  pulse_stops at={swap2}
+xstops6  edge_stops  from={close2} to={close2 + closing_span}
+xstops7  pulse_stops at={start3}
+xstops8  pulse_stops at={swap3}
+xstops9  edge_stops  from={close3} to={close3 + closing_span}
+xstops10 pulse_stops at={start4}
+xstops11 pulse_stops at={swap4}
+xstops12 edge_stops  from={close4} to={close4 + closing_span}
+
+* ----------------------------------------------------------------------------
 * Run and judge
 * ----------------------------------------------------------------------------
 * A test pair is correct when exactly one data_valid cycle falls between
@@ -61,8 +98,8 @@ vspad spad_source 0 pwl(
 * reltol 3e-4 with trapezoidal steps of up to 5 ns passed the count bench's
 * whole mismatch set and every corner (Ticora design failure notes, 5.11).
 .options method=trap reltol=3e-4
-* With a step stop before each clock edge, a 5 ns step limit moved the
-* residues at ss by 2 uV or less against 2.5 ns.
+* A 5 ns step limit moved the residues at ss by 2 uV or less against
+* 2.5 ns, measured while every clock edge still had a step stop.
 .tran 1n {finish} 0 5n
 
 * measure helpers; .meas param lines see measures only, not .params

@@ -1,15 +1,26 @@
 # ----------------------------------------------------------------------------
-# bench_code.test   arrivals, SPAD pulses and the netlist writer
+# bench_code.test   arrivals, SPAD pulses, step stops and the netlist writer
 # ----------------------------------------------------------------------------
 
 package require tcltest 2
 namespace import ::tcltest::*
 
 set here  [file dirname [file normalize [info script]]]
-set cases [file normalize [file join $here .. .. tests cases]]
+set root  [file normalize [file join $here .. ..]]
+set cases [file join $root tests cases]
 source [file join $here .. arrivals.tcl]
 source [file join $here .. deck.tcl]
 source [file join $here .. netlist.tcl]
+source [file join $here .. ngspice.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 proc slurp {name} {
     set channel [open [file join $::cases $name]]
@@ -67,6 +78,130 @@ test spad-order {pulses out of order fail} -body {
 } -returnCodes error -match glob -result {deck: pulse at '100'*}
 
 # ----------------------------------------------------------------------------
+# Step stops
+# ----------------------------------------------------------------------------
+
+test stops-pairs {each pulse holds the closing span, overlaps merged} -body {
+    deck::stop_windows {300 400 500 900} 1200
+} -result {{300 700.0} {900 1100.0}}
+
+test stops-interval {a gap past an interval's count adds its stop and arm} -body {
+    deck::stop_windows {300 2000} 4000
+} -result {{300 500.0} {1850.0 2200.0} {3550.0 3730.0}}
+
+test stops-interval-short {a 1490 ns gap ends the interval first} -body {
+    deck::stop_windows {300 1790} 3000
+} -result {{300 500.0} {1790 1990.0}}
+
+test stops-idle {idle refreshes follow each possible arm up to the finish} -body {
+    deck::stop_windows {300} 10000
+} -result {{300 500.0} {1850.0 2030.0} {4420.0 4630.0} {5960.0 6160.0} {8540.0 8750.0}}
+
+test stops-release {no pulse: the refresh after the first arm} -body {
+    list [deck::stop_windows {} 4000] [deck::stop_windows {} 5000]
+} -result {{} {{4200.1 4340.1}}}
+
+test stops-lines {one edge_stops instance for each window} -body {
+    deck::stop_lines {{300 500.0} {4200.1 4340.1}}
+} -result "xstops1 edge_stops from=300.0n to=500.0n\nxstops2 edge_stops from=4200.1n to=4340.1n"
+
+# For each step stop instance of a deck, the index of the SPAD pulse that it
+# starts from and its span (pulse for pulse_stops), and the number of pulses
+proc stop_pulses {name} {
+    set text [read_file [file join $::root benches $name]]
+    regsub -all {\n\+} $text { } text
+    set params {}
+    foreach {- param value} [regexp -all -inline -line {^\.param\s+(\w+)\s*=\s*(\S.*)$} $text] {
+        dict set params $param [string map {" " ""} $value]
+    }
+    regexp -line {^vspad\s+\S+\s+\S+\s+pwl\((.*)\)} $text -> points
+    foreach {time level} [lrange [regexp -all -inline {\{[^\}]*\}|[^\s\{\}]+} $points] 2 end] {
+        lappend times [string map {" " ""} $time]
+    }
+    set starts {}
+    foreach {start top fall end} $times {
+        lappend starts $start
+    }
+    set found {}
+    set pattern {^xstops\w*\s+(edge_stops\s+from|pulse_stops\s+at)=\{(\w+)\}(?:\s+to=\{(\w+)\s*\+\s*(\w+)\})?}
+    foreach {- kind from base span} [regexp -all -inline -line $pattern $text] {
+        set index [lsearch -exact $starts "{$from}"]
+        if {$index < 0 && [dict exists $params $from]} {
+            set index [lsearch -exact $starts [dict get $params $from]]
+        }
+        if {[string match pulse_stops* $kind]} {
+            set span pulse
+        } elseif {$base ne $from} {
+            set span none
+        }
+        lappend found [list $index $span]
+    }
+    list [lsort -integer -index 0 $found] [llength $starts]
+}
+
+test stops-pair-deck {pair.sp stops after every pulse, through the next arm after a closing one} -body {
+    stop_pulses pair.sp
+} -result {{{0 pulse} {1 pulse} {2 closing_span} {3 pulse} {4 pulse} {5 closing_span} {6 pulse} {7 pulse} {8 closing_span} {9 pulse} {10 pulse} {11 closing_span}} 12}
+
+test stops-latency-deck {latency.sp stops after its closing pulse} -body {
+    stop_pulses latency.sp
+} -result {{{2 closing_span}} 3}
+
+# Runs the step stops of benches/sequencer.inc and benches/pair.sp, in the
+# given windows and after pulses at the given times, and returns the time
+# points in ns
+proc stop_times {windows pulses} {
+    set text [read_file [file join $::root benches sequencer.inc]]
+    regexp {\n(\.param closing_span[^\n]*)\n.*(\.subckt edge_stops.*\.ends edge_stops)} $text -> span subckt
+    regexp {\.subckt pulse_stops.*\.ends pulse_stops} [read_file [file join $::root benches pair.sp]] pulse
+    set number 0
+    foreach time $pulses {
+        append pulse "\nxpulse[incr number] pulse_stops at=${time}n"
+    }
+    set folder [file join [temporaryDirectory] stops]
+    file mkdir $folder
+    ngspice::batch_init $folder
+    set deck [file join $folder stops.cir]
+    set channel [open $deck w]
+    puts $channel "* step stops\n$span\n$subckt\n$pulse\n[deck::stop_lines $windows]
+vload load 0 pwl(0 0 1u 1)
+rload load 0 1k
+.tran 1n 700n 0 20n
+.control
+run
+set wr_singlescale
+option numdgt=12
+wrdata [file join $folder times.txt] v(load)
+.endc
+.end"
+    close $channel
+    set output [exec ngspice -b $deck 2>@1]
+    set line [ngspice::errors $output]
+    if {$line ne {}} {
+        error "stops: $line"
+    }
+    set times {}
+    foreach line [split [read_file [file join $folder times.txt]] \n] {
+        if {[llength $line] == 2} {
+            lappend times [expr {[lindex $line 0] * 1e9}]
+        }
+    }
+    file delete -force $folder
+    return $times
+}
+
+test stops-edges {a stop 0.5 ps before each edge of a window and the first two after a pulse, none elsewhere} -constraints ngspice -body {
+    set stops {}
+    foreach time [stop_times {{95 180} {200.1 330} {600 601}} {450 512.5}] {
+        set edge [expr {($time + 0.0005 - 10.1) / 10}]
+        if {abs($edge - round($edge)) < 1e-6} {
+            lappend stops [format %.4f $time]
+        }
+    }
+    set stops
+} -result {100.0995 110.0995 120.0995 130.0995 140.0995 150.0995 160.0995 170.0995 180.0995 200.0995 210.0995 220.0995 230.0995 240.0995 250.0995 260.0995 270.0995 280.0995 290.0995 300.0995 310.0995 320.0995 330.0995 340.0995 350.0995 360.0995 450.0995 460.0995 520.0995 530.0995 600.0995 610.0995 620.0995 630.0995 640.0995}
+
+# ----------------------------------------------------------------------------
 # Deck writer
 # ----------------------------------------------------------------------------
 # A checkout under a folder with capital letters, whose include names the
@@ -79,13 +214,6 @@ proc caps_checkout {} {
         cosim.inc [file join $root benches]
     makeFile "vvp image" Sequencer_Cosim.vvp [file join $root build Rtl]
     return $root
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 test deck-cosim-lowercase {the deck names a lower-case copy in its own folder} -setup {
