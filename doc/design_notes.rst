@@ -513,7 +513,8 @@ run. On the 1450 ns pair at tt_1v80_27, with trtol 7 and reltol 3e-4, a
 copy of the deck without vmarks took 0.81 of the Newton iterations and
 0.78 of the time, and reported ``Error: time reversal`` five times, at
 edges where the sequencer changed an output, so every edge still needs its
-stop unless the stops can be limited to edges where an output may change.
+stop unless the stops can be limited to edges where an output may change,
+as they now are (section 5.18).
 
 The offset search and the agreement bench run the same trials, each a
 transient from time 0 of reset, auto-zero and one pair. A trial at
@@ -1004,6 +1005,113 @@ offset, --samples 0, 85 and -40 C   59.7       64.4       1.08
 offset, --samples 2, 85 and -40 C   109.8      116.8      1.06
 agreement, three corners, -j 1      194.7      206.9      1.06
 =================================== ========== ========== =====
+
+5.18 Step stops only where the sequencer may switch
+---------------------------------------------------
+The breakpoints of vmarks stopped the analog steps 0.5 ps before every
+clock edge of the co-simulated sequencer, about a thousand in a 1450 ns
+pair run and 2050 in the arrivals run. They guard against a step that
+the step control cuts back past an edge where the Verilog changed an
+output (section 5.10), so an edge where no output changes needs no stop.
+Without any stop, the 1450 ns pair at tt_1v80_27 took 0.78 of the time
+and reported ``Error: time reversal`` five times (section 5.10).
+
+The times below follow from rtl/sequencer.sv with HOLDOFF = 4, RESET = 5,
+IDLE = 200 and INTERVAL = 76, for a closing pulse at t whose ready comes
+before the clock edge E (the first edge of either polarity after ready).
+The stop edge S is a rising edge, E + 20 ns when E rises and E + 30 ns when
+it falls.
+
+============================ ==================================================
+Event                        Output edges
+============================ ==================================================
+Hold-off and reset release   rst and az rise at 90.1 ns, rst falls at 190.1 ns,
+                             az falls and arm rises at 210.1 ns
+Closing pulse                fire rises at E, data_valid rises at E + 10 ns and
+                             falls 20 ns later, rst and az rise and arm falls
+                             at S, fire falls by S + 20 ns, rst falls at
+                             S + 100 ns, az falls and arm rises at S + 120 ns
+Opening or swapping pulse    none
+Interval past 76 cycles      stop 77 cycles after the second rising edge after
+                             the bridge's state change (about 1560 to 1600 ns
+                             after the pulse), then the same reset and arm
+200 idle cycles after arm    refresh at arm + 4000 ns, then the same reset and
+                             arm, every 4120 ns until a pulse comes
+decision                     data follows it off the clock, as an input event
+============================ ==================================================
+
+Over the corners E falls 8 to 22 ns after the closing pulse (the latency
+of 19.1 to 33.2 ns, less the capture cycle and the output delay), so every
+edge after it lies between t + 8 ns and t + 172 ns, the latter at
+ss_1v62_m40. A run of the 20 ns pair at tt_1v80_27 with the output levels
+saved showed each of its 45 output edges on the clock at a stop, from
+10.1 to 160.1 ns after a closing pulse.
+
+benches/sequencer.inc now keeps the three stops of the hold-off and reset,
+and its subcircuit edge_stops stops at every edge of a window. pair.sp and
+latency.sp place a window from each closing pulse to 200 ns after it, so
+the windows move with the deck's own pulse schedule. No pair of these
+decks leaves an interval open past 1500 ns or an arm idle for 4 us. In
+the arrivals bench every arrival may close a pair, since one that falls in
+a reset is not counted, so deck::stop_windows (tcl/deck.tcl) gives each
+arrival its 200 ns window and adds the window of an interval stop after a
+gap of more than 1490 ns and that of an idle refresh after each possible
+arm that no arrival follows within about 4 us. Seed 1 then takes 31
+windows and 739 stops in place of 2050. An edge outside the windows that
+changes an output can still end in ``Error: time reversal``, which voids
+the run as before.
+
+With stops at the closing pulses alone, the residues at ss_1v62_m40 moved
+by up to 51 uV, and away from a reference. The table below gives the
+residues of three pairs at ss_1v62_m40 against a run of the old deck at a
+reltol of 1e-5 with steps of up to 1 ns. At that tolerance the new deck
+read the 70/20 ns pair within 1.2 uV of the old one.
+
+============================ ============ ============ ============ ============
+Pair, residue after          Reference    Every edge   Closing      Closing and
+                             (mV)         (mV)         only (mV)    two (mV)
+============================ ============ ============ ============ ============
+70/20 ns (bit 0), zero       -9.9370      -9.9372      -9.9687      -9.9370
+70/20 ns (bit 0), one        -6.8144      -6.8232      -6.8559      -6.8232
+1450/1500 ns (bit 1), zero   11.2676      11.2371      11.1870      11.2389
+1450/1500 ns (bit 1), one    14.3980      14.3005      14.3080      14.3593
+700/750 ns (bit 1), zero     9.9528       9.9342       9.8863       9.9349
+700/750 ns (bit 1), one      13.0861      13.0576      13.0100      13.0579
+============================ ============ ============ ============ ============
+
+A stop at the first edge after each opening and swapping pulse alone left
+the residues of the 70/20 ns pair 15 and 13 uV from the old ones. Stops at
+the first two edges gave them back to 0.3 uV, the second edge coming just
+after the bridge switches the plates (about 9 ns after the pulse at
+ss_1v62_m40). pair.sp therefore keeps these two stops after every pulse
+that does not close a pair (pulse_stops), although they change no output.
+
+The pair bench at ss_1v62_m40 (``signoff sim signoff/ticora.toml pair
+--corner ss_1v62_m40 --samples 0 -j 1``), started side by side with one
+core each, took 136.5 s at 72a3c86 and 118.4 s at a8bb3b7 (0.87), user and
+system time. ngspice's own analysis time was 127.6 s and 109.6 s (0.86),
+from 0.82 for the 1450 ns pairs to 0.90 for the 20 ns pairs. With stops at
+the closing pulses alone (7ecf0f4) it took 116.0 s against 139.7 s
+(0.83) in another side-by-side run, so the stops after the other pulses
+cost about 4%. The latency bench
+(``signoff sim signoff/ticora.toml latency --corner ss_1v62_m40 --samples
+0 -j 1``) took 44.1 s and 40.8 s (0.93), and the arrivals bench of make sim
+(``signoff sim signoff/ticora.toml arrivals --corner tt_1v80_27 --samples
+0 -j 1``) 51.1 s and 45.4 s (0.89), with the same 12 pairs, all matched,
+and one interval read 0.1 ns longer.
+
+Every pair was still decided, with no time reversal, at the three corners
+(``signoff sim signoff/ticora.toml pair --corner
+tt_1v80_27,ss_1v62_m40,ff_1v98_85 --samples 0``) and in two mismatch
+samples at tt_1v80_27 and at ss_1v62_m40 (``--samples 2``), against
+72a3c86. The residues moved by 2.1 uV or less at tt_1v80_27 and
+ff_1v98_85 and in the samples at tt_1v80_27. At ss_1v62_m40 they moved by
+2.7 uV or less, except 59 uV for the 1450/1500 ns pair after a one (listed
+above, toward the reference), 7 uV for the 200/250 ns pair after a one and
+7 uV for the 70/20 ns pair of the first sample. The latency figures (``signoff sim signoff/ticora.toml
+latency --samples 0``, each corner) moved by 13 ps or less, where the old
+deck's figures at two phases 10 ns apart, the same position to the clock,
+already differed by up to 13 ps.
 
 6. Layout
 =========
