@@ -6,6 +6,7 @@
 
 module sequencer_cosim #(
     parameter int  HOLDOFF = 4,
+    parameter int  IDLE    = 200,    // armed cycles before a refresh
     parameter real PERIOD  = 20.0,   // ns, 50 MHz
     parameter real FIRST   = 10.1,   // ns, first rising edge
     parameter real RELEASE = 30.0    // ns, rst_n rises
@@ -42,7 +43,7 @@ module sequencer_cosim #(
     // Sequencer
     // ------------------------------------------------------------------------
 
-    sequencer #(.HOLDOFF(HOLDOFF)) sequencer (
+    sequencer #(.HOLDOFF(HOLDOFF), .IDLE(IDLE)) sequencer (
         .clk        (clk),
         .rst_n      (rst_n),
         .enable     (1'b1),
