@@ -448,8 +448,8 @@ proc ::power::main {root} {
     # The sequencer runs see the core's capacitance on arm, rst, az and fire,
     # read from the netlist that the analog runs simulate (the first
     # definition of core, as ngspice takes it). The sequencer's own input
-    # pins are left out of the analog runs, because they hold about 3 fF of
-    # a net and at most a few tens of edges a segment, or some 0.05 uW.
+    # pins are left out of the analog runs. They hold about 2.5 fF each and
+    # rise about ten times a segment, which is some 0.02 uW.
 
     set netlist [Read $::env(SIGNOFF_NETLIST)]\n[Read [file join $root cells core.spice]]\n[Read $kit]
     set loads {}
@@ -458,12 +458,31 @@ proc ::power::main {root} {
     }
 
     # ------------------------------------------------------------------------
-    # Runs
+    # Segments
     # ------------------------------------------------------------------------
-    # Each segment is one analog run, with the sequencer's RTL, and one
-    # sequencer run, with the routed netlist in transistors and the clk
-    # source, whose inputs repeat the edges of the analog run. The analog
-    # runs go first, so that two processes run the two segments together.
+    # Each segment starts after its own hold-off, reset and auto-zero. Arm
+    # rises 211 ns after the start, and the core's current is settled in the
+    # next clock cycle, so the averaging window opens at 240 ns. The warm-up
+    # stays a whole number of clock periods to keep every arrival's phase.
+    # Two segments, not more, because every segment repeats the warm-up.
+    #
+    # A segment is two runs. The analog run holds the analog top with the
+    # sequencer's RTL through d_cosim, at the pair deck's tolerance and
+    # with its xtrtol, which gives back the step control that d_cosim takes
+    # away. The sequencer run holds the routed netlist in transistors and
+    # the clk source, and its inputs repeat the analog run's edges. In one
+    # deck, the extracted core was solved at each of the 59 steps that an
+    # idle clock cycle of the sequencer takes.
+    #
+    # The sequencer runs keep reltol 1e-3, trapezoidal steps of up to 10 ns
+    # and device bypass. At reltol 3e-4 with steps of up to 5 ns and no
+    # bypass, which the count bench qualifies, segment 0 took 1.51 times
+    # the Newton iterations and read the sequencer 0.58% lower. A flop that
+    # the looser tolerance made miss or repeat a transition would leave the
+    # RTL's sequence, which the bench checks edge by edge on the outputs.
+    #
+    # The analog runs go first, so that two processes run both segments at
+    # once.
 
     set times [arrivals::times $seed $mean 0.0 $record]
     set runs  {}
@@ -583,6 +602,8 @@ rusage all
                 dict set segment sequencer [ngspice::measure $text sequencer_current]
                 dict set segment clock [ngspice::measure $text clock_w]
                 set valid [expr {$valid + [ngspice::measure $text valid_cycles] / ($vdd * 20e-9)}]
+                # The routed sequencer must make the RTL's edges, or its
+                # run left the pairs that the analog run decided.
                 set analog_waves [waves [Read [file join $folder analog$index.txt]]]
                 set sequencer_waves [waves [Read [file join $folder $name.txt]]]
                 foreach signal $compared {
@@ -611,7 +632,10 @@ rusage all
 }
 
 # Deck of the routed sequencer for segment index, whose inputs repeat the
-# edges that the analog run of the segment wrote
+# edges that the analog run of the segment wrote. The header's kit library
+# defines every cell of the netlist with its junction areas, and ngspice
+# keeps the first definition of a subcircuit, so the kit's own SPICE
+# library is not included.
 proc ::power::Sequencer_deck {folder index stop warmup cells instance data_node loads vdd} {
     variable inputs
     variable outputs
