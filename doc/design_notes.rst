@@ -1113,6 +1113,95 @@ latency --samples 0``, each corner) moved by 13 ps or less, where the old
 deck's figures at two phases 10 ns apart, the same position to the clock,
 already differed by up to 13 ps.
 
+5.19 Power bench in two runs a segment
+--------------------------------------
+The power bench solved the extracted core at every step of the routed
+sequencer. An idle clock cycle of the sequencer takes about 59 accepted
+steps at 5.9 Newton iterations each, nearly all within 2 ns of a clock
+edge, and the analog top needs none of them. Each of the two segments is
+now simulated in two runs over the same arrivals.
+
+The analog run holds the analog top, each block on its own 1 ohm branch,
+with the sequencer's RTL through d_cosim and the kit buffers of
+``benches/sequencer.inc``. It runs at the pair deck's tolerance (reltol
+3e-4, trapezoidal steps of up to 5 ns, xtrtol 7). The RTL is compiled in
+the run folder with HOLDOFF = 4 and IDLE = 257, the parameters of the routed
+build, through a new IDLE parameter of ``rtl/sequencer_cosim.sv`` whose
+default keeps the build's image unchanged. The stand-in buffers draw from
+a branch of their own, and the bench fails unless the receiver, bias, core
+and stand-in branches add up to vdd within 0.1%. The stand-in drew 0.12 uW
+and is not counted. The run writes the waveforms of state1, state0, ready,
+decision and decided, and of the sequencer's outputs.
+
+The sequencer run holds the routed netlist in kit cells with its wiring,
+its clock tree and the 50 MHz clk source, whose power is counted as
+before. Each input is a PWL source that repeats the analog run's edges,
+each edge a ramp from rail to rail through its own 10% and 90% crossings
+(0.10 to 0.27 ns at tt). The outputs carry the core's capacitance, read
+by the bench from the netlist that the analog run simulates: every
+capacitor on the net, counted whole, and each gate at 6.0 fF/um2 and
+0.35 fF/um of width, from the gate charge of nfet_01v8 between 0 and
+1.8 V at tt. The loads are given in the table below.
+
+====== ============
+Output Load (fF)
+====== ============
+arm    2.05
+rst    6.53
+az     13.43
+fire   17.78
+====== ============
+
+The sequencer's own input pins (2.2 to 2.7 fF, decision 0.17 fF) are left
+out of the analog run. They rise about ten times a segment, which is some
+0.02 uW. The routed sequencer must make the RTL's edges on arm, rst, az,
+fire and data_valid, in the same number and order, or the bench fails,
+and the largest shift between them is printed as ``output_shift_ns``
+(0.39 ns). The bench now closes each run's pipe when the run ends, so the
+bench's own accounting counts every run, where it used to miss the last
+segment. The kit's SPICE library is no longer included in the sequencer's
+deck, since ngspice kept the header's extracted cells and ignored its
+definitions as redefinitions.
+
+The old and the new version were run side by side at tt_1v80_27 with
+``signoff sim signoff/ticora.toml power --corner tt_1v80_27 --samples 0
+-j 1``, 72a3c86 against 48e1b73, each timed under a parent that waits for
+every orphaned descendant as its child subreaper, while a third run and
+other simulations shared the machine. The table below gives the
+figures.
+
+================= ========= =========
+Figure            72a3c86   48e1b73
+================= ========= =========
+supply_uw         182.87    182.86
+receiver_uw       18.05     18.05
+bias_uw           9.26      9.26
+core_uw           72.80     72.80
+sequencer_uw      82.75     82.75
+clock_source_uw   0.16      0.16
+decided_pairs     3         3
+arrivals          11        11
+CPU (s)           905.3     669.6
+================= ========= =========
+
+From the segments' measures, every block moved by less than 0.01%
+(supply 182.867 to 182.859 uW). The new version took 0.74 of the old one's
+CPU time, user and system (669.6 s against 905.3 s). The two sequencer
+runs took 666 s of it and the two analog runs 18 s. A second pair of runs,
+72a3c86 against de5e0cd (whose changes after 48e1b73 are to comments,
+tests and signoff/ticora.toml), started side by side with only the two of
+them, took 782.5 s and 591.5 s (0.76) and gave the same figures.
+
+The sequencer runs keep reltol 1e-3 with trapezoidal steps of up to 10 ns
+and device bypass. At the qualified reltol of 3e-4 with steps of up to
+5 ns and no bypass, segment 0's sequencer run took 1.51 times the Newton
+iterations (139071 against 92197), and the whole bench took 1172.9 s of
+CPU, 1.30 times the old version's and 1.75 times the new one's, in the same
+side-by-side run. It read sequencer_uw 0.59% lower (82.26 uW), supply_uw
+182.37 uW and clock_source_uw 0.14 uW. A flop that the looser tolerance
+made miss or repeat a transition would change the sequencer's outputs,
+which the bench now checks against the RTL's edges.
+
 6. Layout
 =========
 

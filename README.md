@@ -106,4 +106,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, Yosys
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification or of the project is open. CI's CPU total is about two thirds of the signed-off core's, not a third, so a two-core machine as slow as the one above would not finish within CI's limit. The power segments run at a reltol that the count bench has not qualified. top is not parked in the swap at ss, which the model measures and carries. The layout items are the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`, and the design notes, the review table, the CPU profiles and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification or of the project is open. CI's CPU total is about two thirds of the signed-off core's, not a third, so a two-core machine as slow as the one above would not finish within CI's limit. The power bench's routed-sequencer runs stay at a reltol that the count bench has not qualified. top is not parked in the swap at ss, which the model measures and carries. The layout items are the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`, and the design notes, the review table, the CPU profiles and the range crossings are in `doc/`.
