@@ -1202,6 +1202,74 @@ side-by-side run. It read sequencer_uw 0.59% lower (82.26 uW), supply_uw
 made miss or repeat a transition would change the sequencer's outputs,
 which the bench now checks against the RTL's edges.
 
+5.20 Late flip predicted from the first trials
+----------------------------------------------
+The late phase of the offset search steps out from equal intervals in 8 ns
+steps and bisects to 0.5 ns, six trials in every search measured below.
+Predicting the late flip from its first two trials was tried against commit
+e5f73af and not taken, because the search then took more trials, not fewer.
+The bench, the early phase's prediction and the agreement bench are
+unchanged.
+
+A trial copy of benches/offset.tcl, outside the project, ran the trials at 200 ns and 8 ns
+away, as before. It read the latch input (latchp less latchn) at the fire
+crossing in both, and predicted the flip where the line through the two
+reached zero. The search then stepped out from the prediction, rounded to
+the 0.5 ns grid, by 0.5, 1, 2 and 4 ns and so on until the decision
+changed, and bisected as before. Every flip is still the middle of two
+decided trials 0.5 ns apart on the same grid.
+
+The latch is coupled to the preamp outputs through capacitors that the
+auto-zero charges to the stored output, so the preamp output at fire
+carries the stored output, -107.8 to 83.8 mV over the samples. The latch
+input removes it, and its line through the two first trials reaches zero
+between 202.5 and 203.3 ns in every search, while the late flips spread
+from 200.25 to 206.75 ns. That spread is the latch's own offset, which no
+reading on the latch's input side shows. The table below gives each
+search's figures at its late flip, interpolated between the two trials
+about it, from ``signoff sim signoff/ticora.toml offset --corner
+tt_1v80_27 --samples 0`` and ``--samples 2``, both with ``--at vdd=1.62
+--at temp=85,-40 -j 1``, run on a copy of e5f73af that also read the latch nodes. Every trial decided as at e5f73af.
+
+=================== ========== ========== ============ ============ ==========
+Search              Late flip  Stored     Preamp less  Latch input  Predicted
+                    (ns)       (mV)       stored (mV)  (mV)         flip (ns)
+=================== ========== ========== ============ ============ ==========
+85 C, no mismatch   203.25     4.35       14.93        0.23         203.14
+85 C, sample 1      206.75     -96.62     25.11        7.29         203.06
+85 C, sample 2      201.25     75.91      9.00         -4.07        203.28
+-40 C, no mismatch  201.25     4.18       10.03        -3.27        202.62
+-40 C, sample 1     204.75     -107.83    22.39        5.16         202.52
+-40 C, sample 2     200.25     83.78      6.70         -5.48        202.59
+=================== ========== ========== ============ ============ ==========
+
+A threshold of zero at the preamp output less the stored output places
+every flip between 198.0 and 198.4 ns instead, 2.0 to 8.8 ns from the flip.
+With the threshold known exactly, a replay of the recorded decisions takes three or four
+late trials, so the late phase could save two trials only with a reading
+that includes the latch's own offset. The latch's internal nodes (midp,
+midn, decp, decn) were read every 0.5 ns for 4 ns after fire in the same
+runs, and near the flip their difference did not yet have the decision's
+sign, so they cannot stand in for it either.
+
+The table below gives the trials of every search and the user and system
+time of each command, e5f73af and the trial copy started side by side with
+one core each. Other simulations loaded the machine throughout. Every
+offset and after figure came out the same. The before figure of three
+samples moved by 0.001 ns, because the slope and gain then came from
+a different pair of trials.
+
+======================= ======== =========== =========== ========== ========== =====
+Command, tt_1v80_27,    Searches Late trials Late trials e5f73af    Trial copy Ratio
+85 and -40 C, 1.62 V             e5f73af     trial copy  (s)        (s)
+======================= ======== =========== =========== ========== ========== =====
+offset, --samples 0     2        12          11          70.5       68.2       0.97
+offset, --samples 2     4        24          35          120.7      166.5      1.38
+offset, --samples 4     8        48          67          336.5      405.5      1.21
+======================= ======== =========== =========== ========== ========== =====
+
+The early phase took two trials in every search of both versions.
+
 6. Layout
 =========
 
