@@ -488,6 +488,10 @@ proc ::power::main {root} {
     set runs  {}
     set index 0
     foreach shifted [segments $times $length $count $warmup] {
+        # step stops where the RTL may change an output; with IDLE = 257 no
+        # refresh falls inside a segment, so the windows of 200 idle cycles
+        # only add stops
+        set stops [deck::stop_lines [deck::stop_windows $shifted $stop]]
         deck::write [file join $folder analog$index.cir] \
             "power analog segment $index, sequencer RTL through d_cosim, HOLDOFF = 4 and IDLE = 257 cycles" \
             $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root {} \
@@ -496,6 +500,7 @@ proc ::power::main {root} {
 $top
 $stand_in
 rstand_in vdd vdd_stand_in 1
+$stops
 
 .save [join $saves] [join $probes]
 .options method=trap reltol=3e-4
