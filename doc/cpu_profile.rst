@@ -236,3 +236,99 @@ up to 5 ns, at 0.54, and keep a reltol of 1e-4, because at 3e-4 the preamp
 gain that they read fell by 7%. The power bench's two segments repeat the
 warm-up half as often, at 0.95, because its time goes to the clock edges
 themselves (notes, section 5.10).
+
+4. Side by side with the signed-off core
+========================================
+
+CI was run on clean clones of e5f73af and of ff04326 (with ``.ci/run`` and
+``tcl/cpu_profile.tcl`` of e5f73af laid over it), both started at once on
+one 8-core machine (AMD EPYC, one thread a core), the faster kind of
+section 1, while a third worker's offset runs shared it for the first
+twenty minutes. The table below gives their sampled profiles in CPU
+minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 10 12
+
+   * - Bench
+     - ff04326
+     - e5f73af
+     - Runs
+     - Ratio
+   * - pair
+     - 89.3
+     - 25.0
+     - 64
+     - 0.28
+   * - offset
+     - 39.7
+     - 29.6
+     - 40
+     - 0.75
+   * - power
+     - 21.9
+     - 13.8
+     - 1
+     - 0.63
+   * - model_bits
+     - 15.9
+     - 26.4
+     - 63
+     - 1.66
+   * - latency
+     - 8.8
+     - 3.3
+     - 30
+     - 0.38
+   * - count
+     - 6.7
+     - 4.1
+     - 43
+     - 0.61
+   * - agreement
+     - 3.3
+     - 4.8
+     - 3
+     - 1.45
+   * - flow, layout, faults, short benches and signoff's own work
+     - 4.8
+     - 6.6
+     -
+     -
+   * - total, sampled
+     - 190.4
+     - 113.6
+     -
+     - 0.60
+
+The total is 0.60 of the signed-off core's, where the plan asks for a
+third. The runs took 2643 s and 2432 s of wall time, sharing the machine.
+In the run of e5f73af the power bench's analog runs stopped on a
+time reversal of the co-simulation, after its sequencer runs
+had used most of their time, so its line is close to a whole run but not
+one. ff244e9 gives those runs the step stops of the other sequencer decks.
+The model's block runs measure five pairs and two searches where the
+signed-off core's measured one of each, and the agreement bench searches
+three first intervals where it searched one, which is why those two lines
+grew.
+
+5. Why the third is out of reach
+================================
+
+Every transistor bench spends its time on events, not on the intervals.
+A SPAD pulse costs about 220 accepted steps of 20 to 50 ps while the
+bridge's delay cells and flops switch, a reset after a long pair about as
+much, and a decision the steps of the latch's regeneration (design
+failure notes, section 5.15). The rows fix the number of those events:
+64 whole-circuit pair runs of four pairs each, 40 offset searches of six to
+nine trials from time 0, 63 block runs of five pairs and two searches.
+reltol 1e-3 is not qualified (notes, section 5.11), a step limit of 20 ns
+moved the carried charge and the offset (notes, section 5.15), a snapshot
+of the trials' common prefix needs Sparse and a new read of the deck for
+each trial and gained 3 to 11% (notes, section 5.16), and a predicted
+late flip took more trials (notes, section 5.20). The power bench's
+routed sequencer alone takes 97% of that bench, 58 accepted steps a clock
+cycle at 5.9 Newton iterations each over 500 cycles (notes, section 5.19).
+On two cores of this machine the total of e5f73af takes about an hour,
+inside CI's 120 minutes; on a machine three times slower it would not.

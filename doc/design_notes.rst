@@ -1270,6 +1270,20 @@ offset, --samples 4     8        48          67          336.5      405.5      1
 
 The early phase took two trials in every search of both versions.
 
+5.21 Power bench's analog run without its step stops
+----------------------------------------------------
+The power bench's two runs a segment (section 5.19) and the step stops
+limited to the edges where the sequencer may switch (section 5.18) were
+made side by side and merged at e5f73af. The power bench's analog run
+includes benches/sequencer.inc, which then kept only the stops of the
+hold-off and reset, and placed no windows of its own, so both analog runs
+of CI's run of e5f73af stopped with ``Error: time reversal`` in the
+co-simulation at 2.44 and 2.45 us, and the power row gave no value. The
+analog run now places the arrivals bench's windows (deck::stop_windows)
+from its own arrivals. At ff244e9 ``signoff sim signoff/ticora.toml power
+--corner tt_1v80_27 --samples 0 -j 1`` read 182.86 uW, every block as in
+section 5.19, with no time reversal.
+
 6. Layout
 =========
 

@@ -506,9 +506,11 @@ e4a8048 unless a row names another run.
        the power bench runs two segments. reltol 1e-3 did not qualify
        (notes, sections 5.10 and 5.11).
      - CPU profile printed by CI (cpu_profile.rst)
-     - 0.65 of the signed-off core by side-by-side ratios (0.69 scaled by
-       the count bench), 355.9 CPU minutes on a machine three times
-       slower; pending (cpu_budget)
+     - 0.60 of the signed-off core's CPU, CI of e5f73af and ff04326 side
+       by side on one machine (113.6 against 190.4 minutes), after the
+       block runs at 3e-4, the model in Verilator, the limited step stops
+       and the split power bench (notes, sections 5.15 to 5.21); third
+       attempt, pending (cpu_budget)
 
 The smaller points of the same reading were taken as follows. The flow's
 derate is read back unrounded and the SDC applies 5.1% (notes, section

@@ -70,7 +70,7 @@ The drawn core is checked by `signoff run signoff/core.toml` in the same CI run:
 
 ![Drawn core](doc/core.png)
 
-CI ran the whole check in 3846 s on 8 cores of a machine about three times slower than the one that ran commit 79f48e9 in 1616 s, and printed a CPU profile of every bench. The processes of the run used 355.9 CPU minutes by polling (343.6 minutes as their parents' accounting gives it). The signed-off core (commit ff04326) was not run on this machine. Side by side on it, each bench was timed against commit 9ed3054, whose profile on the faster machine was 0.82 of the signed-off core's: pair took 0.59 of its time, latency 0.41, offset 0.54, power 0.95 and model_bits 1.13, where the model's block runs now take a fifth pair for the carried charge. Applied to that profile, these ratios give 0.65 of the signed-off core's total (0.69 when the whole run is scaled by the unchanged count bench), not the third that the plan asks for. CI's later run of 51d8ecc, whose changes after e4a8048 are to documents and comments, gave the same value for every row in 3806 s and 383.6 CPU minutes. At this machine's speed two cores would take about three hours, so CI would not land there within 120 minutes, and the budget stays pending (`cpu_budget`). `doc/cpu_profile.rst` gives the profiles bench by bench.
+CI prints a CPU profile of every bench. Clean clones of e5f73af and of the signed-off core (ff04326) were run side by side on one 8-core machine: 113.6 against 190.4 CPU minutes, 0.60 of the signed-off core's total, not the third that the plan asks for, so the budget stays pending (`cpu_budget`). That run of e5f73af ended SIGNOFF FAIL on the power row alone, whose analog runs lacked the step stops of the other sequencer decks (design notes, section 5.21); ff244e9 gives them the stops and reads 182.86 uW (`signoff sim`, tt_1v80_27). On two cores of that machine the total takes about an hour. `doc/cpu_profile.rst` gives the profiles bench by bench. The results table above is still that of e4a8048; the block runs, the offset trials' fire breakpoints and the step stops since then move the model, agreement and offset figures slightly (design notes, sections 5.15 to 5.18).
 
 ## 3 Use
 
@@ -106,4 +106,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, Yosys
 
 ## 5 Pending
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification or of the project is open. CI's CPU total is about two thirds of the signed-off core's, not a third, so a two-core machine as slow as the one above would not finish within CI's limit. The power bench's routed-sequencer runs stay at a reltol that the count bench has not qualified. top is not parked in the swap at ss, which the model measures and carries. The layout items are the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`, and the design notes, the review table, the CPU profiles and the range crossings are in `doc/`.
+Everything not met or not built yet stands in `signoff/pending`, which CI prints. No row of the specification or of the project is open. CI's CPU total is 0.60 of the signed-off core's, not a third. The power bench's routed-sequencer runs stay at a reltol that the count bench has not qualified. top is not parked in the swap at ss, which the model measures and carries. The layout items are the ready replica's size, the StrongARM pair as a mirrored row and the plate wiring above the plan's aim. The datasheet is `doc/datasheet.rst`, and the design notes, the review table, the CPU profiles and the range crossings are in `doc/`.
