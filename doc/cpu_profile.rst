@@ -330,5 +330,11 @@ each trial and gained 3 to 11% (notes, section 5.16), and a predicted
 late flip took more trials (notes, section 5.20). The power bench's
 routed sequencer alone takes 97% of that bench, 58 accepted steps a clock
 cycle at 5.9 Newton iterations each over 500 cycles (notes, section 5.19).
-On two cores of this machine the total of e5f73af takes about an hour,
-inside CI's 120 minutes; on a machine three times slower it would not.
+CI's run of ff244e9 on a clean clone, alone on the same machine, ended
+SIGNOFF PASS on both configurations in 1044 s of wall time and 78.1 CPU
+minutes: model_bits 20.5, offset 19.2, pair 15.3, power 9.0, agreement
+3.3, count 2.9 and latency 1.9. Shared runs read higher, as the side-by-
+side pair above shows, so this is compared with the signed-off core's
+168.9 minutes in its second run of section 2, 0.46 of it. Two cores of
+this machine would take about 40 minutes, inside CI's 120; a machine three
+times slower would take about two hours.

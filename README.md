@@ -70,7 +70,7 @@ The drawn core is checked by `signoff run signoff/core.toml` in the same CI run:
 
 ![Drawn core](doc/core.png)
 
-CI prints a CPU profile of every bench. Clean clones of e5f73af and of the signed-off core (ff04326) were run side by side on one 8-core machine: 113.6 against 190.4 CPU minutes, 0.60 of the signed-off core's total, not the third that the plan asks for, so the budget stays pending (`cpu_budget`). That run of e5f73af ended SIGNOFF FAIL on the power row alone, whose analog runs lacked the step stops of the other sequencer decks (design notes, section 5.21); ff244e9 gives them the stops and reads 182.86 uW (`signoff sim`, tt_1v80_27). On two cores of that machine the total takes about an hour. `doc/cpu_profile.rst` gives the profiles bench by bench. The results table above is still that of e4a8048; the block runs, the offset trials' fire breakpoints and the step stops since then move the model, agreement and offset figures slightly (design notes, sections 5.15 to 5.18).
+CI prints a CPU profile of every bench. Clean clones of e5f73af and of the signed-off core (ff04326) were run side by side on one 8-core machine: 113.6 against 190.4 CPU minutes, 0.60 of the signed-off core's total, not the third that the plan asks for, so the budget stays pending (`cpu_budget`). That run of e5f73af ended SIGNOFF FAIL on the power row alone, whose analog runs lacked the step stops of the other sequencer decks (design notes, section 5.21); ff244e9 gives them the stops and reads 182.86 uW (`signoff sim`, tt_1v80_27). CI's run of ff244e9 on a clean clone, alone on the same machine, ended SIGNOFF PASS on both configurations in 1044 s of wall time and 78.1 CPU minutes (model_bits 20.5, offset 19.2, pair 15.3, power 9.0), 0.46 of the signed-off core's 168.9 minutes in its own run on that kind of machine, so two cores would take about 40 minutes. `doc/cpu_profile.rst` gives the profiles bench by bench. The results table above is still that of e4a8048; the block runs, the offset trials' fire breakpoints and the step stops since then move the model, agreement and offset figures slightly (design notes, sections 5.15 to 5.18).
 
 ## 3 Use
 
